@@ -1,0 +1,43 @@
+# partrim: build, simulate and sign off.
+#   make kit     kit standard cells used by the circuits, as one include (build/kit/hd_cells.spice)
+#   make logic   both views of the trim search (build/logic/)
+#   make sim     the whole reference at typical: trimmed VREF, code, supply current
+#   make test    pytest of measure/
+#   make check   everything from source, pytest, signoff run on each configuration, the pending list
+PYTHON  ?= python3
+KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all kit logic sim test check pending clean clean-signoff
+all: kit logic
+
+include mk/logic.mk
+
+# every kit cell named by a circuit or by the mapped logic
+build/kit/hd_cells.spice: mk/kitcells.py $(wildcard cells/*.spice) $(LOGIC_HD)
+	@mkdir -p $(dir $@)
+	$(PYTHON) mk/kitcells.py $(KIT_HD) $@ sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 $$(cat cells/*.spice $(LOGIC_HD) | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u)
+kit: build/kit/hd_cells.spice
+
+# the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na)
+sim: kit logic
+	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# everything from source, pytest, then signoff run on each configuration (SIGNOFF FAIL or ERROR
+# exits non-zero and stops here; SIGNOFF OPEN exits 0), then the pending list
+check: clean-signoff kit logic test
+	@set -e; for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c; done
+	@$(MAKE) --no-print-directory pending
+
+clean-signoff:
+	rm -rf build/signoff
+
+pending:
+	@echo "--- signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

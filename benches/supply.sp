@@ -1,0 +1,54 @@
+* supply: test mode off, VTGT open, CLK held by its pull-down, the logic as kit-cell transistors
+* (Yosys-mapped view); 6 ms from a supply ramp. Figures (measure.post supply): idd_na, the mean
+* supply current over the last 1 ms; final VREF; start-up branch current. The deck prints the
+* comparator's output and the logic inputs' levels (R3).
+.include build/kit/hd_cells.spice
+.include build/logic/partrim_sar_hd.spice
+.include cells/partrim_core.spice
+.include cells/partrim.spice
+.param code=16
+
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+VDD VDD 0 PWL(0 0 10u {vdd})
+* VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
+XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VTGT open: only 1 TOhm of board leakage
+RTG VTGT 0 1T
+* TRIM_PIN at a fixed code {code} (0..31) from the board, through 1 kOhm; TEST low; the tester's
+* clock is gone, so CLK is held by its on-chip pull-down (1 TOhm of board leakage keeps it a node)
+BP4 P4 0 V = {floor(code/16)%2}*v(VDD)
+BP3 P3 0 V = {floor(code/8)%2}*v(VDD)
+BP2 P2 0 V = {floor(code/4)%2}*v(VDD)
+BP1 P1 0 V = {floor(code/2)%2}*v(VDD)
+BP0 P0 0 V = {code%2}*v(VDD)
+RP4 P4 TP4 1k
+RP3 P3 TP3 1k
+RP2 P2 TP2 1k
+RP1 P1 TP1 1k
+RP0 P0 TP0 1k
+RTE TEST 0 1k
+RCK CLK 0 1T
+* CODE and DONE each drive a kit inverter
+XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
+XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
+XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
+XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
+XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
+XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+
+.control
+save v(vref) v(vdd) i(vdd) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id] v(xdut.cmpo) v(xdut.cmp) v(xdut.en) v(clk) v(test)
+tran 5u 6m uic
+let vref = v(vref)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+set filetype=binary
+write supply.raw vref vdd idd istart
+* R3: the comparator's output and the logic's inputs sit at rails with test mode off
+meas tran cmpo_v find v(xdut.cmpo) at=5.9m
+meas tran cmp_v find v(xdut.cmp) at=5.9m
+meas tran clk_v find v(clk) at=5.9m
+.endc
+.end

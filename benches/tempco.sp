@@ -1,0 +1,130 @@
+* tempco: the search at 27 C and 1.8 V (the tester latches CODE onto the pins and drops TEST), then
+* with that code from the pins and test mode off, 0 to 70 C in 10 C steps at the corner's supply,
+* each temperature its own supply ramp from 0 V. Figures (measure.post tempco): tc_ppm (box method),
+* code_found, vref_ref_v, VREF at each temperature, final VREF, IDD, start-up current of each run.
+.include build/kit/hd_cells.spice
+.include build/logic/partrim_sar_cosim.spice
+.include cells/partrim_core.spice
+.include cells/partrim.spice
+.param fclk=10k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0
+
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+VDD VDD 0 PWL(0 0 10u {srch*1.8+(1-srch)*vdd})
+* VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
+XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tester target: 0.648 V through 10 kOhm with 10 pF of tester line
+VTG VTGS 0 0.648
+RTG VTGS VTGT 10k
+CTG VTGT 0 10p
+* tester clock: 0 to VDD, 20 ns edges, through 1 kOhm into 2 pF
+VCK CKS 0 PULSE(0 {1.8*srch} {0.5/fclk} 20n 20n {0.5/fclk-20n} {1/fclk})
+RCK CKS CLK 1k
+CCK CLK 0 2p
+* CODE and DONE each drive a kit inverter
+XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
+XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
+XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
+XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
+XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
+XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+
+* ---- the tester (bench only): latches CODE at DONE's rise, drops TEST 100 us later
+VST STS 0 PWL(0 0 2m 0 2.001m {srch})
+ASTART [STS] [DSTART] tadc1
+.model tadc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+AREAD [DONE CODE4 CODE3 CODE2 CODE1 CODE0] [DDONE DC4 DC3 DC2 DC1 DC0] tadc
+.model tadc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n)
+AONE DONE_ONE tpu
+.model tpu d_pullup
+AZERO DZERO tpd
+.model tpd d_pulldown
+AL4 DC4 DDONE DZERO DZERO Q4 NQ4 tff
+AL3 DC3 DDONE DZERO DZERO Q3 NQ3 tff
+AL2 DC2 DDONE DZERO DZERO Q2 NQ2 tff
+AL1 DC1 DDONE DZERO DZERO Q1 NQ1 tff
+AL0 DC0 DDONE DZERO DZERO Q0 NQ0 tff
+AGOT DONE_ONE DDONE DZERO DZERO QGOT NQGOT tff
+.model tff d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+ADLY QGOT QGOTD tdly
+.model tdly d_buffer(rise_delay=100u fall_delay=1n)
+ANOT QGOTD NGOTD tinv
+.model tinv d_inverter(rise_delay=1n fall_delay=1n)
+AAND [DSTART NGOTD] DTEST tand
+.model tand d_and(rise_delay=1n fall_delay=1n)
+AOUT [DTEST Q4 Q3 Q2 Q1 Q0] [TESTS P4 P3 P2 P1 P0] tdac
+.model tdac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=20n t_fall=20n)
+RTE TESTS TEST 1k
+* after the search the board holds the found code on the pins
+BP4 PB4 0 V = v(P4) + {b4}*v(VDD)
+RP4 PB4 TP4 1k
+* after the search the board holds the found code on the pins
+BP3 PB3 0 V = v(P3) + {b3}*v(VDD)
+RP3 PB3 TP3 1k
+* after the search the board holds the found code on the pins
+BP2 PB2 0 V = v(P2) + {b2}*v(VDD)
+RP2 PB2 TP2 1k
+* after the search the board holds the found code on the pins
+BP1 PB1 0 V = v(P1) + {b1}*v(VDD)
+RP1 PB1 TP1 1k
+* after the search the board holds the found code on the pins
+BP0 PB0 0 V = v(P0) + {b0}*v(VDD)
+RP0 PB0 TP0 1k
+
+.control
+reset
+save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+option temp=27
+tran 1u 6m uic
+let vref = v(vref)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+let test = v(test)
+let done = v(done)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+let pin4 = v(tp4)
+let pin3 = v(tp3)
+let pin2 = v(tp2)
+let pin1 = v(tp1)
+let pin0 = v(tp0)
+set filetype=binary
+write tempco_search.raw vref vdd idd istart test done code4 code3 code2 code1 code0 pin4 pin3 pin2 pin1 pin0
+meas tran f4 find v(tp4) at=5.95m
+meas tran f3 find v(tp3) at=5.95m
+meas tran f2 find v(tp2) at=5.95m
+meas tran f1 find v(tp1) at=5.95m
+meas tran f0 find v(tp0) at=5.95m
+let k4 = f4 gt 0.9
+let k3 = f3 gt 0.9
+let k2 = f2 gt 0.9
+let k1 = f1 gt 0.9
+let k0 = f0 gt 0.9
+alterparam srch=0
+alterparam b4=$&k4
+alterparam b3=$&k3
+alterparam b2=$&k2
+alterparam b1=$&k1
+alterparam b0=$&k0
+foreach tc 000 010 020 030 040 050 060 070
+  reset
+  save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+  option temp=$tc
+  tran 2u 3m uic
+  let vref = v(vref)
+  let vdd = v(vdd)
+  let idd = -i(vdd)
+  let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+  let pin4 = v(tp4)
+  let pin3 = v(tp3)
+  let pin2 = v(tp2)
+  let pin1 = v(tp1)
+  let pin0 = v(tp0)
+  write tempco_T$tc.raw vref vdd idd istart pin4 pin3 pin2 pin1 pin0
+end
+.endc
+.end

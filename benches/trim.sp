@@ -1,0 +1,86 @@
+* trim: the whole reference at its pins, trimming itself (one transient).
+* VDD ramps from 0 V; TEST rises at 2 ms; the search runs to DONE; the tester latches CODE onto
+* TRIM_PIN at DONE's rise and drops TEST 100 us later; VREF then settles in normal mode (to 7 ms).
+* Figures (measure.post trim): vref_trimmed_v, code_found, done_ms, vref_final_v, idd_na, istart_na.
+.include build/kit/hd_cells.spice
+.include build/logic/partrim_sar_cosim.spice
+.include cells/partrim_core.spice
+.include cells/partrim.spice
+.param fclk=10k
+
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+VDD VDD 0 PWL(0 0 10u {vdd})
+* VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
+XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tester target: 0.648 V through 10 kOhm with 10 pF of tester line
+VTG VTGS 0 0.648
+RTG VTGS VTGT 10k
+CTG VTGT 0 10p
+* tester clock: 0 to VDD, 20 ns edges, through 1 kOhm into 2 pF
+VCK CKS 0 PULSE(0 {vdd} {0.5/fclk} 20n 20n {0.5/fclk-20n} {1/fclk})
+RCK CKS CLK 1k
+CCK CLK 0 2p
+* CODE and DONE each drive a kit inverter
+XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
+XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
+XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
+XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
+XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
+XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+
+* ---- the tester (bench only): latches CODE at DONE's rise, drops TEST 100 us later
+VST STS 0 PWL(0 0 2m 0 2.001m 1)
+ASTART [STS] [DSTART] tadc1
+.model tadc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+AREAD [DONE CODE4 CODE3 CODE2 CODE1 CODE0] [DDONE DC4 DC3 DC2 DC1 DC0] tadc
+.model tadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+AONE DONE_ONE tpu
+.model tpu d_pullup
+AZERO DZERO tpd
+.model tpd d_pulldown
+AL4 DC4 DDONE DZERO DZERO Q4 NQ4 tff
+AL3 DC3 DDONE DZERO DZERO Q3 NQ3 tff
+AL2 DC2 DDONE DZERO DZERO Q2 NQ2 tff
+AL1 DC1 DDONE DZERO DZERO Q1 NQ1 tff
+AL0 DC0 DDONE DZERO DZERO Q0 NQ0 tff
+AGOT DONE_ONE DDONE DZERO DZERO QGOT NQGOT tff
+.model tff d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+ADLY QGOT QGOTD tdly
+.model tdly d_buffer(rise_delay=100u fall_delay=1n)
+ANOT QGOTD NGOTD tinv
+.model tinv d_inverter(rise_delay=1n fall_delay=1n)
+AAND [DSTART NGOTD] DTEST tand
+.model tand d_and(rise_delay=1n fall_delay=1n)
+AOUT [DTEST Q4 Q3 Q2 Q1 Q0] [TESTS P4 P3 P2 P1 P0] tdac
+.model tdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20n t_fall=20n)
+RTE TESTS TEST 1k
+RP4 P4 TP4 1k
+RP3 P3 TP3 1k
+RP2 P2 TP2 1k
+RP1 P1 TP1 1k
+RP0 P0 TP0 1k
+
+.control
+save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+tran 1u 7m uic
+let vref = v(vref)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+let test = v(test)
+let done = v(done)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+let pin4 = v(tp4)
+let pin3 = v(tp3)
+let pin2 = v(tp2)
+let pin1 = v(tp1)
+let pin0 = v(tp0)
+set filetype=binary
+write trim.raw vref vdd idd istart test done code4 code3 code2 code1 code0 pin4 pin3 pin2 pin1 pin0
+.endc
+.end

@@ -1,0 +1,298 @@
+"""Figures of one bench from the raw files its deck wrote: python3 -m measure.post BENCH
+
+Runs from the project's root after the deck, with $SIGNOFF_DIR naming the run folder, and prints
+"name = number" lines (magnitudes unless a figure is signed by nature; units in the names).
+Any error or refusal prints a message and exits non-zero before any figure is printed, so a run
+that can't be measured never shows a figure that could pass.
+
+Every raw file is a transient with the vectors time, vref, vdd, idd (supply current, A,
+positive), istart (start-up branch current, A); logic vectors (test, clk, done, code4..code0,
+trim4..trim0, pin4..pin0) are read as high above half of vdd. Each transient file passes the R8
+guard (measure.figures.guard_run) and adds vref_final_v, idd_na and istart_na (means over the
+final window: 0.5 ms or the last 10 % of the run), with a suffix per file where a bench has
+several.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import figures as fg
+from .raw import RawError, read_plot
+
+BASE = ("time", "vref", "vdd", "idd", "istart")
+CODE = tuple(f"code{k}" for k in range(4, -1, -1))
+TRIM = tuple(f"trim{k}" for k in range(4, -1, -1))
+PIN = tuple(f"pin{k}" for k in range(4, -1, -1))
+SEARCH = ("test", "done") + CODE
+TEMPS_C = tuple(range(0, 71, 10))
+RIPPLE_HZ = 100.0
+
+
+class PostError(Exception):
+    """A bench's files or settings that post cannot use."""
+
+
+def _load(folder, name, need=()):
+    return read_plot(os.path.join(folder, name), need=BASE + tuple(need))
+
+
+def _trio(p, name, suffix="", v_drift=None):
+    """R8 guard of one run, and its vref_final_v, idd_na, istart_na."""
+    g = fg.guard_run(p["time"], p["vref"], p["idd"], name=name, v_drift=v_drift)
+    t = p["time"]
+    ist = fg.window_mean(t, np.abs(p["istart"]), t[-1] - g["window"], t[-1])
+    return g, [(f"vref_final_v{suffix}", g["vref_final"]), (f"idd_na{suffix}", g["idd_final"] * 1e9),
+               (f"istart_na{suffix}", ist * 1e9)]
+
+
+def _bits(p, names):
+    return [p[n] for n in names]
+
+
+def _code_held(p, names, t0, t1, what):
+    """The code on logic vectors `names`, constant over the samples strictly inside (t0, t1)
+    after trimming 10 % (at most 5 us) off each end."""
+    m = min(5e-6, 0.1 * (t1 - t0))
+    t = p["time"]
+    sel = (t > t0 + m) & (t < t1 - m)
+    if not np.any(sel):
+        raise PostError(f"{p.path}: no samples of {what} between {t0:g} and {t1:g} s")
+    code = fg.code_from_bits([v[sel] for v in _bits(p, names)], p["vdd"][sel])
+    vals = np.unique(code)
+    if vals.size != 1:
+        raise PostError(f"{p.path}: {what} not constant between {t0:g} and {t1:g} s: {vals.tolist()}")
+    return int(vals[0])
+
+
+def _search(p):
+    """Search timing of a run and the code on the CODE pins while DONE is high."""
+    try:
+        t_test, t_done, t_fall = fg.search_timing(p["time"], p["test"], p["done"], p["vdd"])
+    except fg.MeasureError as exc:
+        raise fg.RefusedRun(f"{p.path}: {exc}") from exc
+    falls = [x for x in fg.edges(p["time"], p["done"], p["vdd"], False) if x > t_done]
+    t_end = min([t_fall] + falls)
+    found = _code_held(p, CODE, t_done, t_end, "the CODE pins while DONE is high")
+    return t_test, t_done, t_fall, found
+
+
+def _normal_final(p, t_fall, window, what):
+    t = p["time"]
+    if t[-1] - window < t_fall:
+        raise fg.RefusedRun(f"{p.path}: the final {window * 1e3:g} ms for {what} begin before TEST "
+                            f"falls at {t_fall * 1e3:.4f} ms")
+    return fg.window_mean(t, p["vref"], t[-1] - window, t[-1])
+
+
+def _check_pins(p, found, t0, what):
+    """When the run has the TRIM_PIN vectors, they must hold the found code at its end."""
+    if all(n in p for n in PIN):
+        pins = _code_held(p, PIN, t0, p["time"][-1], "TRIM_PIN")
+        if pins != found:
+            raise fg.RefusedRun(f"{p.path}: TRIM_PIN holds code {pins}, not {what} {found}")
+
+
+# ------------------------------------------------------------------------------------ benches
+def bench_trim(d):
+    p = _load(d, "trim.raw", SEARCH)
+    _, t_done, t_fall, found = _search(p)
+    vt = _normal_final(p, t_fall, 0.2e-3, "the trimmed VREF")
+    _check_pins(p, found, p["time"][-1] - 0.2e-3, "the found code")
+    _, trio = _trio(p, "trim")
+    return [("vref_trimmed_v", vt), ("code_found", found), ("done_ms", t_done * 1e3)] + trio
+
+
+def bench_codes(d):
+    p = _load(d, "codes.raw", SEARCH + TRIM)
+    t = p["time"]
+    _, t_done, t_fall, found = _search(p)
+    normal = t > t_fall
+    if np.count_nonzero(normal) < 2:
+        raise fg.RefusedRun(f"{p.path}: no normal-mode part after TEST falls")
+    tn = t[normal]
+    code_n = fg.code_from_bits([v[normal] for v in _bits(p, TRIM)], p["vdd"][normal])
+    vn, used = fg.settled_by_code(tn, code_n, p["vref"][normal], 32)
+    unsettled = max(s["unsettled"] for s in used)
+    err, best = fg.search_error(found, vn)
+    st = fg.steps(vn)
+    dec = fg.decision_errors(t, p["vref"], _bits(p, TRIM), p["done"], p["test"], p["vdd"], vn)
+    if dec["found"] != found:
+        raise PostError(f"{p.path}: internal trim nets hold code {dec['found']} after DONE, the "
+                        f"CODE pins {found}")
+    _, trio = _trio(p, "codes")
+    return [("code_found", found), ("code_best", best), ("search_error_codes", err),
+            ("step_max_mv", st["step_max_mv"]), ("step_min_mv", st["step_min_mv"]),
+            ("step_max_pct", st["step_max_pct"]), ("step_min_pct", st["step_min_pct"]),
+            ("window_pct", st["window_pct"]), ("monotonic", st["monotonic"]),
+            ("h_mv", dec["h_mv"]), ("decision_err_max_mv", dec["max_mv"]),
+            ("vref_code0_v", vn[0]), ("vref_code31_v", vn[31]),
+            ("code_unsettled_max_mv", unsettled * 1e3)] + trio
+
+
+def bench_tempco(d):
+    ps = _load(d, "tempco_search.raw", SEARCH)
+    _, _, t_fall, found = _search(ps)
+    g, trio = _trio(ps, "tempco search", "_search")
+    vref_ref = _normal_final(ps, t_fall, g["window"], "the reference VREF")
+    out = [("code_found", found), ("vref_ref_v", vref_ref)]
+    temps, vrefs = [], []
+    for tc in TEMPS_C:
+        tag = f"t{tc:03d}"
+        p = _load(d, f"tempco_T{tc:03d}.raw")
+        _check_pins(p, found, p["time"][-1] - g["window"], "the found code")
+        gt, tr = _trio(p, f"tempco {tc} C", "_" + tag)
+        temps.append(tc)
+        vrefs.append(gt["vref_final"])
+        out.append((f"vref_{tag}_v", gt["vref_final"]))
+        trio += tr
+    out.insert(0, ("tc_ppm", fg.tc_box_ppm(temps, vrefs, vref_ref)))
+    return out + trio
+
+
+def bench_supply(d):
+    p = _load(d, "supply.raw")
+    t = p["time"]
+    if t[-1] - t[0] < 2e-3:
+        raise PostError(f"{p.path}: run of {(t[-1] - t[0]) * 1e3:g} ms is too short for a mean "
+                        f"over its last 1 ms")
+    _, trio = _trio(p, "supply")
+    idd = fg.window_mean(t, p["idd"], t[-1] - 1e-3, t[-1])
+    return [(n, idd * 1e9) if n == "idd_na" else (n, v) for n, v in trio]
+
+
+def bench_line(d):
+    out, pairs = [], []
+    for tag in ("1v40", "1v95"):
+        p = _load(d, f"line_{tag}.raw")
+        g, trio = _trio(p, f"line {tag}", "_" + tag)
+        pairs.append((g["vref_final"], float(p["vdd"][-1])))
+        out += trio
+    (v_lo, s_lo), (v_hi, s_hi) = pairs
+    if abs(s_hi - s_lo) < 0.1:
+        raise PostError(f"line: the two runs end at {s_lo:g} and {s_hi:g} V: not two supplies")
+    return [("lr_pct_per_v", fg.line_reg_pct_per_v(v_lo, s_lo, v_hi, s_hi))] + out
+
+
+def sine_start(t, vdd, f=RIPPLE_HZ):
+    """Start of the supply sine, found from vdd: the DC level and amplitude come from a fit over
+    the last period; after the ramp has reached the DC level (within 5 % of the amplitude), the
+    sine starts where vdd first leaves that band again, less the time a sine starting at phase 0
+    takes to reach 5 % of its amplitude."""
+    t = np.asarray(t, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    fit = fg.ripple_fit(t, vdd, f, t[-1] - 1.0 / f)
+    amp, dc = fit["amp"], fit["offset"]
+    if amp < 1e-3:
+        raise fg.MeasureError(f"no sine at {f:g} Hz on vdd (amplitude {amp * 1e3:.3g} mV)")
+    thr = 0.05 * amp
+    up = np.nonzero(vdd >= dc - thr)[0]
+    if up.size == 0:
+        raise fg.MeasureError("vdd never reaches its DC level")
+    off = np.nonzero(np.abs(vdd[up[0]:] - dc) > thr)[0]
+    if off.size == 0:
+        raise fg.MeasureError("no sine found on vdd")
+    i = up[0] + off[0]
+    return max(float(t[i]) - math.asin(0.05) / (2 * math.pi * f), float(t[up[0]]))
+
+
+def bench_psrr(d):
+    p = _load(d, "psrr.raw")
+    t = p["time"]
+    period = 1.0 / RIPPLE_HZ
+    if "tsine" in p:
+        t_sine = float(p["tsine"][0])
+    else:
+        t_sine = sine_start(t, p["vdd"])
+    t_fit = t_sine + period if t[-1] - t_sine >= 3 * period - 1e-9 else t_sine
+    fv = fg.ripple_fit(t, p["vdd"], RIPPLE_HZ, t_fit)
+    fr = fg.ripple_fit(t, p["vref"], RIPPLE_HZ, t_fit)
+    if fv["amp"] < 1e-3:
+        raise PostError(f"{p.path}: supply ripple {fv['amp'] * 1e3:.3g} mV: no sine on vdd")
+    # the guard's drift test reads VREF with the fitted ripple removed
+    w = 2 * math.pi * RIPPLE_HZ
+    on = t >= t_fit
+    sine = np.where(on, fr["amp"] * np.sin(w * (t - t_fit) + fr["phase"]), 0.0)
+    _, trio = _trio(p, "psrr", v_drift=p["vref"] - sine)
+    return [("psrr_db", fg.psrr_db(fv["amp"], fr["amp"])), ("vdd_ripple_uv", fv["amp"] * 1e6),
+            ("vref_ripple_uv", fr["amp"] * 1e6), ("fit_start_ms", t_fit * 1e3),
+            ("fit_periods", fr["periods"])] + trio
+
+
+def bench_startup(d):
+    p = _load(d, "startup.raw")
+    t, v = p["time"], p["vref"]
+    if t[-1] < 10.5e-3:
+        raise PostError(f"{p.path}: run ends at {t[-1] * 1e3:g} ms; the check at 10 ms needs "
+                        f"a final value after it")
+    _, trio = _trio(p, "startup")
+    final = fg.final_mean(t, v, 0.5e-3)
+    v10 = fg.value_at(t, v, 10e-3)
+    if abs(v10 - final) > 1e-3 * abs(final):
+        raise fg.RefusedRun(f"{p.path}: VREF at 10 ms ({v10:.5f} V) differs from its final value "
+                            f"({final:.5f} V) by more than 0.1 %")
+    ts = fg.settle_time(t, v, final, 0.01, t0=0.0)
+    if not math.isfinite(ts):
+        raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
+    return [("settle_ms", ts * 1e3), ("vref_10ms_v", v10)] + trio
+
+
+BENCHES = {"trim": bench_trim, "codes": bench_codes, "tempco": bench_tempco,
+           "supply": bench_supply, "line": bench_line, "psrr": bench_psrr,
+           "startup": bench_startup}
+
+
+def measure(bench, folder):
+    """Figures of `bench` from the raw files in `folder`: list of (name, value)."""
+    if bench not in BENCHES:
+        raise PostError(f"unknown bench {bench!r}; known: {', '.join(BENCHES)}")
+    figs = BENCHES[bench](folder)
+    names = [n for n, _ in figs]
+    if len(set(names)) != len(names):
+        raise PostError(f"{bench}: a figure name appears twice")
+    for n, v in figs:
+        if not math.isfinite(float(v)):
+            raise PostError(f"{bench}: figure {n} is not finite ({v})")
+    return figs
+
+
+def _fmt(v):
+    if isinstance(v, (int, np.integer)):
+        return str(int(v))
+    return f"{float(v):.6g}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m measure.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set: no run folder to read")
+        if not os.path.isdir(folder):
+            raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+        figs = measure(bench, folder)
+    except fg.RefusedRun as exc:
+        msg = f"post {bench}: REFUSED: {exc}".replace("=", ":")
+        print(msg)
+        print(msg, file=sys.stderr)
+        return 1
+    except (RawError, fg.MeasureError, PostError) as exc:
+        msg = f"post {bench}: ERROR: {exc}".replace("=", ":")
+        print(msg)
+        print(msg, file=sys.stderr)
+        return 1
+    for n, v in figs:
+        print(f"{n} = {_fmt(v)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

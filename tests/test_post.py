@@ -1,0 +1,317 @@
+"""python3 -m measure.post BENCH on synthetic runs with known answers, written as ngspice binary
+raw files into a temporary SIGNOFF_DIR; and the refusals: no SIGNOFF_DIR, a missing or truncated
+file, a run that never started or still drifts, a search that never ended."""
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES, figures_of, normal_run, run_post, sar_run, vcode_linear, write_raw
+
+TRIO = ("vref_final_v", "idd_na", "istart_na")
+
+
+def _post_ok(bench, folder):
+    rc, out, err = run_post(bench, folder)
+    assert rc == 0, out + err
+    return figures_of(out)
+
+
+def _post_refused(bench, folder, match):
+    rc, out, err = run_post(bench, folder)
+    assert rc != 0
+    assert " = " not in out, "a refused run printed a figure"
+    assert match in out + err, out + err
+    return out + err
+
+
+# ------------------------------------------------------------------------- inputs and setup
+def test_no_signoff_dir():
+    _post_refused("trim", None, "SIGNOFF_DIR is not set")
+
+
+def test_signoff_dir_not_a_folder(tmp_path):
+    _post_refused("trim", tmp_path / "nowhere", "is not a folder")
+
+
+@pytest.mark.parametrize("bench,fname", [("trim", "trim.raw"), ("codes", "codes.raw"),
+                                         ("tempco", "tempco_search.raw"), ("supply", "supply.raw"),
+                                         ("line", "line_1v40.raw"), ("psrr", "psrr.raw"),
+                                         ("startup", "startup.raw")])
+def test_missing_raw_file(tmp_path, bench, fname):
+    _post_refused(bench, tmp_path, f"{fname}: missing")
+
+
+def test_unknown_bench(tmp_path):
+    _post_refused("nosuch", tmp_path, "unknown bench")
+
+
+def test_truncated_file(tmp_path):
+    write_raw(tmp_path / "supply.raw", normal_run(0.648, t_end=6e-3))
+    data = (tmp_path / "supply.raw").read_bytes()
+    (tmp_path / "supply.raw").write_bytes(data[:-40])
+    _post_refused("supply", tmp_path, "truncated")
+
+
+def test_missing_vector(tmp_path):
+    v = normal_run(0.648, t_end=6e-3)
+    del v["istart"]
+    write_raw(tmp_path / "supply.raw", v)
+    _post_refused("supply", tmp_path, "missing: istart")
+
+
+# -------------------------------------------------------------------------------------- trim
+def test_trim_known_answer(tmp_path):
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "trim.raw", vecs)
+    f = _post_ok("trim", tmp_path)
+    assert f["code_found"] == info["found"] == 15
+    assert f["vref_trimmed_v"] == pytest.approx(info["vcode"][15], abs=1e-6)
+    assert f["done_ms"] == pytest.approx(info["t_done"] * 1e3, abs=0.003)
+    assert f["idd_na"] == pytest.approx(15.0, rel=1e-6)
+    assert f["istart_na"] == pytest.approx(0.05, rel=1e-6)
+    assert set(f) == {"vref_trimmed_v", "code_found", "done_ms"} | set(TRIO)
+
+
+def test_trim_other_code(tmp_path):
+    # a comparator offset of +4 mV clears more bits: code 14
+    vecs, info = sar_run(after="latch", cmp_offset=4e-3)
+    write_raw(tmp_path / "trim.raw", vecs)
+    f = _post_ok("trim", tmp_path)
+    assert f["code_found"] == info["found"] == 14
+    assert f["vref_trimmed_v"] == pytest.approx(info["vcode"][14], abs=1e-6)
+
+
+def test_trim_done_never_rose(tmp_path):
+    vecs, _ = sar_run(after="latch", never_done=True)
+    write_raw(tmp_path / "trim.raw", vecs)
+    _post_refused("trim", tmp_path, "DONE never rose")
+
+
+def test_trim_test_never_fell(tmp_path):
+    vecs, _ = sar_run(after="latch", never_fall=True)
+    write_raw(tmp_path / "trim.raw", vecs)
+    _post_refused("trim", tmp_path, "TEST never fell")
+
+
+def test_trim_never_started(tmp_path):
+    vecs, _ = sar_run(after="latch")
+    vecs["vref"] = vecs["vref"] * 0.003                 # stuck near 0 V
+    write_raw(tmp_path / "trim.raw", vecs)
+    _post_refused("trim", tmp_path, "REFUSED")
+
+
+# ------------------------------------------------------------------------------------- codes
+def test_codes_known_answer(tmp_path):
+    vcode = vcode_linear(jump_at=20, jump=0.5e-3)
+    vecs, info = sar_run(vcode=vcode, after="sweep", skew=1e-6)
+    write_raw(tmp_path / "codes.raw", vecs)
+    f = _post_ok("codes", tmp_path)
+    assert f["code_found"] == 15 and f["code_best"] == 15 and f["search_error_codes"] == 0
+    assert f["step_max_mv"] == pytest.approx(3.74, abs=1e-3)
+    assert f["step_min_mv"] == pytest.approx(3.24, abs=1e-3)
+    assert f["step_max_pct"] == pytest.approx(3.74 / 6.48, abs=1e-3)
+    assert f["step_min_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert f["window_pct"] == pytest.approx((31 * 3.24 + 0.5 + 3.24) / 2 / 6.48, abs=1e-3)
+    assert f["monotonic"] == 1
+    assert f["h_mv"] == pytest.approx(1.62, abs=1e-3)
+    assert f["decision_err_max_mv"] < 0.01
+    assert f["vref_code0_v"] == pytest.approx(vcode[0], abs=1e-6)
+    assert f["vref_code31_v"] == pytest.approx(vcode[31], abs=1e-6)
+    assert f["vref_final_v"] == pytest.approx(vcode[31], abs=1e-6)
+    assert f["code_unsettled_max_mv"] < 1e-3
+
+
+def test_codes_search_error_one(tmp_path):
+    vecs, info = sar_run(after="sweep", cmp_offset=4e-3)
+    write_raw(tmp_path / "codes.raw", vecs)
+    f = _post_ok("codes", tmp_path)
+    assert f["code_found"] == 14 and f["code_best"] == 15 and f["search_error_codes"] == 1
+
+
+def test_codes_slow_decisions(tmp_path):
+    tau = 100e-6
+    vecs, info = sar_run(after="sweep", tau=tau, code_hold=1.5e-3, last_hold=1.5e-3)
+    write_raw(tmp_path / "codes.raw", vecs)
+    f = _post_ok("codes", tmp_path)
+    vn = info["vcode"]
+    want = (vn[16] - vn[0]) * math.exp(-(0.4e-3 - 2e-6) / tau) * 1e3
+    assert f["decision_err_max_mv"] == pytest.approx(want, rel=0.02)
+
+
+def test_codes_unsettled_hold(tmp_path):
+    # 0.3 ms holds with a 100 us time constant: the worst is code 0, entered from the found
+    # code 15 in test mode (a step of 15 codes less h); its last two tenths differ by a known
+    # amount
+    tau = 100e-6
+    vecs, info = sar_run(after="sweep", tau=tau, code_hold=0.3e-3, last_hold=1.5e-3)
+    write_raw(tmp_path / "codes.raw", vecs)
+    f = _post_ok("codes", tmp_path)
+    vn, h = info["vcode"], info["h"]
+    step = abs(vn[0] - (vn[15] - h))
+    tail = lambda a, b: tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+    want = step * (tail(0.24e-3, 0.27e-3) - tail(0.27e-3, 0.3e-3)) * 1e3
+    assert f["code_unsettled_max_mv"] == pytest.approx(want, rel=0.03)
+
+
+def test_codes_missing_code(tmp_path):
+    vecs, info = sar_run(after="sweep")
+    t = vecs["time"]
+    late = t > info["t_fall"] + 31 * 0.3e-3 - 1e-9          # code 31 never reached: held at 30
+    for b in range(5):
+        vecs[f"trim{b}"] = np.where(late, ((30 >> b) & 1) * vecs["vdd"], vecs[f"trim{b}"])
+    write_raw(tmp_path / "codes.raw", vecs)
+    _post_refused("codes", tmp_path, "codes never held: [31]")
+
+
+# ------------------------------------------------------------------------------------ tempco
+def test_tempco_known_answer(tmp_path):
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "tempco_search.raw", vecs)
+    vref_ref = info["vcode"][15]
+    for tc in range(0, 71, 10):
+        v = normal_run(vref_ref + 30e-6 * (tc - 27), pins=15)
+        write_raw(tmp_path / f"tempco_T{tc:03d}.raw", v)
+    f = _post_ok("tempco", tmp_path)
+    assert f["tc_ppm"] == pytest.approx(30e-6 * 70 / (70 * vref_ref) * 1e6, rel=1e-4)
+    assert f["tc_ppm"] == pytest.approx(46.39, abs=0.01)
+    assert f["vref_ref_v"] == pytest.approx(vref_ref, abs=1e-7)
+    assert f["vref_t070_v"] - f["vref_t000_v"] == pytest.approx(2.1e-3, abs=1e-6)
+    assert f["code_found"] == 15
+    for tag in ["search"] + [f"t{tc:03d}" for tc in range(0, 71, 10)]:
+        for n in TRIO:
+            assert f"{n}_{tag}" in f
+
+
+def test_tempco_missing_temperature(tmp_path):
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "tempco_search.raw", vecs)
+    for tc in range(0, 61, 10):
+        write_raw(tmp_path / f"tempco_T{tc:03d}.raw", normal_run(0.648, pins=15))
+    _post_refused("tempco", tmp_path, "tempco_T070.raw: missing")
+
+
+def test_tempco_wrong_code(tmp_path):
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "tempco_search.raw", vecs)
+    for tc in range(0, 71, 10):
+        write_raw(tmp_path / f"tempco_T{tc:03d}.raw", normal_run(0.648, pins=15 if tc else 16))
+    _post_refused("tempco", tmp_path, "TRIM_PIN holds code 16")
+
+
+# ------------------------------------------------------------------------------------ supply
+def test_supply_known_answer(tmp_path):
+    v = normal_run(0.648, t_end=6e-3)
+    v["idd"] = np.where(v["time"] >= 5.1e-3, 20e-9, 15e-9)      # last 1 ms: 0.1 at 15, 0.9 at 20
+    write_raw(tmp_path / "supply.raw", v)
+    f = _post_ok("supply", tmp_path)
+    assert f["idd_na"] == pytest.approx(19.5, abs=0.01)
+    assert set(f) == set(TRIO)
+
+
+def test_supply_from_ngspice(tmp_path):
+    # a raw file that ngspice wrote (tests/cases/rawcases.sp): 15 nA, VREF 0.648 V, istart 1 %
+    (tmp_path / "supply.raw").write_bytes((CASES / "ngspice_supply.raw").read_bytes())
+    f = _post_ok("supply", tmp_path)
+    assert f["idd_na"] == pytest.approx(15.0, rel=1e-6)
+    assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-6)
+    assert f["istart_na"] == pytest.approx(0.15, rel=1e-6)
+    data = (CASES / "ngspice_supply.raw").read_bytes()
+    (tmp_path / "supply.raw").write_bytes(data[: len(data) // 2])
+    _post_refused("supply", tmp_path, "truncated")
+
+
+@pytest.mark.parametrize("bench,fname", [("supply", "supply.raw"), ("startup", "startup.raw"),
+                                         ("psrr", "psrr.raw")])
+def test_never_started_refused(tmp_path, bench, fname):
+    v = normal_run(0.003, t_end=40e-3, dt=10e-6, idd=0.3e-9)
+    if bench == "psrr":
+        v["vdd"] = v["vdd"] + np.where(v["time"] > 5e-3, 10e-3 * np.sin(2 * np.pi * 100 * (v["time"] - 5e-3)), 0)
+    write_raw(tmp_path / fname, v)
+    _post_refused(bench, tmp_path, "did not start")
+
+
+# -------------------------------------------------------------------------------------- line
+@pytest.mark.parametrize("swap", [False, True])
+def test_line_known_answer(tmp_path, swap):
+    lo = normal_run(0.647, vdd=1.40)
+    hi = normal_run(0.649, vdd=1.95)
+    if swap:                       # the files hold each other's supply: same magnitude
+        lo, hi = hi, lo
+    write_raw(tmp_path / "line_1v40.raw", lo)
+    write_raw(tmp_path / "line_1v95.raw", hi)
+    f = _post_ok("line", tmp_path)
+    assert f["lr_pct_per_v"] == pytest.approx(2e-3 / (0.55 * 0.648) * 100, rel=1e-6)
+    for n in TRIO:
+        assert f"{n}_1v40" in f and f"{n}_1v95" in f
+
+
+# -------------------------------------------------------------------------------------- psrr
+def _psrr_run(amp_vdd=10e-3, amp_vref=0.1e-3, t_sine=5e-3, t_end=45.5e-3, tsine_vector=False,
+              drift=0.0):
+    v = normal_run(0.648, t_end=t_end, dt=10e-6, drift_v_per_s=drift)
+    t = v["time"]
+    on = t >= t_sine
+    w = 2 * np.pi * 100
+    v["vdd"] = v["vdd"] + np.where(on, amp_vdd * np.sin(w * (t - t_sine)), 0)
+    v["vref"] = v["vref"] + np.where(on, amp_vref * np.sin(w * (t - t_sine) + 0.4), 0)
+    if tsine_vector:
+        v["tsine"] = np.full_like(t, t_sine)
+    return v
+
+
+@pytest.mark.parametrize("tsine_vector", [False, True])
+def test_psrr_known_answer(tmp_path, tsine_vector):
+    write_raw(tmp_path / "psrr.raw", _psrr_run(tsine_vector=tsine_vector))
+    f = _post_ok("psrr", tmp_path)
+    assert f["psrr_db"] == pytest.approx(40.0, abs=0.05)
+    assert f["vdd_ripple_uv"] == pytest.approx(10000, rel=2e-3)
+    assert f["vref_ripple_uv"] == pytest.approx(100, rel=5e-3)
+    assert f["fit_start_ms"] == pytest.approx(15.0, abs=0.02)       # one period after the start
+    assert f["fit_periods"] == 3
+
+
+def test_psrr_poor_rejection(tmp_path):
+    # 25 dB: the VREF ripple is 0.56 mV; the guard's drift test must not refuse it
+    amp = 10e-3 / 10 ** (25 / 20)
+    write_raw(tmp_path / "psrr.raw", _psrr_run(amp_vref=amp))
+    f = _post_ok("psrr", tmp_path)
+    assert f["psrr_db"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_psrr_no_sine(tmp_path):
+    write_raw(tmp_path / "psrr.raw", _psrr_run(amp_vdd=0.0))
+    _post_refused("psrr", tmp_path, "no sine")
+
+
+def test_psrr_drifting_refused(tmp_path):
+    write_raw(tmp_path / "psrr.raw", _psrr_run(drift=2.0))
+    _post_refused("psrr", tmp_path, "still moves")
+
+
+# ----------------------------------------------------------------------------------- startup
+def _startup(tau, t_end=20e-3, drift=0.0, vfinal=0.648):
+    t = np.linspace(0, t_end, 20001)
+    vref = vfinal * (1 - np.exp(-t / tau)) + drift * t
+    return {"time": t, "vref": vref, "vdd": np.minimum(t / 10e-6, 1) * 1.8,
+            "idd": np.full_like(t, 15e-9), "istart": np.full_like(t, -0.2e-9)}
+
+
+def test_startup_known_answer(tmp_path):
+    write_raw(tmp_path / "startup.raw", _startup(0.3e-3))
+    f = _post_ok("startup", tmp_path)
+    assert f["settle_ms"] == pytest.approx(0.3 * math.log(100), rel=1e-3)
+    assert f["istart_na"] == pytest.approx(0.2, rel=1e-6)           # magnitude
+    assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-9)
+
+
+def test_startup_late_refused(tmp_path):
+    # 3 ms time constant: 3.6 % short at 10 ms, settled enough at 20 ms to pass the guard
+    write_raw(tmp_path / "startup.raw", _startup(3e-3))
+    _post_refused("startup", tmp_path, "VREF at 10 ms")
+
+
+def test_startup_drifting_refused(tmp_path):
+    write_raw(tmp_path / "startup.raw", _startup(0.3e-3, drift=1.5))
+    _post_refused("startup", tmp_path, "still moves")

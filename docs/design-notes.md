@@ -1,0 +1,108 @@
+# Design notes
+
+## Measurement
+
+- ngspice writes a vector made by `let vref = ...` into a raw file as `v(vref)` (a current as
+  `i(idd)`, a vector without a type under its plain name). A reader keyed on the plain names
+  found none of them. Fix: the raw reader also files each `v(NAME)` and `i(NAME)` under `NAME`
+  when that is unambiguous.
+- In a deck's `.control` block `>` is output redirection: `let code4 = v(c4) > 0.9` stored the
+  analog voltage and wrote a file named `0.9`. Fix: compare with `gt` (or threshold in measure/,
+  which reads logic vectors as high above half of vdd at the same sample).
+- A settling time taken as "the end of the run" for a waveform still outside its band at the end
+  could pass on a short run. Fix: settle_time returns infinity there and post refuses the run.
+- The R8 drift test (0.65 mV over the final 0.5 ms) read the PSRR run's own ripple as drift: at
+  the 25 dB limit the 100 Hz VREF ripple is 0.56 mV, up to 0.18 mV over 0.5 ms, more for a worse
+  design, so a poor PSRR would have been refused instead of measured. Fix: on the psrr bench the
+  drift test reads VREF with the fitted ripple removed.
+- The supply bench's row figure idd_na (mean over the last 1 ms of 6 ms) and the every-bench
+  idd_na (mean over the final 0.5 ms) share one name. Fix: the supply bench prints the 1 ms mean
+  under that name.
+- Entering test mode, the trim nets move from the pins' code to 0 bit by bit and can pass through
+  16 for a few nanoseconds, which a plain "first change to 16" took for the first trial. Fix:
+  changes within 5 us are one change, judged by the code they end at.
+- Codes held too briefly on the codes bench bias every step with no sign of it. Fix: the bench
+  prints code_unsettled_max_mv, the largest difference between the last two tenths of a code's
+  hold.
+
+## Comparator and logic
+
+- Comparator, first cut (stage-2 pfet W=1 L=1 from X into an nfet sink): the input-referred trip sat
+  at -1.1 to -1.3 mV at every corner, with no mismatch. Cause: stage 2 tripped with X 150 mV above
+  the stage-1 balance point (its VSG at the sink current was not the load's), and stage 1's gain is
+  only about 140. Making the stage-2 pfet weaker to match needed W=0.42 L=16, whose gate slowed X
+  to 30 us. Fix: the sink copies a replica of the stage-2 pfet (1/4 of its W/L, gate on the mirror
+  node D), so stage 2 trips where X = D at every corner; the trip came to 0.15 to 0.40 mV over the
+  three corners (comp bench).
+- Comparator decision time, first cut: 42 us for 1 mV after 10 mV the other way. Cause: X swung
+  nearly rail to rail (up to VDD - 35 mV, down to the pair's triode edge) and a 1 mV overdrive
+  gives only gm*1 mV, about 0.5 nA, to bring it back. Fix: two anti-parallel low-Vt nfets between X
+  and D clamp X within about a threshold of D (they carry nothing at the trip point, X = D), a
+  small stage-2 gate (W=0.42 L=8) and a x12 tail: 14 to 18 us over corners and 30 mismatch samples.
+- Comparator bench: the figures of the first transient vanished after the second `tran` (the new
+  plot became current, `$&name` found nothing). Fix: echo the first run's figures before the second.
+- Logic: `check -assert` after `dfflibmap` reported every flip-flop output as undriven. Cause: the
+  Liberty cells were unknown to Yosys, so it had no pin directions. Fix: `read_liberty -lib` of the
+  same Liberty before synthesis (mk/logic.mk).
+- Logic smoke bench: the first target (code 21 = 10101) and pin word (00101) read the same in
+  either bit order, so they could not show the order of d_cosim's vectors. Fix: code 22 and pins
+  00110, which differ when reversed.
+
+## PTAT stages
+
+- Stage bench, temperature: `option temp=T` followed by `reset` ran at the netlist's 27 C again
+  (reset reloads the deck with its `.temp`), so the slope came out as if no temperature had changed.
+  Fix: `reset` first, then `option temp=T`, then the analysis; the bench prints the slopes, and a
+  zero would show it.
+- Sizing on one L with slices 3 um wide: steps of exactly 3.24 mV at tt, 27 C, but 2.79 to 3.03 mV
+  at ss, 0 C (8 % uneven) and a trend within each stage at 0 and 70 C. Cause: the kit's W-dependent
+  terms (1/W terms of the binned model, the corner Vth shift that scales with 7/W) make a narrow
+  slice weaker or stronger than the wide fixed part away from tt, 27 C. Fix: every stage device at
+  least 7 um wide (one W bin): steps 3.20 to 3.25 mV at ss and ff, 27 C.
+- With one L for upper and lower devices, each stage's dV had a 0 K intercept of 15 to 25 mV
+  (68 mV in all, stage bench, tt), which would put V0 some 70 mV above 0.648 V and the TC near
+  350 ppm/C after trim. Cause: not the ln law (its m is 1.04 to 1.09) but the model's Vth
+  temperature terms, which differ with L. Fix: lower stacks of longer L (7.8, 7.8, 7.5 um) than the
+  upper devices (3 um): 18 mV in all (9.1, 7.4, 1.6 mV); longer L gained little more.
+- Plain nfet_01v8 switches (W=1 L=0.15) with the source at 0.75 V (stage 3, code 31, cold) drop
+  3 mV at 0.3 nA at ss, 0 C, 1.4 V: the slice loses 13 %. Fix: nfet_01v8_lvt W=1 L=0.15, 0.26 mV.
+- The TSRCH slice sized by W/L alone gave h = 2.5 mV, not 1.62: the long-L slice carries more
+  per square than the L=3 device it sits across. Fix: L set from the bench's h (two of W=7.2
+  L=11.9 in series): h = 1.59 to 1.61 mV over all codes at tt, 27 C.
+
+## Bias and ctat
+
+- Bias, first cut: the resistor-free loop with the self-cascode's diode device (NG) tied to VSS
+  and its triode device (NR) sharing its gate. In weak inversion that pair fixes VR whatever the
+  current, so the loop had no defined point: 4 to 9 pA and 150 %/V of line sensitivity (dc sweep,
+  tt, 27 C). Cause: both devices of the "resistor" in weak inversion at nanoamps. Fix: NG's source
+  on R (the self-cascode MOSFET of the current reference literature), K = 6: 0.75 nA, broken-loop
+  sweep with a single crossing, loop gain 0.70 (loop bench).
+- Bias, plain W=1 L=20 pfet mirror: 50 %/V line sensitivity of IB. Cause: DIBL of the copies whose
+  drains move with VDD against the diode-connected reference. Fix: every pfet a self-cascode
+  composite (W=1 L=20 under W=2 L=1) and a cascode on NK's drain: 0.4 to 0.7 %/V over corners.
+- A 1.5-unit stage source drawn as one pfet W=1.5 L=20 carried 0.98 units, so the ctat sink and
+  the stage sources differed by 0.38 nA and VCTAT/VD read 0.518. Cause: W=1.5 falls in another
+  model bin than W=1. Fix: every copy is a whole number of identical unit instances (stage 3 takes
+  two units; the sink 4 units).
+- Halving pair as composites with a W=40 L=0.15 drain device: VCTAT/VD = 0.532. Cause: the kit's
+  L=0.15 nfet has a higher threshold than L=1, so the "cascode" device was the weaker one (internal
+  node 9 mV) and the upper half's 1.3 V of extra drain voltage moved its current 2.4x. Fix: drain
+  devices 3 x W=50 L=1 over a W=30 L=1 source device: 0.9 mV of VGS for the 1.3 V (ratio
+  0.5017 to 0.5046 over corners and 0 to 70 C).
+- nfet W=0.42 L=20 stops every transient at ss ("timestep too small; initial timepoint"), at any
+  circuit. Fix: W=0.5 for the long stacks (counts scaled by 0.5/0.42).
+- The kit's p-well/n-diffusion diode, placed as a stand-in for the upper half's p-well to deep
+  n-well junction, stopped the transient at the ramp ("timestep too small"). It is left out; the
+  junction comes with the extraction.
+- Start-up, first cut: a pfet injecting into NB could not start the loop: the cascode on NK has
+  its gate on G, which stays at 0 until the mirror runs. Fix: pull PB down instead.
+- Start-up released by an NB mirror discharging its timing node let go 50 us after the ramp, with
+  the loop still at 7 % of its current, and the loop then crept up from weak inversion for 5 ms
+  (G carries 5 pF of stack gates). Fix: a detector, a copy of NR on G, releases the injection only
+  once G is near its final value: IB within 12 % at 0.5 ms, 1 % at 2 ms (tt, 27 C).
+- A pull-up on that timing node from a PB copy latched the start-up on (G at 1.76 V, 570 nA):
+  pulling PB down also raised the pull-up's own current above the detector's. Fix: no pull-up; the
+  branch acts once per supply ramp and then sits at VGS = 0 (residue 0.02 pA at tt, 27 C).
+- Device probes (@m...[id]) vanished after `reset` in the benches that run several transients.
+  Cause: reset drops the save list. Fix: the save line follows each reset.
