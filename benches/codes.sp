@@ -1,8 +1,8 @@
 * codes: the search, then all 32 codes from the pins (one transient).
 * TEST is high from 2 ms to 6 ms (the search ends near 5.1 ms at 10 kHz, 3.6 ms at 20 kHz; VREF in
 * test mode then settles at the found code); the bias recovers from leaving test mode for 0.7 ms
-* at code 0, then from 7 ms the pins step through codes 0..31, 0.3 ms each (code 0 from 6 ms,
-* code 31 held 0.6 ms). Figures (measure.post codes): code_found, code_best, search_error_codes,
+* at code 0, then from 7 ms the pins step through codes 0..31, 1 ms each (code 0 from 6 ms,
+* code 31 to the end at 39 ms). Figures (measure.post codes): code_found, code_best, search_error_codes,
 * step_max_mv, step_min_mv, step_max_pct, step_min_pct, window_pct, monotonic, h_mv,
 * decision_err_max_mv (VREF at each decision against its settled value), vref_code0_v,
 * vref_code31_v, final VREF, IDD, start-up current.
@@ -39,12 +39,20 @@ XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 * tester: TEST through 1 kOhm, 2 ms to 6 ms
 VTE TESTS 0 PWL(0 0 2m 0 2.00002m {vdd} 6m {vdd} 6.00002m 0)
 RTE TESTS TEST 1k
-* tester: TRIM_PIN steps through 0..31 from 7 ms, 0.3 ms a code, through 1 kOhm
-VP0 P0 0 PULSE(0 {vdd} 7.3m 20n 20n 0.3m 0.6m)
-VP1 P1 0 PULSE(0 {vdd} 7.6m 20n 20n 0.6m 1.2m)
-VP2 P2 0 PULSE(0 {vdd} 8.2m 20n 20n 1.2m 2.4m)
-VP3 P3 0 PULSE(0 {vdd} 9.4m 20n 20n 2.4m 4.8m)
-VP4 P4 0 PULSE(0 {vdd} 11.8m 20n 20n 4.8m 9.6m)
+* tester: TRIM_PIN steps through 0..31 from 7 ms, 1 ms a code (VREF settles with a time constant
+* near 0.2 ms at tt, 27 C), through 1 kOhm; code 31 from 38 ms is held to the end (each bit high
+* after 38 ms), so the final 1 ms is one code
+VR0 R0 0 PULSE(0 1 8m 20n 20n 1m 2m)
+VR1 R1 0 PULSE(0 1 9m 20n 20n 2m 4m)
+VR2 R2 0 PULSE(0 1 11m 20n 20n 4m 8m)
+VR3 R3 0 PULSE(0 1 15m 20n 20n 8m 16m)
+VR4 R4 0 PULSE(0 1 23m 20n 20n 16m 32m)
+VHOLD HOLD 0 PWL(0 0 38m 0 38.00002m 1)
+BP0 P0 0 V = {vdd}*max(v(R0), v(HOLD))
+BP1 P1 0 V = {vdd}*max(v(R1), v(HOLD))
+BP2 P2 0 V = {vdd}*max(v(R2), v(HOLD))
+BP3 P3 0 V = {vdd}*max(v(R3), v(HOLD))
+BP4 P4 0 V = {vdd}*max(v(R4), v(HOLD))
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k
 RP2 P2 TP2 1k
@@ -53,7 +61,7 @@ RP0 P0 TP0 1k
 
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 1u 16.9m uic
+tran 1u 39m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

@@ -1,6 +1,7 @@
 * line: VREF at VDD = 1.4 V and 1.95 V, each its own supply ramp from 0 V, code 16 from the pins,
-* test mode off. Figures (measure.post line): lr_pct_per_v, and final VREF, IDD, start-up current
-* of each run.
+* test mode off. One run a supply, each a fresh ngspice (benches/steps.py sets vsup; d_cosim can't
+* be reset). Figures (measure.post line): lr_pct_per_v, and final VREF, IDD, start-up current of
+* each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include cells/partrim_core.spice
@@ -18,11 +19,11 @@ RTG VTGS VTGT 10k
 CTG VTGT 0 10p
 * TRIM_PIN at a fixed code {code} (0..31) from the board, through 1 kOhm; TEST low; the tester's
 * clock is gone, so CLK is held by its on-chip pull-down (1 TOhm of board leakage keeps it a node)
-BP4 P4 0 V = {floor(code/16)%2}*v(VDD)
-BP3 P3 0 V = {floor(code/8)%2}*v(VDD)
-BP2 P2 0 V = {floor(code/4)%2}*v(VDD)
-BP1 P1 0 V = {floor(code/2)%2}*v(VDD)
-BP0 P0 0 V = {code%2}*v(VDD)
+BP4 P4 0 V = ({floor(code/16)-2*floor(code/(2*16))})*v(VDD)
+BP3 P3 0 V = ({floor(code/8)-2*floor(code/(2*8))})*v(VDD)
+BP2 P2 0 V = ({floor(code/4)-2*floor(code/(2*4))})*v(VDD)
+BP1 P1 0 V = ({floor(code/2)-2*floor(code/(2*2))})*v(VDD)
+BP0 P0 0 V = ({code-2*floor(code/2)})*v(VDD)
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k
 RP2 P2 TP2 1k
@@ -39,8 +40,6 @@ XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
 .control
-alterparam vsup=1.4
-reset
 save v(vref) v(vdd) i(vdd) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
 tran 2u 3m uic
 let vref = v(vref)
@@ -48,15 +47,6 @@ let vdd = v(vdd)
 let idd = -i(vdd)
 let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
 set filetype=binary
-write line_1v40.raw vref vdd idd istart
-alterparam vsup=1.95
-reset
-save v(vref) v(vdd) i(vdd) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 2u 3m uic
-let vref = v(vref)
-let vdd = v(vdd)
-let idd = -i(vdd)
-let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-write line_1v95.raw vref vdd idd istart
+write step.raw vref vdd idd istart
 .endc
 .end

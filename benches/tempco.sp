@@ -1,7 +1,9 @@
 * tempco: the search at 27 C and 1.8 V (the tester latches CODE onto the pins and drops TEST), then
 * with that code from the pins and test mode off, 0 to 70 C in 10 C steps at the corner's supply,
-* each temperature its own supply ramp from 0 V. Figures (measure.post tempco): tc_ppm (box method),
-* code_found, vref_ref_v, VREF at each temperature, final VREF, IDD, start-up current of each run.
+* each temperature its own supply ramp from 0 V. One run a step, each a fresh ngspice
+* (benches/steps.py sets srch, b4..b0 and the temperature; d_cosim can't be reset). Figures
+* (measure.post tempco): tc_ppm (box method), code_found, vref_ref_v, VREF at each temperature, and
+* final VREF, IDD, start-up current of each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include cells/partrim_core.spice
@@ -56,26 +58,31 @@ AOUT [DTEST Q4 Q3 Q2 Q1 Q0] [TESTS P4 P3 P2 P1 P0] tdac
 .model tdac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=20n t_fall=20n)
 RTE TESTS TEST 1k
 * after the search the board holds the found code on the pins
-BP4 PB4 0 V = v(P4) + {b4}*v(VDD)
+BP4 PB4 0 V = v(P4) + ({b4})*v(VDD)
 RP4 PB4 TP4 1k
 * after the search the board holds the found code on the pins
-BP3 PB3 0 V = v(P3) + {b3}*v(VDD)
+BP3 PB3 0 V = v(P3) + ({b3})*v(VDD)
 RP3 PB3 TP3 1k
 * after the search the board holds the found code on the pins
-BP2 PB2 0 V = v(P2) + {b2}*v(VDD)
+BP2 PB2 0 V = v(P2) + ({b2})*v(VDD)
 RP2 PB2 TP2 1k
 * after the search the board holds the found code on the pins
-BP1 PB1 0 V = v(P1) + {b1}*v(VDD)
+BP1 PB1 0 V = v(P1) + ({b1})*v(VDD)
 RP1 PB1 TP1 1k
 * after the search the board holds the found code on the pins
-BP0 PB0 0 V = v(P0) + {b0}*v(VDD)
+BP0 PB0 0 V = v(P0) + ({b0})*v(VDD)
 RP0 PB0 TP0 1k
 
+.csparam srch={srch}
 .control
-reset
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-option temp=27
-tran 1u 6m uic
+* the search: 2 ms of start-up, 30 clocks, 100 us to TEST's fall, then 1.9 ms in normal mode;
+* each temperature: 3 ms from the ramp
+if srch > 0.5
+  tran 1u 7m uic
+else
+  tran 2u 3m uic
+end
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)
@@ -93,38 +100,6 @@ let pin2 = v(tp2)
 let pin1 = v(tp1)
 let pin0 = v(tp0)
 set filetype=binary
-write tempco_search.raw vref vdd idd istart test done code4 code3 code2 code1 code0 pin4 pin3 pin2 pin1 pin0
-meas tran f4 find v(tp4) at=5.95m
-meas tran f3 find v(tp3) at=5.95m
-meas tran f2 find v(tp2) at=5.95m
-meas tran f1 find v(tp1) at=5.95m
-meas tran f0 find v(tp0) at=5.95m
-let k4 = f4 gt 0.9
-let k3 = f3 gt 0.9
-let k2 = f2 gt 0.9
-let k1 = f1 gt 0.9
-let k0 = f0 gt 0.9
-alterparam srch=0
-alterparam b4=$&k4
-alterparam b3=$&k3
-alterparam b2=$&k2
-alterparam b1=$&k1
-alterparam b0=$&k0
-foreach tc 000 010 020 030 040 050 060 070
-  reset
-  save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-  option temp=$tc
-  tran 2u 3m uic
-  let vref = v(vref)
-  let vdd = v(vdd)
-  let idd = -i(vdd)
-  let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-  let pin4 = v(tp4)
-  let pin3 = v(tp3)
-  let pin2 = v(tp2)
-  let pin1 = v(tp1)
-  let pin0 = v(tp0)
-  write tempco_T$tc.raw vref vdd idd istart pin4 pin3 pin2 pin1 pin0
-end
+write step.raw vref vdd idd istart test done code4 code3 code2 code1 code0 pin4 pin3 pin2 pin1 pin0
 .endc
 .end

@@ -67,7 +67,7 @@ XMSW6 S6 T6 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 XMU1S7 G1 G1 S7 VSS sky130_fd_pr__nfet_01v8 W=19.6 L=3 nf=1 ad=5.684 as=5.684 pd=39.78 ps=39.78 $ slice 7
 XMSW7 S7 T7 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 7: gate T7
 XMU1S8 G1 G1 S8 VSS sky130_fd_pr__nfet_01v8 W=22.02 L=3 nf=1 ad=6.386 as=6.386 pd=44.62 ps=44.62 $ slice 8
-XMSW8 S8 T8 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 8: gate H1 (= T8)
+XMSW8 S8 H1 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 8: gate H1 (slice 8 on for code >= 8)
 XMU1S9 G1 G1 S9 VSS sky130_fd_pr__nfet_01v8 W=24.71 L=3 nf=1 ad=7.166 as=7.166 pd=50 ps=50 $ slice 9
 XMSW9 S9 T9 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 9: gate T9
 XMU1S10 G1 G1 S10 VSS sky130_fd_pr__nfet_01v8 W=27.76 L=3 nf=1 ad=8.05 as=8.05 pd=56.1 ps=56.1 $ slice 10
@@ -93,7 +93,7 @@ XMSW14 S14 T14 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.2
 XMU2S15 G2 G2 S15 VSS sky130_fd_pr__nfet_01v8 W=12.83 L=3 nf=1 ad=3.721 as=3.721 pd=26.24 ps=26.24 $ slice 15
 XMSW15 S15 T15 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 15: gate T15
 XMU2S16 G2 G2 S16 VSS sky130_fd_pr__nfet_01v8 W=14.41 L=3 nf=1 ad=4.179 as=4.179 pd=29.4 ps=29.4 $ slice 16
-XMSW16 S16 T16 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 16: gate TRIM4 (= T16)
+XMSW16 S16 TRIM4 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 16: gate TRIM4 (code >= 16)
 XMU2S17 G2 G2 S17 VSS sky130_fd_pr__nfet_01v8 W=16.17 L=3 nf=1 ad=4.689 as=4.689 pd=32.92 ps=32.92 $ slice 17
 XMSW17 S17 T17 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 17: gate T17
 XMU2S18 G2 G2 S18 VSS sky130_fd_pr__nfet_01v8 W=18.16 L=3 nf=1 ad=5.266 as=5.266 pd=36.9 ps=36.9 $ slice 18
@@ -119,7 +119,7 @@ XMSW22 S22 T22 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0
 XMU3S23 G3 G3 S23 VSS sky130_fd_pr__nfet_01v8 W=12.19 L=3 nf=1 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ slice 23
 XMSW23 S23 T23 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 23: gate T23
 XMU3S24 G3 G3 S24 VSS sky130_fd_pr__nfet_01v8 W=13.67 L=3 nf=1 ad=3.964 as=3.964 pd=27.92 ps=27.92 $ slice 24
-XMSW24 S24 T24 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 24: gate H3 (= T24)
+XMSW24 S24 H3 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 24: gate H3 (code >= 24)
 XMU3S25 G3 G3 S25 VSS sky130_fd_pr__nfet_01v8 W=15.32 L=3 nf=1 ad=4.443 as=4.443 pd=31.22 ps=31.22 $ slice 25
 XMSW25 S25 T25 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 25: gate T25
 XMU3S26 G3 G3 S26 VSS sky130_fd_pr__nfet_01v8 W=17.18 L=3 nf=1 ad=4.982 as=4.982 pd=34.94 ps=34.94 $ slice 26

@@ -106,3 +106,32 @@
   branch acts once per supply ramp and then sits at VGS = 0 (residue 0.02 pA at tt, 27 C).
 - Device probes (@m...[id]) vanished after `reset` in the benches that run several transients.
   Cause: reset drops the save list. Fix: the save line follows each reset.
+
+## Whole circuit at typical
+
+- Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
+  which no decoder output drives (the decoder's outputs for those slices are H1, TRIM4 and H3
+  themselves). The lines had been typed in from model/ptat_sizing.py's own fixture, where every
+  slice gate is a source T1..T31. Codes 7 and 8 (15 and 16, 23 and 24) gave the same VREF, the
+  step after each was 3.5 mV and the window 7.44 % (stage bench, tt, 27 C, printed code by code).
+  Fix: the three switches' gates on H1, TRIM4 and H3.
+- Bench pins from B-sources written `V = {expr}*v(VDD)` with expr = floor(code/16) -
+  2*floor(code/32): the braces are pasted into the expression without parentheses, so the
+  source computed floor(...) - 2*floor(...)*v(VDD), and TRIM_PIN4 sat at 1.0 V. The logic's
+  input mux at mid-rail drew 360 nA in the supply bench (found by giving each kit cell its own
+  supply source). Fix: `V = ({expr})*v(VDD)`.
+- d_cosim's Icarus runs once per ngspice process: after `reset` the next transient printed "This
+  VVP simulation has already run and can not be reused" and ran with no logic inputs or outputs.
+  The line and tempco benches (a transient per supply, per temperature) came out wrong that way.
+  Fix: benches/steps.py runs such a bench's deck once per step, each a fresh ngspice with the same
+  header and netlist (so the same mismatch sample), then measures the raw files.
+- Codes bench, first cut: the pin pulses fell back to code 0 in the run's last 0.3 ms, and the
+  final-window guard refused the run (82 mV of drift). Fix: every pin bit held high from the last
+  code to the end.
+- VREF settles with a time constant near 0.2 ms at tt, 27 C (a b4 trial rises 47 mV; 29, 19,
+  11, 6 mV short at 0.1 ms intervals): the upper devices and lower stacks of each stage put some
+  pF of gate on nodes fed by 0.75 to 1.5 nA. Holding each code 0.3 ms on the codes bench gave
+  steps of 0.27 to 3.75 mV; the codes are held 1 ms each now. The search's four clocks a decision
+  (0.4 ms at 10 kHz) leave the b4 decision 4.6 mV short of its settled value (row
+  decision_settling, 0.3 mV). Open, attempt 1 of 3 (listed in signoff/pending): the next
+  attempt weighs more clocks a decision against faster stages (current or L).
