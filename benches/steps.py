@@ -23,7 +23,7 @@ import re
 import subprocess
 import sys
 
-ROOT = os.getcwd()
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import post  # noqa: E402  (the project's root is on the path only from here)
@@ -49,6 +49,11 @@ def _env(name):
     return value
 
 
+def log_errors(text):
+    """The lines of an ngspice log that void its run."""
+    return [ln.strip() for ln in text.split("\n") if ERRORS.search(ln)]
+
+
 def deck_body(path, params):
     """The deck without its title, `.include` paths made absolute, and `params` set in its
     `.param` lines (each name must be found there)."""
@@ -72,15 +77,20 @@ def deck_body(path, params):
     return "\n".join(out)
 
 
+def with_temp(text, temp_c, where="header"):
+    """`text` with its one `.temp` line set to temp_c."""
+    text, n = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp_c}", text)
+    if n != 1:
+        raise StepError(f"{where}: {n} .temp lines, expected one")
+    return text
+
+
 def header_text(temp_c=None):
     """signoff's header for this run; with temp_c, its `.temp` replaced."""
-    with open(_env("SIGNOFF_HEADER")) as f:
+    path = _env("SIGNOFF_HEADER")
+    with open(path) as f:
         text = f.read()
-    if temp_c is not None:
-        text, n = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temp_c}", text)
-        if n != 1:
-            raise StepError(f"{_env('SIGNOFF_HEADER')}: {n} .temp lines, expected one")
-    return text
+    return text if temp_c is None else with_temp(text, temp_c, path)
 
 
 def run_step(bench, name, params, temp_c=None):
@@ -108,7 +118,7 @@ def run_step(bench, name, params, temp_c=None):
                               stdout=f, stderr=subprocess.STDOUT, check=False)
     with open(log) as f:
         text = f.read()
-    bad = [ln.strip() for ln in text.split("\n") if ERRORS.search(ln)]
+    bad = log_errors(text)
     if bad or done.returncode != 0:
         why = "; ".join(bad[:3]) or f"exit code {done.returncode}"
         raise StepError(f"step {name}: ngspice failed: {why} (see {log})")

@@ -2,10 +2,11 @@
 //
 // TEST low: the search is held in reset (asynchronously), TRIM follows TRIM_PIN, TSRCH = 0,
 // CODE = 0, DONE = 0. TEST high: the reset is released by a two-flop synchroniser on CLK
-// (CLK itself is never gated), then TSRCH = 1 and TRIM is the search register. The search waits
-// 8 clocks for the comparator and VREF to settle, then decides b4 down to b0: it sets the trial
-// bit, waits four clocks, and at the fourth rising edge samples CMP (1: VREF - h above VTGT, so
-// the bit is cleared) and sets the next trial bit on that same edge. DONE rises on the edge that
+// (CLK itself is never gated), then TSRCH = 1 and TRIM is the search register. The register
+// leaves reset holding b4's trial (code 16), so the largest step of the search (from the pins'
+// code to 16) settles during the 8 clocks of wait, with the comparator. Then it decides b4 down to
+// b0: four clocks after the trial bit is set, at the rising edge, it samples CMP (1: VREF - h
+// above VTGT, so the bit is cleared) and sets the next trial bit on that same edge. DONE rises on the edge that
 // decides b0; CODE takes the result on that edge; both hold while TEST is high.
 // 2 (synchroniser) + 8 (wait) + 5 x 4 (decisions) = 30 clocks from TEST's rise.
 // The rounding is analog: TSRCH lowers VREF by half a step while the search runs, so a plain
@@ -51,7 +52,7 @@ module partrim_sar (
             wcnt    <= 3'd0;
             sub     <= 2'd0;
             ptr     <= 5'd0;
-            sar     <= 5'd0;
+            sar     <= 5'b10000;   // b4's trial, settling through the wait
             code_q  <= 5'd0;
             done_q  <= 1'b0;
         end else if (waiting) begin
