@@ -1,6 +1,6 @@
 * trim: the whole reference at its pins, trimming itself (one transient).
 * VDD ramps from 0 V; TEST rises at 2 ms; the search runs to DONE; the tester latches CODE onto
-* TRIM_PIN at DONE's rise and drops TEST 100 us later; VREF then settles in normal mode (to 7 ms).
+* TRIM_PIN 10 us after DONE rises and drops TEST 100 us later; VREF then settles in normal mode (to 7 ms).
 * Figures (measure.post trim): vref_trimmed_v, code_found, done_ms, vref_final_v, idd_na, istart_na.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
@@ -29,7 +29,7 @@ XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
-* ---- the tester (bench only): latches CODE at DONE's rise, drops TEST 100 us later
+* ---- the tester (bench only): latches CODE 10 us after DONE rises, drops TEST 100 us later
 VST STS 0 PWL(0 0 2m 0 2.001m 1)
 ASTART [STS] [DSTART] tadc1
 .model tadc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
@@ -39,13 +39,16 @@ AONE DONE_ONE tpu
 .model tpu d_pullup
 AZERO DZERO tpd
 .model tpd d_pulldown
-AL4 DC4 DDONE DZERO DZERO Q4 NQ4 tff
-AL3 DC3 DDONE DZERO DZERO Q3 NQ3 tff
-AL2 DC2 DDONE DZERO DZERO Q2 NQ2 tff
-AL1 DC1 DDONE DZERO DZERO Q1 NQ1 tff
-AL0 DC0 DDONE DZERO DZERO Q0 NQ0 tff
-AGOT DONE_ONE DDONE DZERO DZERO QGOT NQGOT tff
+AL4 DC4 DSTROBE DZERO DZERO Q4 NQ4 tff
+AL3 DC3 DSTROBE DZERO DZERO Q3 NQ3 tff
+AL2 DC2 DSTROBE DZERO DZERO Q2 NQ2 tff
+AL1 DC1 DSTROBE DZERO DZERO Q1 NQ1 tff
+AL0 DC0 DSTROBE DZERO DZERO Q0 NQ0 tff
+AGOT DONE_ONE DSTROBE DZERO DZERO QGOT NQGOT tff
 .model tff d_dff(clk_delay=1n set_delay=1n reset_delay=1n)
+* the tester strobes CODE 10 us after DONE rises (CODE and DONE change on the same clock edge)
+ASTB DDONE DSTROBE tstb
+.model tstb d_buffer(rise_delay=10u fall_delay=1n)
 ADLY QGOT QGOTD tdly
 .model tdly d_buffer(rise_delay=100u fall_delay=1n)
 ANOT QGOTD NGOTD tinv

@@ -1,7 +1,7 @@
 * partrim_bias: self-biased subthreshold current source with its start-up branch.
 *
 *   PB  gate of the pfet mirror: a unit source (pfet W=1 L=20 + pfet W=2 L=1 on its drain, same gate)
-*       carries IB ~ 0.9 nA at tt, 27 C.   NB  gate of the nfet mirror: a unit nfet W=1 L=16 sinks IB/2.
+*       carries IB ~ 0.75 nA at tt, 27 C (loop bench). NB  gate of the nfet mirror: a unit nfet W=1 L=16 sinks IB/2.
 *
 * Core: a weak-inversion pair NA (1 unit) / NK (6 units) sets VR = VT ln 6 across the self-cascode
 * NR/NG (moderate inversion, common gate G, NG's source on R): the self-cascode turns that PTAT

@@ -131,7 +131,11 @@
 - VREF settles with a time constant near 0.2 ms at tt, 27 C (a b4 trial rises 47 mV; 29, 19,
   11, 6 mV short at 0.1 ms intervals): the upper devices and lower stacks of each stage put some
   pF of gate on nodes fed by 0.75 to 1.5 nA. Holding each code 0.3 ms on the codes bench gave
-  steps of 0.27 to 3.75 mV; the codes are held 1 ms each now. The search's four clocks a decision
-  (0.4 ms at 10 kHz) leave the b4 decision 4.6 mV short of its settled value (row
-  decision_settling, 0.3 mV). Open, attempt 1 of 3 (listed in signoff/pending): the next
-  attempt weighs more clocks a decision against faster stages (current or L).
+  steps of 0.27 to 3.75 mV; the codes are held 1 ms each now (steps 3.17 to 3.31 mV).
+- Decision settling (row decision_settling, 0.3 mV), attempt 1: four clocks a decision (0.4 ms
+  at 10 kHz) left the b4 decision 3.7 mV short of its settled value, 14.4 mV at 20 kHz (codes
+  bench, tt). Attempt 2: the search register leaves reset holding b4's trial, so the 47 mV step
+  settles through the 8 clocks of wait: 1.1 mV at 10 kHz (now the b3 decision), 3.9 mV at
+  20 kHz. Still open and listed in signoff/pending; the search still finds the best code at both
+  clocks. The third attempt must make VREF faster (stage current against its gate area, shorter
+  L where V0 allows) or give each decision more clocks.
