@@ -22,7 +22,7 @@ kit: build/kit/hd_cells.spice
 
 # the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na)
 sim: kit logic
-	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80
+	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80 --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

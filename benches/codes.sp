@@ -61,7 +61,7 @@ RP0 P0 TP0 1k
 
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 1u 39m uic
+tran 10u 39m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

@@ -17,13 +17,14 @@ XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 VTG VTGS 0 0.648
 RTG VTGS VTGT 10k
 CTG VTGT 0 10p
-* TRIM_PIN at a fixed code {code} (0..31) from the board, through 1 kOhm; TEST low; the tester's
+* TRIM_PIN at a fixed code {code} (0..31) from the board, whose own supply is up before VDD
+* ramps (no pin crosses the logic's threshold on a slow ramp), through 1 kOhm; TEST low; the tester's
 * clock is gone, so CLK is held by its on-chip pull-down (1 TOhm of board leakage keeps it a node)
-BP4 P4 0 V = ({floor(code/16)-2*floor(code/(2*16))})*v(VDD)
-BP3 P3 0 V = ({floor(code/8)-2*floor(code/(2*8))})*v(VDD)
-BP2 P2 0 V = ({floor(code/4)-2*floor(code/(2*4))})*v(VDD)
-BP1 P1 0 V = ({floor(code/2)-2*floor(code/(2*2))})*v(VDD)
-BP0 P0 0 V = ({code-2*floor(code/2)})*v(VDD)
+VP4 P4 0 {(floor(code/16)-2*floor(code/(2*16)))*vdd}
+VP3 P3 0 {(floor(code/8)-2*floor(code/(2*8)))*vdd}
+VP2 P2 0 {(floor(code/4)-2*floor(code/(2*4)))*vdd}
+VP1 P1 0 {(floor(code/2)-2*floor(code/(2*2)))*vdd}
+VP0 P0 0 {(code-2*floor(code/2))*vdd}
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k
 RP2 P2 TP2 1k
@@ -41,7 +42,7 @@ XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
 .control
 save v(vref) v(vdd) i(vdd) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 2u 3m uic
+tran 10u 3m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

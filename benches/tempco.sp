@@ -60,20 +60,20 @@ AAND [DSTART NGOTD] DTEST tand
 AOUT [DTEST Q4 Q3 Q2 Q1 Q0] [TESTS P4 P3 P2 P1 P0] tdac
 .model tdac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=20n t_fall=20n)
 RTE TESTS TEST 1k
-* after the search the board holds the found code on the pins
-BP4 PB4 0 V = v(P4) + ({b4})*v(VDD)
+* after the search the board holds the found code on the pins (its own supply, up before VDD)
+BP4 PB4 0 V = v(P4) + {b4*vdd}
 RP4 PB4 TP4 1k
-* after the search the board holds the found code on the pins
-BP3 PB3 0 V = v(P3) + ({b3})*v(VDD)
+* after the search the board holds the found code on the pins (its own supply, up before VDD)
+BP3 PB3 0 V = v(P3) + {b3*vdd}
 RP3 PB3 TP3 1k
-* after the search the board holds the found code on the pins
-BP2 PB2 0 V = v(P2) + ({b2})*v(VDD)
+* after the search the board holds the found code on the pins (its own supply, up before VDD)
+BP2 PB2 0 V = v(P2) + {b2*vdd}
 RP2 PB2 TP2 1k
-* after the search the board holds the found code on the pins
-BP1 PB1 0 V = v(P1) + ({b1})*v(VDD)
+* after the search the board holds the found code on the pins (its own supply, up before VDD)
+BP1 PB1 0 V = v(P1) + {b1*vdd}
 RP1 PB1 TP1 1k
-* after the search the board holds the found code on the pins
-BP0 PB0 0 V = v(P0) + ({b0})*v(VDD)
+* after the search the board holds the found code on the pins (its own supply, up before VDD)
+BP0 PB0 0 V = v(P0) + {b0*vdd}
 RP0 PB0 TP0 1k
 
 .csparam srch={srch}
@@ -82,9 +82,9 @@ save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v
 * the search: 2 ms of start-up, 30 clocks, 100 us to TEST's fall, then 1.9 ms in normal mode;
 * each temperature: 3 ms from the ramp
 if srch > 0.5
-  tran 1u 7m uic
+  tran 10u 7m uic
 else
-  tran 2u 3m uic
+  tran 10u 3m uic
 end
 let vref = v(vref)
 let vdd = v(vdd)

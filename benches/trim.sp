@@ -66,7 +66,7 @@ RP0 P0 TP0 1k
 
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 1u 7m uic
+tran 10u 7m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

@@ -14,9 +14,12 @@ keep b4 wrongly and end more than 1 % away (rounding, 2.7 mV of offset and the s
 to 7.7 mV against 6.48 mV).
 
 Held. The search waits four clocks a decision (200 us at 20 kHz, 400 us at 10 kHz): 8 clocks of
-wait, 20 of decisions, 30 in all with reset release. The codes bench runs at 10 kHz (row
+wait, 20 of decisions, 30 in all with the reset release, and the register leaves reset holding
+b4's trial, so the largest step settles through the wait. The codes bench runs at 10 kHz (row
 search_error, and decision_settling, VREF at each decision against its settled value) and again
-at 20 kHz (the project's row search_error_20khz).
+at 20 kHz (the project's row search_error_20khz): the search finds the best code at both clocks
+at every corner. VREF turned out slower than the case assumed (a time constant near 0.2 ms), so
+a decision is still up to 2.3 mV from its settled value; decision_settling stays open and listed.
 
 2. The halving pair took the diode's current at the fast corner
 ---------------------------------------------------------------
@@ -27,8 +30,10 @@ changed with corner, moving V0 by about 18 mV a unit of exponent.
 
 Held. The upper halving device's drain goes to VDD (gate on VD), so the pair draws nothing from VD
 and the diode takes the whole feed at every corner; the pair is budgeted on its own (1.4 nA at
-tt, 27 C) with long drain devices. Shown by the ctat bench's rows halving_ratio, pair_margin and
-zero_tc_level.
+tt, 27 C), each half with drain devices of its own (three W=50 L=1) that take the upper half's
+extra drain voltage. Shown by the ctat bench's rows at every corner: halving_ratio (largest
+|VCTAT/VD - 0.5| 0.0079), pair_margin (at least 22 times the sink's residual) and zero_tc_level
+(V0 0.6446 to 0.6488 V).
 
 3. Carry steps at b3 and b4 were differences of slices
 ------------------------------------------------------
@@ -38,5 +43,8 @@ slice and eight others in other stages, so a few percent of mismatch in one slic
 step 0.74 % wide, at mid-scale where nominal parts trim.
 
 Held. All five bits are decoded into 31 thermometer slices (11, 10 and 10 over the three stages,
-geometric in size), so each code adds exactly one slice and every step is one slice. The largest
-step is printed by the codes bench (row trim_step) and by the stage bench over mismatch samples.
+geometric in size), so each code adds exactly one slice and every step is one slice. The codes
+bench prints the whole circuit's largest step at every corner (row trim_step), and the stage
+bench the ptat block's largest step over 10 mismatch samples (row trim_step_mismatch): 3.31 to
+3.39 mV against 3.24 mV, so one slice's mismatch still widens its step past 0.5 %; both rows
+stay open and listed.

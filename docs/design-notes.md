@@ -139,3 +139,17 @@
   20 kHz. Still open and listed in signoff/pending; the search still finds the best code at both
   clocks. The third attempt must make VREF faster (stage current against its gate area, shorter
   L where V0 allows) or give each decision more clocks.
+- Trim bench over mismatch, first run: in 9 of 30 samples the tester's latch took CODE as 0 and
+  post refused the run (TRIM_PIN held 0, not the found code). Cause: the logic sets CODE and DONE
+  on the same clock edge, and the tester model clocked its latches on DONE's rise itself, so a
+  CODE bit rising a few ns after DONE was missed. Fix: the tester strobes CODE 10 us after DONE
+  rises (as a tester reads a result after its flag): 30 of 30 samples trimmed at tt.
+- Start-up at ff, 70 C, 1 ms ramp: "time reversal ... in Icarus Shim VPI" voided the run. A pin
+  tied to VDD crossed the logic's input threshold on the slow ramp, and ngspice backed up its
+  analog step past the event that Icarus had already taken; a longer bridge delay (100 ns) or
+  d_cosim delay (1 us) moved the event but not the backing up. Fix: the board holds TRIM_PIN at
+  its code from its own supply, up before VDD ramps (line, psrr, startup, supply and the tempco
+  temperature runs), so no logic input crosses on a slow ramp.
+- The trim bench took 73 s alone at tt (budget 60 s). Its print step of 1 us also capped
+  ngspice's time step; with 10 us the run takes 55 s and the figures agree within 0.01 mV
+  (0.649203 against 0.649206 V). The other transient benches print at 10 us too.
