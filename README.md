@@ -31,52 +31,51 @@ met or not built yet stands in [signoff/pending](signoff/pending).
 
 Every figure is from the schematic (transistors with junction areas and estimated wire loads, the
 search in d_cosim); none comes from the model, which is not built yet, and no layout is drawn yet.
-Runs: **[F]** `signoff run signoff/partrim.toml` of 2026-12-25, started 06:12 UTC (42 min on
-8 cores); **[S]** `signoff sim signoff/partrim.toml BENCH --corner NAME` of the same day after the
-last bench changes (start-up pins held by the board, 10 us print step). Corners: tt_27C_1v80,
-ss_0C_1v40, ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row has
-samples. Rows marked *own* are the project's own (signoff/partrim.toml); the others are the
-specification's locked rows.
+Run **C**: `.ci/run` on a clean clone (CI=true, empty HOME), that is `make check` with
+`signoff run signoff/partrim.toml`, 2026-12-25 from 07:19 UTC, 31 min on 8 cores, verdict
+SIGNOFF OPEN. Run **S**: `signoff sim signoff/partrim.toml BENCH --corner NAME` of the same day,
+one bench at one corner. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over the
+three, or over every mismatch sample where a row has samples. Rows marked *own* are the project's
+own (signoff/partrim.toml); the others are the specification's locked rows.
 
 | row | limit | typical | worst | run | status |
 |---|---|---|---|---|---|
-| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | 0.64921 V | | F | met |
-| function_corners | 0.648 V ± 1 % | 0.64921 V | 0.64654 V (ss) | F | met |
-| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | | 0.64475 to 0.65002 V (90 runs) | F | met |
-| search_error | ≤ 1 code | 0 | 0 | F | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | 60.9 | 80.7 (ss) | F | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | 60.9 | 80.7 (ss) | F | missed, listed |
-| supply_current, test mode off, logic as kit cells | ≤ 40 nA | 9.61 nA | (tt only) | F | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | 0.098 | 0.102 (ff) | F | met |
-| psrr_100hz, loaded | ≥ 25 dB | 53.3 | 49.6 (ss) | F | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | 1.44 ms | 1.88 ms (ss, 1 ms ramp, 0 C) | F, S | met |
-| bias_loop_gain | ≤ 0.9 | 0.704 | 0.716 (ss) | F | met |
+| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | 0.64920 V | | C | met |
+| function_corners | 0.648 V ± 1 % | 0.64920 V | 0.64653 V (ss) | C | met |
+| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | | 0.64475 to 0.65002 V (90 runs) | C | met |
+| search_error | ≤ 1 code | 0 | 0 | C | met |
+| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | 60.9 | 80.7 (ss) | C | met |
+| tempco_stretch (stretch) | ≤ 60 ppm/C | 60.9 | 80.7 (ss) | C | missed, listed |
+| supply_current, test mode off, logic as kit cells | ≤ 40 nA | 9.61 nA | (tt only) | C | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | 0.098 | 0.102 (ff) | C | met |
+| psrr_100hz, loaded | ≥ 25 dB | 53.3 | 49.6 (ss) | C | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | 1.44 ms | 1.88 ms (ss, 1 ms ramp, 0 C) | C | met |
+| bias_loop_gain | ≤ 0.9 | 0.704 | 0.716 (ss) | C | met |
 | untrimmed_spread (stretch, model) | ≤ 3 % | | | | not built |
 | model_agreement | ≤ 2 mV | | | | not built, listed |
 | logic_bench, logic_reset | 0 failures | | | | not built, listed |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | not built, listed |
-| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | 0.0046 | 0.0079 (ss) | F | met |
-| *own* pair_margin, pair current over the sink's residual | ≥ 10 | 33.1 | 22.4 (ss) | F | met |
-| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | 0.6463 V | 0.6446 V (ff) | F | met |
-| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | F, S | met |
-| *own* trim_step, whole circuit | ≤ 0.5 % | 0.510 % | 0.513 % (ss) | F | missed, listed |
-| *own* trim_step_mismatch, ptat block, 10 samples | ≤ 3.24 mV | | 3.389 mV | S | missed, listed |
-| *own* trim_window | ≥ 8 % | 8.004 % | 7.975 % (ss) | F | missed, listed |
-| *own* trim_monotonic | 1 | 1 | 1 | F | met |
-| *own* decision_settling, VREF at each decision | ≤ 0.3 mV | 1.11 mV | 2.27 mV (ss) | F | missed, listed |
-| *own* search_error_20khz | ≤ 1 code | 0 | 0 | F | met |
-| *own* comp_offset, 30 samples | ≤ 2.7 mV | | 1.38 mV | F | met |
-| *own* comp_on_current | ≤ 100 nA | 64.5 nA | 83.8 nA (ss) | F | met |
-| *own* comp_off_current | ≤ 0.5 nA | 0.022 nA | 0.062 nA (ff) | F | met |
-| *own* comp_decision, 1 mV overdrive | ≤ 20 us | 16.7 us | 17.9 us (ff) | F | met |
+| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | 0.0046 | 0.0079 (ss) | C | met |
+| *own* pair_margin, pair current over the sink's residual | ≥ 10 | 33.1 | 22.4 (ss) | C | met |
+| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | 0.6463 V | 0.6446 V (ff) | C | met |
+| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | C | met |
+| *own* trim_step, whole circuit | ≤ 0.5 % | 0.510 % | 0.513 % (ss) | C | missed, listed |
+| *own* trim_step_mismatch, ptat block, 10 samples | ≤ 3.24 mV | | 3.389 mV | C | missed, listed |
+| *own* trim_window | ≥ 8 % | 8.004 % | 7.975 % (ss) | C | missed, listed |
+| *own* trim_monotonic | 1 | 1 | 1 | C | met |
+| *own* decision_settling, VREF at each decision | ≤ 0.3 mV | 1.11 mV | 2.27 mV (ss) | C | missed, listed |
+| *own* search_error_20khz | ≤ 1 code | 0 | 0 | C | met |
+| *own* comp_offset, 30 samples | ≤ 2.7 mV | | 1.38 mV | C | met |
+| *own* comp_on_current | ≤ 100 nA | 64.5 nA | 83.8 nA (ss) | C | met |
+| *own* comp_off_current | ≤ 0.5 nA | 0.022 nA | 0.062 nA (ff) | C | met |
+| *own* comp_decision, 1 mV overdrive | ≤ 20 us | 16.7 us | 17.9 us (ff) | C | met |
 
 V0, the 0 K intercept of VREF (code 16, from its 0 to 70 C slope, ctat bench): **0.6463 V at
 typical**, 0.6446 to 0.6488 V over the corners, against the central budget of 0.648 V ± 8 mV.
-The trimmed code at typical is 16; VREF's steps are 3.17 to 3.31 mV (codes bench, tt).
+The trimmed code at typical is 16; VREF's steps are 3.17 to 3.31 mV (codes bench, tt, run C).
 
-The verdict of that run was SIGNOFF FAIL: the start-up row at ff, 70 C, 1 ms ramp was voided by a
-d_cosim error (design notes, "Whole circuit at typical"), since mended (run S). Everything else
-that failed is on the pending list, so the verdict expected of `make check` now is SIGNOFF OPEN.
+Run C ended SIGNOFF OPEN: function_typical and every row above marked met hold, and everything
+that failed (the rows marked listed and the parts not built) is on the pending list.
 
 ## Pins
 
@@ -111,27 +110,26 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run): the mean over the run F, where up
-to eight runs shared the 8 cores (so more than a run alone), and for two benches a run alone at
-tt_27C_1v80 (S). F was made with a 1 us print step in trim, codes, tempco, line and startup, which
-also capped ngspice's time step; with 10 us the trim bench went from 73 s to 56 s alone.
+Seconds of one run of each bench (one ngspice thread a run): the mean over run C, where up to
+eight runs shared the 8 cores (so more than a run alone), and for three benches a run alone at
+tt_27C_1v80 (S).
 
-| bench | runs in F | mean in F, s | alone, s (S) | budget, s |
+| bench | runs in C | mean in C, s | alone, s (S) | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 134 | 56 | 60 |
-| codes (two clocks) | 6 | 305 | | 90 |
-| tempco (9 transients) | 3 | 590 | 508 | 240 |
-| supply | 1 | 287 | | 120 |
-| line (2 transients) | 3 | 116 | | 60 |
-| psrr | 3 | 61 | | 120 |
-| startup | 12 | 143 | | 60 |
-| loop | 3 | 10 | | 30 |
-| ctat (block) | 3 | 86 | | |
+| trim | 93 | 86 | 56 | 60 |
+| codes (10 and 20 kHz) | 6 | 171 | | 90 |
+| tempco (9 transients in one command) | 3 | 578 | 508 | 240 |
+| supply (logic as kit cells) | 1 | 299 | | 120 |
+| line (2 transients in one command) | 3 | 86 | | 60 |
+| psrr | 3 | 58 | | 120 |
+| startup | 12 | 107 | | 60 |
+| loop | 3 | 10 | 13 | 30 |
+| ctat (block) | 3 | 85 | | |
+| stage (block, 10 samples at tt) | 10 | 77 | | |
 | comp (block) | 33 | 2 | | |
-| stage (block; 10 samples in CI) | | | 89 (one sample, S, cores shared) | |
 
-The whole run F took 2548 s (42 min) on 8 cores, over the 25 minutes planned: the long poles
-are the 90 trim runs and tempco's nine transients in one command.
+The whole `signoff run` took 1838 s (31 min) in run C, over the 25 minutes planned: the long
+poles are the 90 trim runs and tempco's nine transients in one command (listed as plan_ci_time).
 
 ## Where things are
 
