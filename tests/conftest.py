@@ -4,7 +4,10 @@ the logic's contract: 2 + 8 clocks, then 4 clocks a decision)."""
 
 import os
 import pathlib
+import shutil
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -12,6 +15,26 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+_RAW_DIR = []
+
+
+def raw_case(name):
+    """A raw file that ngspice writes from tests/cases/rawcases.sp. The deck runs once a test session,
+    in a temporary folder; a failed run or a missing file raises (a test that can't get its input
+    fails)."""
+    if not _RAW_DIR:
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="partrim_rawcases_"))
+        shutil.copy(CASES / "rawcases.sp", folder)
+        res = subprocess.run(["ngspice", "-b", "rawcases.sp"], cwd=folder, capture_output=True,
+                             text=True, check=False)
+        if res.returncode != 0:
+            raise RuntimeError(f"ngspice on tests/cases/rawcases.sp failed:\n{res.stdout}{res.stderr}")
+        _RAW_DIR.append(folder)
+    path = _RAW_DIR[0] / name
+    if not path.is_file():
+        raise FileNotFoundError(f"ngspice wrote no {name} from tests/cases/rawcases.sp")
+    return path
 
 
 def write_raw(path, vectors, fmt="binary", plotname="Transient Analysis"):

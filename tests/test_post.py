@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, figures_of, normal_run, run_post, sar_run, vcode_linear, write_raw
+from conftest import raw_case, figures_of, normal_run, run_post, sar_run, vcode_linear, write_raw
 
 TRIO = ("vref_final_v", "idd_na", "istart_na")
 
@@ -211,13 +211,13 @@ def test_supply_known_answer(tmp_path):
 
 
 def test_supply_from_ngspice(tmp_path):
-    # a raw file that ngspice wrote (tests/cases/rawcases.sp): 15 nA, VREF 0.648 V, istart 1 %
-    (tmp_path / "supply.raw").write_bytes((CASES / "ngspice_supply.raw").read_bytes())
+    # a raw file that ngspice writes from tests/cases/rawcases.sp: 15 nA, VREF 0.648 V, istart 1 %
+    (tmp_path / "supply.raw").write_bytes((raw_case("ngspice_supply.raw")).read_bytes())
     f = _post_ok("supply", tmp_path)
     assert f["idd_na"] == pytest.approx(15.0, rel=1e-6)
     assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-6)
     assert f["istart_na"] == pytest.approx(0.15, rel=1e-6)
-    data = (CASES / "ngspice_supply.raw").read_bytes()
+    data = (raw_case("ngspice_supply.raw")).read_bytes()
     (tmp_path / "supply.raw").write_bytes(data[: len(data) // 2])
     _post_refused("supply", tmp_path, "truncated")
 

@@ -1,5 +1,5 @@
-"""The raw-file reader against files that ngspice wrote (tests/cases, made by make_cases.py from
-rawcases.sp: an RC low pass, R = 1 kOhm, C = 1 nF), and against truncated, empty and garbled
+"""The raw-file reader against files that ngspice writes from tests/cases/rawcases.sp (run once a
+session by conftest.raw_case: an RC low pass, R = 1 kOhm, C = 1 nF), and against truncated, empty and garbled
 copies, which must fail."""
 
 import math
@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, write_raw
+from conftest import raw_case, write_raw
 from measure.raw import RawError, read_plot, read_raw
 
 TAU = 1e-6          # R*C of the case deck
@@ -15,7 +15,7 @@ TAU = 1e-6          # R*C of the case deck
 
 @pytest.mark.parametrize("name", ["rc_tran_bin.raw", "rc_tran_ascii.raw"])
 def test_transient_known_answer(name):
-    (p,) = read_raw(CASES / name)
+    (p,) = read_raw(raw_case(name))
     assert p.plotname == "Transient Analysis"
     assert p.names == ["time", "v(vref)", "v(vdd)", "i(idd)"]
     t, vref, vdd, idd = p["time"], p["vref"], p["vdd"], p["idd"]
@@ -33,7 +33,7 @@ def test_transient_known_answer(name):
 
 def test_binary_and_ascii_agree():
     for a, b in [("rc_tran_bin.raw", "rc_tran_ascii.raw"), ("rc_ac_bin.raw", "rc_ac_ascii.raw")]:
-        (pa,), (pb,) = read_raw(CASES / a), read_raw(CASES / b)
+        (pa,), (pb,) = read_raw(raw_case(a)), read_raw(raw_case(b))
         assert pa.names == pb.names
         for n in pa.names:
             assert np.allclose(pa[n], pb[n], rtol=1e-13, atol=1e-18)
@@ -41,7 +41,7 @@ def test_binary_and_ascii_agree():
 
 @pytest.mark.parametrize("name", ["rc_ac_bin.raw", "rc_ac_ascii.raw"])
 def test_complex_known_answer(name):
-    (p,) = read_raw(CASES / name)
+    (p,) = read_raw(raw_case(name))
     assert p.flags == "complex"
     f = p["frequency"]
     assert f.dtype == float and f[0] == pytest.approx(1e3) and f[-1] == pytest.approx(1e7)
@@ -56,13 +56,13 @@ def test_complex_known_answer(name):
 
 @pytest.mark.parametrize("name", ["two_plots_bin.raw", "two_plots_ascii.raw"])
 def test_several_plots(name):
-    plots = read_raw(CASES / name)
+    plots = read_raw(raw_case(name))
     assert [p.plotname for p in plots] == ["Transient Analysis", "AC Analysis"]
-    (tran,) = read_raw(CASES / "rc_tran_bin.raw")
+    (tran,) = read_raw(raw_case("rc_tran_bin.raw"))
     assert np.allclose(plots[0]["vref"], tran["vref"], rtol=1e-13, atol=1e-18)
     assert np.iscomplexobj(plots[1]["b"]) and len(plots[1]["frequency"]) == 21
     # read_plot picks the one plot with a time vector
-    p = read_plot(CASES / name, need=("vref", "vdd"))
+    p = read_plot(raw_case(name), need=("vref", "vdd"))
     assert p.plotname == "Transient Analysis"
 
 
@@ -77,7 +77,7 @@ def test_writer_round_trip(tmp_path):
 
 # ------------------------------------------------------------------------------- must fail
 def _cut(tmp_path, name, nbytes):
-    data = (CASES / name).read_bytes()
+    data = (raw_case(name)).read_bytes()
     out = tmp_path / ("cut_" + name)
     out.write_bytes(data[:nbytes])
     return out
@@ -86,9 +86,9 @@ def _cut(tmp_path, name, nbytes):
 @pytest.mark.parametrize("name", ["rc_tran_bin.raw", "rc_ac_bin.raw"])
 @pytest.mark.parametrize("drop", [1, 8, 100, None])
 def test_truncated_binary_fails(tmp_path, name, drop):
-    data = (CASES / name).read_bytes()
+    data = (raw_case(name)).read_bytes()
     if drop is None:            # cut at a whole point: the header still counts more points
-        (p,) = read_raw(CASES / name)
+        (p,) = read_raw(raw_case(name))
         per = 8 * len(p.names) * (2 if p.flags == "complex" else 1)
         drop = 3 * per
     out = _cut(tmp_path, name, len(data) - drop)
@@ -100,7 +100,7 @@ def test_truncated_binary_fails(tmp_path, name, drop):
 @pytest.mark.parametrize("name", ["rc_tran_ascii.raw", "rc_ac_ascii.raw"])
 @pytest.mark.parametrize("where", ["mid_number", "whole_point", "half"])
 def test_truncated_ascii_fails(tmp_path, name, where):
-    data = (CASES / name).read_bytes()
+    data = (raw_case(name)).read_bytes()
     if where == "mid_number":
         n = len(data) - 7
     elif where == "whole_point":
@@ -114,7 +114,7 @@ def test_truncated_ascii_fails(tmp_path, name, where):
 
 
 def test_truncated_second_plot_fails(tmp_path):
-    data = (CASES / "two_plots_bin.raw").read_bytes()
+    data = (raw_case("two_plots_bin.raw")).read_bytes()
     out = _cut(tmp_path, "two_plots_bin.raw", len(data) - 16)
     with pytest.raises(RawError, match="plot 2: truncated"):
         read_raw(out)
@@ -132,7 +132,7 @@ def test_empty_file_fails(tmp_path):
 
 
 def _edit(tmp_path, name, old, new):
-    data = (CASES / name).read_bytes()
+    data = (raw_case(name)).read_bytes()
     assert old in data
     out = tmp_path / ("edit_" + name)
     out.write_bytes(data.replace(old, new, 1))
@@ -163,7 +163,7 @@ def test_garbled_header_fails(tmp_path, old, new, msg):
 
 
 def test_garbled_ascii_values_fail(tmp_path):
-    data = (CASES / "rc_tran_ascii.raw").read_bytes()
+    data = (raw_case("rc_tran_ascii.raw")).read_bytes()
     k = data.index(b"Values:") + 200
     out = tmp_path / "g.raw"
     out.write_bytes(data[:k] + b"x" + data[k + 1:])
@@ -173,9 +173,9 @@ def test_garbled_ascii_values_fail(tmp_path):
 
 def test_read_plot_missing_vector_fails():
     with pytest.raises(RawError, match="missing: istart"):
-        read_plot(CASES / "rc_tran_bin.raw", need=("vref", "istart"))
+        read_plot(raw_case("rc_tran_bin.raw"), need=("vref", "istart"))
 
 
 def test_read_plot_without_time_fails():
     with pytest.raises(RawError, match="no plot has a 'time' vector"):
-        read_plot(CASES / "rc_ac_bin.raw")
+        read_plot(raw_case("rc_ac_bin.raw"))

@@ -1,5 +1,5 @@
-* Raw-file cases for the reader's tests (tests/test_raw.py). make_cases.py runs this deck with
-* ngspice in tests/cases and the raw files beside it are its output; rerun it to regenerate them.
+* Raw-file cases for the reader's tests (tests/test_raw.py, tests/test_post.py). The tests run this
+* deck with ngspice once a session in a temporary folder (conftest.raw_case); its output is not kept.
 * An RC low pass, R = 1 kOhm, C = 1 nF (tau = 1 us), driven by a 1 V step (1 ns edge) and by an
 * AC source of 1 V: vref = v(b), vdd = v(a), idd = the source's current (= (vdd - vref)/R).
 * ngspice_supply.raw: a stand-in run for the supply bench's post, 6 ms: VDD ramps to 1.8 V in
