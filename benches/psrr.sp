@@ -20,10 +20,10 @@ CTG VTGT 0 10p
 * TRIM_PIN at a fixed code {code} (0..31) from the board, whose own supply is up before VDD
 * ramps (no pin crosses the logic's threshold on a slow ramp), through 1 kOhm; TEST low; the tester's
 * clock is gone, so CLK is held by its on-chip pull-down (1 TOhm of board leakage keeps it a node)
-VP4 P4 0 {(floor(code/16)-2*floor(code/(2*16)))*vdd}
-VP3 P3 0 {(floor(code/8)-2*floor(code/(2*8)))*vdd}
-VP2 P2 0 {(floor(code/4)-2*floor(code/(2*4)))*vdd}
-VP1 P1 0 {(floor(code/2)-2*floor(code/(2*2)))*vdd}
+VP4 P4 0 {(floor(code/16)-2*floor(code/32))*vdd}
+VP3 P3 0 {(floor(code/8)-2*floor(code/16))*vdd}
+VP2 P2 0 {(floor(code/4)-2*floor(code/8))*vdd}
+VP1 P1 0 {(floor(code/2)-2*floor(code/4))*vdd}
 VP0 P0 0 {(code-2*floor(code/2))*vdd}
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k

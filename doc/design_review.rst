@@ -3,7 +3,9 @@ Design review: cases held against the plan
 
 Cases from a second review of the plan (architecture and specification, read without
 simulation) that held, each with what the design does about it and the run or row that shows it.
-The project's review table of findings R1 to R10 is in the docs folder ("Review table").
+The project's review table of findings R1 to R10 is in the docs folder ("Review table"). Figures
+are from the clean-clone CI run of 2026-12-25 07:19 UTC (run C of the README) unless another run
+is named.
 
 1. Decisions at the 20 kHz clock came before VREF settled
 ---------------------------------------------------------
@@ -18,7 +20,7 @@ wait, 20 of decisions, 30 in all with the reset release, and the register leaves
 b4's trial, so the largest step settles through the wait. The codes bench runs at 10 kHz (row
 search_error, and decision_settling, VREF at each decision against its settled value) and again
 at 20 kHz (the project's row search_error_20khz): the search finds the best code at both clocks
-at every corner. VREF turned out slower than the case assumed (a time constant near 0.2 ms), so
+at every corner. VREF turned out slower than the case assumed (a time constant near 0.2 ms in the codes bench at tt, `signoff sim`), so
 a decision is still up to 2.3 mV from its settled value; decision_settling stays open and listed.
 
 2. The halving pair took the diode's current at the fast corner
@@ -30,7 +32,7 @@ changed with corner, moving V0 by about 18 mV a unit of exponent.
 
 Held. The upper halving device's drain goes to VDD (gate on VD), so the pair draws nothing from VD
 and the diode takes the whole feed at every corner; the pair is budgeted on its own (1.4 nA at
-tt, 27 C), each half with drain devices of its own (three W=50 L=1) that take the upper half's
+tt, 27 C, `signoff sim` of the ctat bench), each half with drain devices of its own (three W=50 L=1) that take the upper half's
 extra drain voltage. Shown by the ctat bench's rows at every corner: halving_ratio (largest
 |VCTAT/VD - 0.5| 0.0079), pair_margin (at least 22 times the sink's residual) and zero_tc_level
 (V0 0.6446 to 0.6488 V).

@@ -1,5 +1,11 @@
 # Design notes
 
+Each design failure met on the way, with its cause and fix. Figures are from the schematic, from
+`signoff sim signoff/partrim.toml BENCH --corner NAME` of the bench and corner named beside them
+(or from a copy of that bench's deck run directly in ngspice, where a note says so), run while designing;
+figures of the whole configuration name the clean-clone CI run of 2026-12-25 07:19 UTC (run C of
+the README).
+
 ## Measurement
 
 - ngspice writes a vector made by `let vref = ...` into a raw file as `v(vref)` (a current as
@@ -118,8 +124,8 @@
 - Bench pins from B-sources written `V = {expr}*v(VDD)` with expr = floor(code/16) -
   2*floor(code/32): the braces are pasted into the expression without parentheses, so the
   source computed floor(...) - 2*floor(...)*v(VDD), and TRIM_PIN4 sat at 1.0 V. The logic's
-  input mux at mid-rail drew 360 nA in the supply bench (found by giving each kit cell its own
-  supply source). Fix: `V = ({expr})*v(VDD)`.
+  input mux at mid-rail drew 360 nA in the supply bench (found in a copy of that bench's deck, run directly in ngspice with each kit
+  cell on its own supply source). Fix: `V = ({expr})*v(VDD)`.
 - d_cosim's Icarus runs once per ngspice process: after `reset` the next transient printed "This
   VVP simulation has already run and can not be reused" and ran with no logic inputs or outputs.
   The line and tempco benches (a transient per supply, per temperature) came out wrong that way.
