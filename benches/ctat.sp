@@ -6,6 +6,7 @@
 * vd_t027_v, vctat_slope_uvk, v0_ctat_v, v0_vref_v, vref_t027_v, ipair_na, residual_na,
 * pair_over_residual, idd_na (all at 27 C where not named).
 .include build/kit/hd_cells.spice
+.include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 XDUT VDD 0 T4 T3 T2 T1 T0 TS VREF PB partrim_core
 VDD VDD 0 PWL(0 0 10u {vdd})

@@ -7,6 +7,7 @@
 * The .op is checked against a settled transient of the closed cell (partrim_bias).
 * Figures: gain (magnitude at 1 Hz), phase_deg, ib_op_na, ib_tran_na, op_vs_tran_pct.
 .param ginj=1
+.include $ROOT/cells/partrim_bias.spice
 VDD VDD 0 {vdd}
 XOPEN VDD 0 PB PBM NB partrim_bias_loop
 LDC PB PBM 1T

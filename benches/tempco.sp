@@ -6,6 +6,7 @@
 * final VREF, IDD, start-up current of each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .param fclk=10k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0
