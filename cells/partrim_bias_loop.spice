@@ -103,11 +103,4 @@ XMD19 d18 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd
 * so a kick does not reach the slow G node (5 pF of stack gates) and take milliseconds to die.
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; ~0.5 pF
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10   ; ~0.2 pF
-* estimated wire loads
-CWPB PB VSS 5f
-CWNB NB VSS 3f
-CWG G VSS 4f
-CWR R VSS 3f
-CWCB CB VSS 1f
-CWT T VSS 1f
 .ends partrim_bias_loop
