@@ -42,7 +42,4 @@ XS5 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.
 XS6 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS7 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads
-CWVD VD VSS 3f
-CWVC VCTAT VSS 5f
 .ends partrim_ctat

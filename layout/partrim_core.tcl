@@ -16,6 +16,32 @@ set devtab {
   bias.MS    nfet_01v8 0.5  20  2
   bias.MD    nfet_01v8 0.5  20  19
   bias.CT    cap_mim_m3_1 7  7  1
+  ctat.H     nfet_01v8 30   1   2
+  ctat.HC    nfet_01v8 50   1   6
+  ctat.F     pfet_01v8 1    20  2
+  ctat.FC    pfet_01v8 2    1   2
+  ctat.D     pfet_01v8 0.5  0.5 1
+  ctat.S     nfet_01v8 1    16  8
+  ptat.P     pfet_01v8 1    20  4
+  ptat.PC    pfet_01v8 2    1   4
+  ptat.F1    nfet_01v8 26.23 3  3
+  ptat.F2    nfet_01v8 24.08 3  3
+  ptat.F3    nfet_01v8 29.13 3  3
+  ptat.S1-11 nfet_01v8 {9.85 11.04 12.37 13.87 15.57 17.47 19.6 22.02 24.71 27.76 31.18} 3 11
+  ptat.S12-21 nfet_01v8 {9.1 10.2 11.44 12.83 14.41 16.17 18.16 20.4 22.92 25.75} 3 10
+  ptat.S22-31 nfet_01v8 {10.88 12.19 13.67 15.32 17.18 19.28 21.63 24.28 27.25 30.6} 3 10
+  ptat.L1    nfet_01v8 18.72 7.8 2
+  ptat.L2    nfet_01v8 12.87 7.8 2
+  ptat.L3    nfet_01v8 10   7.5 4
+  ptat.MT    nfet_01v8 7.2  11.9 2
+  ptat.SW    nfet_01v8_lvt 1 0.15 32
+  ptat.DUM   nfet_01v8 10   3   6
+}
+# slices: one group each, ptat.S<k>
+foreach {g m w l n} $devtab {
+  if {[regexp {^ptat\.S(\d+)-(\d+)$} $g -> a b]} {
+    for {set k $a} {$k <= $b} {incr k} { lappend devtab ptat.S$k $m [lindex $w [expr {$k-$a}]] $l 1 }
+  }
 }
 proc sz {grp} {
   foreach {g m w l n} $::devtab { if {$g eq $grp} { return [list sky130_fd_pr__$m $w $l] } }
@@ -69,8 +95,8 @@ proc channel {nets} {
   set ::chbot($::row) [expr {$y + $::TRK - 0.16}]
 }
 # strip down to its net's track in the row's channel
-proc drop {name side net} {
-  set x [sx $name $side]; set r [dv $name 5]
+proc drop {name side net {r ""}} {
+  set x [sx $name $side]; if {$r eq ""} { set r [dv $name 5] }
   set y $::T($r,$net)
   p metal1 [expr {$x-0.115}] [expr {$y-0.16}] [expr {$x+0.115}] [expr {[sbot $name]+0.01}]
   v1 $x $y
@@ -124,16 +150,29 @@ proc tracks {} {
 proc spines {} {
   foreach n [array names ::SY] {
     set x $::SP($n); set ys $::SY($n)
-    p metal3 [expr {$x-0.2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+    p metal3 [expr {$x-0.2}] [expr {[tcl::mathfunc::min {*}$ys]-0.4}] [expr {$x+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.4}]
   }
 }
-# substrate or well tap: a strip under the row (li only), to its net's track at the left end
-proc tap {kind net {x -0.8}} {
+# substrate or well tap: a strip under the row (li only) from x to x1, to its net's track at x;
+# col: also a column at x up to the row's top (tall devices)
+proc tap {kind net {x -0.8} {x1 ""} {col 0}} {
+  if {$x1 eq ""} { set x1 $::xend }
   set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set c [expr {$kind eq "p" ? "psc" : "nsc"}]
   set y0 [expr {$::ybot - 0.95}]; set y1 [expr {$::ybot - 0.5}]
-  p $d [expr {$x-0.3}] $y0 $::xend $y1
-  p $c [expr {$x-0.085}] [expr {$y0+0.14}] [expr {$::xend-0.2}] [expr {$y1-0.14}]
-  p li [expr {$x-0.165}] [expr {$y0+0.14}] [expr {$::xend-0.12}] [expr {$y1-0.14}]
+  p $d [expr {$x-0.3}] $y0 $x1 $y1
+  p $c [expr {$x-0.085}] [expr {$y0+0.14}] [expr {$x1-0.2}] [expr {$y1-0.14}]
+  p li [expr {$x-0.165}] [expr {$y0+0.14}] [expr {$x1-0.12}] [expr {$y1-0.14}]
+  foreach xg $::gaps {
+    p $d [expr {$xg-0.3}] $y0 [expr {$xg+0.3}] $::ytop
+    p $c [expr {$xg-0.085}] [expr {$y0+0.14}] [expr {$xg+0.085}] [expr {$::ytop-0.14}]
+    p li [expr {$xg-0.085}] [expr {$y0+0.06}] [expr {$xg+0.085}] [expr {$::ytop-0.06}]
+  }
+  if {$col} {
+    set yt [expr {$::ybot + $col}]
+    p $d [expr {$x-0.3}] $y0 [expr {$x+0.3}] $yt
+    p $c [expr {$x-0.085}] [expr {$y0+0.14}] [expr {$x+0.085}] [expr {$yt-0.14}]
+    p li [expr {$x-0.085}] [expr {$y0+0.06}] [expr {$x+0.085}] [expr {$yt-0.06}]
+  }
   p mcon [expr {$x-0.085}] [expr {$y0+0.14}] [expr {$x+0.085}] [expr {$y1-0.14}]
   set y $::T($::row,$net)
   p metal1 [expr {$x-0.115}] [expr {$y-0.16}] [expr {$x+0.115}] [expr {$y1-0.1}]
@@ -167,31 +206,59 @@ proc pin {net i} {
   label $net c metal3
   port make $i
 }
+# port label on a metal2 pad
+proc pin2 {net i x y} {
+  box [format %.3fum [expr {$x-0.16}]] [format %.3fum [expr {$y-0.16}]] [format %.3fum [expr {$x+0.16}]] [format %.3fum [expr {$y+0.16}]]
+  label $net c metal2
+  port make $i
+}
 proc newcell {name} {
   load $name -force
   array unset ::D; array unset ::T; array unset ::TX; array unset ::SP; array unset ::SY
-  set ::row 0
+  set ::row 0; set ::ycur 0; set ::xend 0; set ::gaps {}
+}
+# centres of a row's devices {name group ...} from x0 ("- g" adds g um and a tap column)
+proc rowpos {devs {x0 0} {gap 0.7}} {
+  set x $x0; set lprev ""; set pos {}; set ::gaps {}; set pend 0
+  foreach {n g} $devs {
+    if {$n eq "-"} { set x [expr {$x + $g}]; continue }
+    if {$n eq "|"} { set x [expr {$x + $g}]; set pend $g; continue }
+    set l [lindex [sz $g] 2]
+    if {$lprev ne ""} { set x [expr {$x + $lprev/2.0 + $l/2.0 + 0.58 + $gap}] } else { set x [expr {$x + $l/2.0 + 0.4}] }
+    if {$pend > 0} { lappend ::gaps [expr {$x - $l/2.0 - 0.29 - ($gap + $pend)/2.0}]; set pend 0 }
+    dict set pos $n $x; set lprev $l
+  }
+  if {$pend > 0} { lappend ::gaps [expr {$x + $lprev/2.0 + 0.29 + ($gap + $pend)/2.0}]; set x [expr {$x + $pend + 0.3}] }
+  if {$lprev ne ""} { set ::xend [expr {$x + $lprev/2.0 + 0.4}] }
+  return $pos
 }
 # a row: {name group ...} left to right from x0, tops aligned, channel of nets under it
 set ycur 0
 proc row {devs nets {x0 0} {gap 0.7}} {
   incr ::row
-  set wmax 0; set lprev ""
-  foreach {n g} $devs { set wmax [expr {max($wmax, [lindex [sz $g] 1])}] }
+  set wmax 0
+  foreach {n g} $devs { if {$n ni {- |}} { set wmax [expr {max($wmax, [lindex [sz $g] 1])}] } }
   set ::ybot [expr {$::ycur + 1.9 + ([llength $nets]-1)*$::TRK}]
-  set ytop [expr {$::ybot + $wmax}]
-  set x $x0
-  foreach {n g} $devs {
-    set l [lindex [sz $g] 2]
-    if {$lprev ne ""} { set x [expr {$x + $lprev/2.0 + $l/2.0 + 0.58 + $gap}] } else { set x [expr {$x + $l/2.0 + 0.4}] }
-    dev $n $g $x $ytop; set lprev $l
-  }
-  if {$lprev ne ""} { set ::xend [expr {$x + $lprev/2.0 + 0.4}] }
+  set ytop [expr {$::ybot + $wmax}]; set ::ytop $ytop
+  set pos [rowpos $devs $x0 $gap]
+  foreach {n g} $devs { if {$n ni {- |}} { dev $n $g [dict get $pos $n] $ytop } }
   channel $nets
   set ::ycur [expr {$ytop + 0.32}]
 }
-proc save {name} {
+# a row with each device at its own centre x: {name group x ...}
+proc rowx {devs nets} {
+  incr ::row
+  set wmax 0
+  foreach {n g x} $devs { set wmax [expr {max($wmax, [lindex [sz $g] 1])}] }
+  set ::ybot [expr {$::ycur + 1.9 + ([llength $nets]-1)*$::TRK}]
+  set ytop [expr {$::ybot + $wmax}]; set ::ytop $ytop; set ::gaps {}
+  foreach {n g x} $devs { dev $n $g $x $ytop }
+  channel $nets
+  set ::ycur [expr {$ytop + 0.32}]
+}
+proc save {name ports} {
   tracks; spines
+  set i 1; foreach n $ports { pin $n $i; incr i }
   select top cell
   file mkdir build/layout
   gds write build/layout/$name.gds
@@ -301,5 +368,154 @@ for {set k 0} {$k < 5} {incr k} {
 }
 mim CT bias.CT 30 [expr {$ycur - 8}] T VDD
 
-set i 1; foreach n {VDD VSS PB PBM NB} { pin $n $i; incr i }
-save partrim_bias_loop
+save partrim_bias_loop {VDD VSS PB PBM NB}
+
+# ================================================================ partrim_ctat
+newcell partrim_ctat
+set i 0
+foreach n {VDD VSS PB NB VD VCTAT} { set SP($n) [expr {-2.0 - $i}]; incr i }
+
+# -- halving pair: two identical halves side by side, each in its own isolated p-well
+#    (one deep n-well, n-well ring and divider at VDD); body tapped at each half's source
+set dx 12.0
+row [list HU ctat.H HUC1 ctat.HC HUC2 ctat.HC HUC3 ctat.HC - [expr {$dx - 4*2.28 + 2.28 - 2.28}] \
+          HL ctat.H HLC1 ctat.HC HLC2 ctat.HC HLC3 ctat.HC] {VD VCTAT XU XL VDD VSS} 2.2
+set yt [dv HUC1 1]; set yd0 0.0; set yd1 [expr {$yt + 2.0}]
+set xd1 [expr {24.3}]
+p dnwell 0 $yd0 $xd1 $yd1
+p nwell -0.4 [expr {$yd0-0.4}] [expr {$xd1+0.4}] [expr {$yd0+1.1}]
+p nwell -0.4 [expr {$yd1-1.1}] [expr {$xd1+0.4}] [expr {$yd1+0.4}]
+p nwell -0.4 [expr {$yd0-0.4}] 1.1 [expr {$yd1+0.4}]
+p nwell [expr {$xd1-1.1}] [expr {$yd0-0.4}] [expr {$xd1+0.4}] [expr {$yd1+0.4}]
+p nwell 11.2 $yd0 12.1 $yd1
+# ring tap (VDD)
+p nsd 0.0 [expr {$yd0+0.05}] $xd1 [expr {$yd0+0.5}]
+p nsc 0.25 [expr {$yd0+0.19}] [expr {$xd1-0.25}] [expr {$yd0+0.36}]
+p li 0.17 [expr {$yd0+0.19}] [expr {$xd1-0.17}] [expr {$yd0+0.36}]
+p mcon 0.25 [expr {$yd0+0.19}] 0.42 [expr {$yd0+0.36}]
+p metal1 0.19 [expr {$yd0+0.13}] 0.48 [expr {$yd0+0.42}]
+p metal1 0.22 [expr {$yd0+0.13}] 0.45 [expr {$T($row,VDD)+0.16}]
+v1 0.335 $T($row,VDD); lappend TX($row,VDD) 0.335
+# bodies: VCTAT (upper half), VSS (lower half)
+tap p VCTAT 1.7 10.9 [expr {$yt - $ybot}]
+tap p VSS [expr {1.7+$dx}] [expr {10.9+$dx}] [expr {$yt - $ybot}]
+foreach {s c1 c2 c3 src mid top g} {HU HUC1 HUC2 HUC3 VCTAT XU VDD VD HL HLC1 HLC2 HLC3 VSS XL VCTAT VCTAT} {
+  joint $s r $c1 l; joint $c2 r $c3 l
+  drop $s l $src; drop $c1 l $mid; drop $c1 r $top; drop $c2 l $top; drop $c3 l $mid; drop $c3 r $top
+}
+bar HU HUC3 VD; bar HL HLC3
+set rh $row
+set ycur [expr {$yd1 + 4.6}]
+
+# -- diode feed (two PB units, composites) and the diode pfet in its own n-well at VSS
+row {F2C ctat.FC F2 ctat.F F1 ctat.F F1C ctat.FC - 3.0 XD ctat.D} {VD VSS VDD PB VCTAT} 0
+gup HL VCTAT $row
+set yp [dv F1 1]
+p nwell -1.2 [expr {$ybot-1.15}] [expr {[dv F1C 0]+1.3}] [expr {$yp+0.6}]
+set xdl [expr {[dv XD 0]-1.0}]
+p nwell [expr {$xdl-0.9}] [expr {$ybot-1.15}] [expr {[dv XD 0]+1.0}] [expr {$yp+0.6}]
+tap n VDD -0.6 [expr {[dv F1C 0]+1.0}]
+tap n VSS $xdl [expr {[dv XD 0]+0.7}]
+joint F2C r F2 l; joint F1 r F1C l
+drop F2C l VD; drop F2 r VDD; drop F1 l VDD; drop F1C r VD
+bar F2C F1C PB
+tie XD; drop XD l VD; drop XD r VD
+
+# -- NB sink: 8 half units, two to a row, at the edge toward the stage sources
+foreach {a b} {S1 S2 S3 S4 S5 S6 S7 S8} {
+  row [list $a ctat.S $b ctat.S] {VSS VCTAT} 0
+  tap p VSS
+  drop $a l VSS; drop $a r VCTAT; drop $b l VCTAT; drop $b r VSS
+  bar $a $b NB
+}
+save partrim_ctat {VDD VSS PB NB VD VCTAT}
+
+# ================================================================ partrim_ptat
+newcell partrim_ptat
+set i 0
+foreach n {VDD VSS PB VCTAT VREF G1 G2 G3 X1 X2} { set SP($n) [expr {-2.0 - $i}]; incr i }
+# stage rows: upper device (fixed part, slices) around the lower stack, dummies at the ends
+set order(1) {| 1.0 DUM1a DUM S11 S S9 S S7 S | 1.0 S5 S S3 S S1 S F10 F1 | 1.0 L1_2 L1 F11 F1 L1_1 L1
+              F12 F1 | 1.0 S2 S S4 S S6 S S8 S | 1.0 S10 S MT2 MT | 1.0 MT1 MT | 1.0 DUM1b DUM | 1.0}
+set order(2) {| 1.0 DUM2a DUM S21 S S19 S S17 S | 1.0 S15 S S13 S F20 F2 | 1.0 L2_2 L2 F21 F2 L2_1 L2
+              | 1.0 F22 F2 S12 S S14 S | 1.0 S16 S S18 S S20 S DUM2b DUM | 1.0}
+set order(3) {| 1.0 DUM3a DUM S31 S S29 S S27 S | 1.0 S25 S S23 S F30 F3 | 1.0 L3_4 L3 L3_3 L3 | 1.0 F31 F3
+              | 1.0 L3_2 L3 L3_1 L3 | 1.0 F32 F3 S22 S S24 S | 1.0 S26 S S28 S S30 S DUM3b DUM | 1.0}
+set lower(1) {L1_2 {X1 L11} L1_1 {L11 VCTAT} MT2 {L11 -} MT1 {- TSB}}
+set lower(2) {L2_2 {X2 L21} L2_1 {L21 X1}}
+set lower(3) {L3_4 {VREF -} L3_3 {- L32} L3_2 {L32 -} L3_1 {- X2}}
+set joints(1) {MT2 MT1}; set joints(2) {}; set joints(3) {L3_4 L3_3 L3_2 L3_1}
+set lint(1) L11; set lint(2) L21; set lint(3) L32
+set xo {0 VCTAT 1 X1 2 X2 3 VREF}
+set pinno 1
+foreach n {VDD VSS PB VCTAT} { set pinno [expr {$pinno}]; incr pinno }
+for {set st 1} {$st <= 3} {incr st} {
+  set xi [dict get $xo $st]; set xp [dict get $xo [expr {$st-1}]]; set gi G$st
+  set devs {}
+  foreach {n g} $order($st) {
+    if {$n eq "|"} { lappend devs | $g; continue }
+    if {$g eq "S"} { set g S[string range $n 1 end] }
+    lappend devs $n ptat.$g
+  }
+  set pos [rowpos $devs]
+  # switch row: each slice's switch under it, the TSRCH switch under MT1's far strip
+  set sw {}
+  foreach {n g} $devs {
+    if {[string match ptat.S* $g]} { lappend sw SW[string range $n 1 end] ptat.SW [dict get $pos $n] }
+  }
+  if {$st == 1} { lappend sw TSW ptat.SW [expr {[dict get $pos MT1] + 5.0}] }
+  rowx $sw [expr {$st == 1 ? "SS $xi VSS VCTAT" : "SS $xi VSS"}]
+  set rsw $row
+  tap p VSS
+  foreach {n g x} $sw {
+    set k [string range $n 2 end]
+    if {$n eq "TSW"} { set src VCTAT; set dn TSB } else { set src $xi; set dn S$k }
+    set T($rsw,$dn) $T($rsw,SS)
+    drop $n l $src; drop $n r $dn
+  }
+  # stage row
+  set nets [list $gi $xi $xp $lint($st) VSS TT]
+  row $devs $nets
+  set rst $row
+  tap p VSS
+  foreach {n g x} $sw {
+    if {$n eq "TSW"} { set tn TSRCH } else { set tn T[string range $n 2 end] }
+    set T($rst,$tn) $T($rst,TT)
+    gup $n $tn $rst
+    lappend pins2 $tn [dv $n 0] $T($rst,TT)
+  }
+  set first ""; set last ""
+  foreach {n g} $devs {
+    if {$n eq "|"} continue
+    switch -glob $g {
+      ptat.DUM { tie $n; drop $n l VSS; drop $n r VSS; continue }
+      ptat.S*  { tie $n; drop $n r S[string range $n 1 end] $rsw }
+      ptat.F*  { tie $n; drop $n r $xi; if {[string index $n end] eq "1"} { drop $n l $gi } }
+      default  {
+        lassign [dict get $lower($st) $n] nl nr
+        if {$nl ne "-"} { drop $n l $nl }
+        if {$nr eq "TSB"} { drop $n r TSB $rsw } elseif {$nr ne "-"} { drop $n r $nr }
+      }
+    }
+    if {$first eq ""} { set first $n }; set last $n
+  }
+  foreach {a b} $joints($st) { joint $a r $b l }
+  bar $first $last
+}
+# -- stage sources: PB unit composites, 1, 1 and 2 units (G1, G2, G3)
+row {P1C ptat.PC P1 ptat.P P2 ptat.P P2C ptat.PC P3AC ptat.PC P3A ptat.P P3B ptat.P P3BC ptat.PC} {VDD G1 G2 G3}
+set yp [dv P1 1]
+p nwell -1.2 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {$yp+0.6}]
+tap n VDD -0.6
+joint P1C r P1 l; joint P2 r P2C l; joint P3AC r P3A l; joint P3B r P3BC l
+drop P1C l G1; drop P1 r VDD; drop P2 l VDD; drop P2C r G2; drop P3AC l G3; drop P3A r VDD; drop P3B l VDD; drop P3BC r G3
+bar P1C P3BC PB
+tracks; spines
+set i 1; foreach n {VDD VSS PB VCTAT} { pin $n $i; incr i }
+for {set k 1} {$k <= 31} {incr k} { set pn($k) [expr {4 + $k}] }
+foreach {tn x y} $pins2 {
+  if {$tn eq "TSRCH"} { pin2 TSRCH 36 $x $y } else { pin2 $tn $pn([string range $tn 1 end]) $x $y }
+}
+pin VREF 37
+select top cell
+gds write build/layout/partrim_ptat.gds
