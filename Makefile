@@ -2,6 +2,7 @@
 #   make kit     kit standard cells used by the circuits, as one include (build/kit/hd_cells.spice)
 #   make logic   both views of the trim search (build/logic/)
 #   make sim     the whole reference at typical: trimmed VREF, code, supply current
+#   make layout  the core's drawn leaves from layout/partrim_core.tcl (build/layout/*.gds)
 #   make test    pytest of measure/
 #   make check   everything from source, pytest, signoff run on each configuration, the pending list
 PYTHON  ?= python3
@@ -9,7 +10,7 @@ KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all kit logic sim test check pending clean clean-signoff
+.PHONY: all kit logic layout sim test check pending clean clean-signoff
 all: kit logic
 
 include mk/logic.mk
@@ -20,6 +21,14 @@ build/kit/hd_cells.spice: mk/kitcells.py $(wildcard cells/*.spice) $(LOGIC_HD)
 	$(PYTHON) mk/kitcells.py $(KIT_HD) $@ sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 $$(cat cells/*.spice $(LOGIC_HD) | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u)
 kit: build/kit/hd_cells.spice
 
+# bias loop, ctat and ptat drawn from the kit's device generators by one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES  := partrim_bias_loop partrim_ctat partrim_ptat
+layout:
+	@mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/partrim_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for c in $(LEAVES); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (build/layout/magic.log)"; exit 1; }; done
+
 # the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na)
 sim: kit logic
 	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80 --samples 0
@@ -29,7 +38,7 @@ test:
 
 # everything from source, pytest, then signoff run on each configuration (SIGNOFF FAIL or ERROR
 # exits non-zero and stops here; SIGNOFF OPEN exits 0), then the pending list
-check: clean-signoff kit logic test
+check: clean-signoff kit logic layout test
 	@set -e; for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c; done
 	@$(MAKE) --no-print-directory pending
 

@@ -519,3 +519,4 @@ foreach {tn x y} $pins2 {
 pin VREF 37
 select top cell
 gds write build/layout/partrim_ptat.gds
+quit -noprompt
