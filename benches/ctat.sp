@@ -8,16 +8,14 @@
 .include build/kit/hd_cells.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
-XDUT VDD 0 T4 T3 T2 T1 T0 TS VREF PB partrim_core
+XDUT VDD 0 TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH
++ TL TL TL TL TL TL TL TL TL TL TL TL TL TL TL TS VREF PB partrim_core
 VDD VDD 0 PWL(0 0 10u {vdd})
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* code 16 and TSRCH low from the logic (bench fixture: follows VDD)
-BT4 T4 0 V = v(VDD)
-VT3 T3 0 0
-VT2 T2 0 0
-VT1 T1 0 0
-VT0 T0 0 0
+* code 16 (slices 1 to 16 on) and TSRCH low from the logic (bench fixture: follows VDD)
+BTH TH 0 V = v(VDD)
+VTL TL 0 0
 VTS TS 0 0
 .control
 foreach tc 0 27 70

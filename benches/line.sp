@@ -4,6 +4,7 @@
 * each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice

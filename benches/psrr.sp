@@ -3,6 +3,7 @@
 * Figures (measure.post psrr): psrr_db, vdd_ripple_uv, vref_ripple_uv, final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice

@@ -2,8 +2,9 @@
 * Fixtures (bench only): PB from an ideal 0.75 nA (the bias current at tt, 27 C) pulled out of a
 * diode-connected unit composite as in partrim_bias (W=1 L=20 under W=2 L=1) on its own supply;
 * VCTAT held at 0.2477 V (the ctat block at tt, 27 C) by an ideal source, which also takes the
-* stage currents; TRIM4..TRIM0 and TSRCH from ideal VDD-level sources (1 us edges) into the
-* block's decoder. VREF loaded as in the architecture plan: 1 pF and an nfet_01v8 gate W=4 L=1.
+* stage currents; the trim word B4..B0 and TSRCH from ideal VDD-level sources (1 us edges), the
+* word through the decoder's kit cells on their own supply into T1..T31. VREF loaded as in the
+* architecture plan: 1 pF and an nfet_01v8 gate W=4 L=1.
 * Sequence, 2 ms a state (each state settles; settle_uv shows it):
 *   0 to 6 ms     codes 0, 15, 31 with TSRCH low           (also run at 0 C and at 70 C)
 *   6 to 134 ms   codes 0..31, each with TSRCH low then high  (at the corner's temperature)
@@ -16,6 +17,7 @@
 * (let lines in the control block; model/ptat_sizing.py prints them).
 .option reltol=1e-5 vntol=1e-8 abstol=1e-15
 .include $ROOT/build/kit/hd_cells.spice
+.include $ROOT/build/logic/partrim_decode_hd.spice
 .include $ROOT/cells/partrim_ptat.spice
 
 VDDB VDD 0 {vdd}
@@ -24,7 +26,14 @@ XPB QPB PB VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.
 XPBC PB PB QPB VDDF sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IPB PB 0 0.75n
 VCT VCTAT 0 0.2477
-XDUT VDD 0 PB VCTAT T4 T3 T2 T1 T0 TS VREF partrim_ptat
+XDUT VDD 0 PB VCTAT
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TS VREF partrim_ptat
+* trim decoder (fixture, own supply)
+VDDL VDDL 0 {vdd}
+XDEC VDDL 0 B4 B3 B2 B1 B0
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 partrim_decode
 CL VREF 0 1p
 XLD 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VTS TS 0 pwl(
@@ -44,22 +53,22 @@ VTS TS 0 pwl(
 + 110001u 0 112000u 0 112001u {vdd} 114000u {vdd} 114001u 0 116000u 0 116001u {vdd} 118000u {vdd}
 + 118001u 0 120000u 0 120001u {vdd} 122000u {vdd} 122001u 0 124000u 0 124001u {vdd} 126000u {vdd}
 + 126001u 0 128000u 0 128001u {vdd} 130000u {vdd} 130001u 0 132000u 0 132001u {vdd})
-VT4 T4 0 pwl(
+VT4 B4 0 pwl(
 + 0u 0 4000u 0 4001u {vdd} 6000u {vdd} 6001u 0 70000u 0 70001u {vdd})
-VT3 T3 0 pwl(
+VT3 B3 0 pwl(
 + 0u 0 2000u 0 2001u {vdd} 6000u {vdd} 6001u 0 38000u 0 38001u {vdd} 70000u {vdd}
 + 70001u 0 102000u 0 102001u {vdd})
-VT2 T2 0 pwl(
+VT2 B2 0 pwl(
 + 0u 0 2000u 0 2001u {vdd} 6000u {vdd} 6001u 0 22000u 0 22001u {vdd} 38000u {vdd}
 + 38001u 0 54000u 0 54001u {vdd} 70000u {vdd} 70001u 0 86000u 0 86001u {vdd} 102000u {vdd}
 + 102001u 0 118000u 0 118001u {vdd})
-VT1 T1 0 pwl(
+VT1 B1 0 pwl(
 + 0u 0 2000u 0 2001u {vdd} 6000u {vdd} 6001u 0 14000u 0 14001u {vdd} 22000u {vdd}
 + 22001u 0 30000u 0 30001u {vdd} 38000u {vdd} 38001u 0 46000u 0 46001u {vdd} 54000u {vdd}
 + 54001u 0 62000u 0 62001u {vdd} 70000u {vdd} 70001u 0 78000u 0 78001u {vdd} 86000u {vdd}
 + 86001u 0 94000u 0 94001u {vdd} 102000u {vdd} 102001u 0 110000u 0 110001u {vdd} 118000u {vdd}
 + 118001u 0 126000u 0 126001u {vdd})
-VT0 T0 0 pwl(
+VT0 B0 0 pwl(
 + 0u 0 2000u 0 2001u {vdd} 6000u {vdd} 6001u 0 10000u 0 10001u {vdd} 14000u {vdd}
 + 14001u 0 18000u 0 18001u {vdd} 22000u {vdd} 22001u 0 26000u 0 26001u {vdd} 30000u {vdd}
 + 30001u 0 34000u 0 34001u {vdd} 38000u {vdd} 38001u 0 42000u 0 42001u {vdd} 46000u {vdd}

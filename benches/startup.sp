@@ -3,6 +3,7 @@
 * at 10 ms against 20 ms), vref_10ms_v, and final VREF, IDD and start-up branch current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice

@@ -4,6 +4,7 @@
 * comparator's output and the logic inputs' levels (R3).
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_hd.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice

@@ -4,6 +4,7 @@
 * Figures (measure.post trim): vref_trimmed_v, code_found, done_ms, vref_final_v, idd_na, istart_na.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice

@@ -4,7 +4,13 @@
 *   CODE4..0, DONE the search's result, valid while TEST is high.
 .subckt partrim VDD VSS VREF TRIM_PIN4 TRIM_PIN3 TRIM_PIN2 TRIM_PIN1 TRIM_PIN0 TEST CLK VTGT
 + CODE4 CODE3 CODE2 CODE1 CODE0 DONE
-XCORE VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSRCH VREF PB partrim_core
+XCORE VDD VSS
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF PB partrim_core
+* trim decoder: kit cells mapped from its RTL
+XDEC VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 partrim_decode
 * comparator: on only in test mode; EN is TEST through a kit buffer (real level and edge)
 XENB TEST VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
 XCOMP VDD VSS PB EN VREF VTGT CMPO partrim_comp

@@ -1,20 +1,5 @@
 * partrim_comp: two-stage open-loop comparator of the trim search, powered only in test mode.
-* OUT high when INP > INN. INP = VREF (gate only), INN = VTGT, EN = TEST (high = on).
-* Stage 1: nfet pair in weak inversion with a pfet mirror load, single-ended at X.
-* Stage 2: pfet common source from X into an nfet sink, rail to rail at OUT (drives one kit gate).
-* The sink copies a replica of the stage-2 pfet whose gate sits on the mirror node D (1/4 of its
-* W/L), so stage 2 trips where X = D, the balance point of stage 1, at every corner: no systematic
-* offset from the two stages' different devices, and the stage-2 pfet can stay small (X fast).
-* Two anti-parallel low-Vt nfets between X and D clamp X's swing to about one threshold; they carry
-* nothing near the trip point (X = D), and they halve the swing that a decision has to undo.
-* Bias: 3 units of PB (about 3 nA) into an nfet diode NBC; the tail is x12 of it. About 60 nA on at a
-* 1 nA unit. The PB devices keep their gates on PB in both modes (same load on the reference); EN
-* opens their drain side only.
-* EN low: PB drain switch open, NBC, NS and OUT pulled to VSS, the mirror gate D and X pulled to VDD,
-* so no bias path conducts and the kit gate after OUT sits at a rail.
-* Offset: pair W*L = 100 each and load W*L = 160 each; 3-sigma about 2 mV by the kit's matching
-* constants (the comp bench's mismatch run gives the figure).
-* Units: .option scale=1u (W, L in um; ad, as in um^2; pd, ps in um).
+* OUT high when INP > INN; EN low opens every bias path and parks each inner node at a rail.
 .subckt partrim_comp VDD VSS PB EN INP INN OUT
 
 * EN complement for the switches
@@ -34,14 +19,14 @@ XM1  X INP TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.5
 XM2  D INN TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair, matched to XM1
 XL2  D D VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=10 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode; W*L=160 for the load's share of offset; wide enough that X sits 0.3 V up at ss 1.4 V
 XL1  X D VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=10 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, matched to XL2
-XC1  X X D VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, X above D; off at the trip point (VGS = 0)
+XC1  X X D VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, X above D: halves the swing to undo; off at the trip point
 XC2  D D X VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, X below D
 XPD  D EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the mirror gate at VDD when off
 XPX  X EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks X at VDD when off: stage 2 off
 
 * stage 2 and its replica
 XM3  OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gain stage; narrow and L=8: small gate on X, about 20 nA at balance
-XRA  RM D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XM3 at 1/4 W/L (two L=16 in series), gate on D
+XRA  RM D VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica of XM3 at 1/4 W/L, gate on D: stage 2 trips at X = D, no systematic offset
 XRB  NS D RM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica, upper half of the stack
 XDR  NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode taking the replica's current
 XMS  OUT NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink x4 of the replica: equals XM3's current when X = D

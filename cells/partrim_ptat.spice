@@ -1,40 +1,8 @@
-* partrim_ptat: three stacked self-cascode nfet_01v8 PTAT stages in weak inversion, with 31
-* thermometer trim slices and a half-step search slice (the architecture plan, sections Principle
-* and Trim and search).
-*   stage i: lower stack (source X(i-1), drain Xi, gate Gi) and upper device (source Xi,
-*   drain = gate = Gi) fed from a PB pfet; X0 = VCTAT, X3 = VREF; bodies at VSS.
-*   dV_i = m*VT*ln(1 + rho_i), rho_i = (Su/Sl)*(Il/Iu); Il/Iu = 4, 3 and 1 in stages 1..3,
-*   since the upper-device currents (1, 1, 2 PB units) all flow down the stack into VCTAT.
-* Trim: code k (0..31) turns on slices 1..k; slice k multiplies its stage's (1 + rho) by one
-* factor, so every step is 0.5 % of 0.648 V (3.24 mV) at tt, 27 C, 1.8 V and VREF rises with
-* the code. Slices 1..11 in stage 1, 12..21 in stage 2, 22..31 in stage 3. Each slice is its own
-* instance, switched at its SOURCE by an nfet whose gate sees VDD or 0 from the decoder (never at a
-* drain near 1 V). TSRCH high switches in a slice across stage 1's source-side lower device: Sl
-* rises about 6.5 %, VREF falls by h = half a step at every code (no trim bit resizes it).
-* Sizes: typed in from the output of model/ptat_sizing.py, which sizes the slices from the
-* simulated stage law (tt, 27 C, 1.8 V, PB from a 0.75 nA unit composite, VCTAT 0.2477 V):
-*   stage 1: fixed 78.69 = 3 x 26.23; slices 9.85 11.04 12.37 13.87 15.57 17.47 19.60 22.02 24.71 27.76 31.18
-*   stage 2: fixed 72.24 = 3 x 24.08; slices 9.10 10.20 11.44 12.83 14.41 16.17 18.16 20.40 22.92 25.75
-*   stage 3: fixed 87.39 = 3 x 29.13; slices 10.88 12.19 13.67 15.32 17.18 19.28 21.63 24.28 27.25 30.60
-* Why these sizes:
-* - upper devices, fixed parts and slices alike, at L=3 (model bin 2..4 um): one law for a stage's
-*   whole upper device. Every stage device is at least 7 um wide (one W bin, small 1/W terms):
-*   3 um slices made the step up to 8 % uneven at ss, ff, 0 C and 70 C (design notes).
-* - lower stacks at L=7.8 (stages 1, 2) and 7.5 (stage 3): with one L for all, each stage had a 0 K
-*   intercept of 15 to 25 mV (68 mV in all, V0 far off 0.648 V); the lower device's longer L
-*   gives it a Vth temperature slope that cancels most of it: 9, 7 and 2 mV, 18 mV in all at tt
-*   (17 to 20 mV over the corners; the stage bench's v0_stages_mv).
-*   Series devices act as one long device; W and count set Sl so the smallest slice is >= 7 um.
-*   1 + rho (geometric) is about 90 at code 0 and 290 to 350 with all of a stage's slices on;
-*   deep weak inversion at 1 to 3.5 nA.
-* - fixed parts as three equal instances near the slices' widths, for a common-centroid layout.
-* - switches nfet_01v8_lvt W=1 L=0.15: a slice source sits up to ~0.72 V (stage 3 at code 31, cold),
-*   so a switch sees VGS ~ 0.7 V at ss, 0 C, 1.4 V; a plain nfet_01v8 W=1 then drops 3 mV at
-*   0.3 nA (13 % of the slice), the lvt one 0.26 mV. Off, VGS <= -0.38 V: no leakage that counts.
-* - PB sources 1, 1 and 2 unit composites; top gate G3 <= ~1.05 V at ss, 0 C, 1.4 V (stage bench).
-* Decoder 5 -> 31 of kit hd cells, powered VDD/VSS: H1=b4|b3, H2=b4, H3=b4&b3; L1..L7 thermometer
-* of b2..b0; T(8kh+kl) = H_kh if kl=0, else (H_kh & L_kl) | H_(kh+1), H0=1, H4=0.
-.subckt partrim_ptat VDD VSS PB VCTAT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSRCH VREF
+* partrim_ptat: three stacked self-cascode PTAT stages, 31 thermometer trim slices, a half-step search slice.
+* Slices 1-11, 12-21, 22-31 in stages 1-3, each switched at its source; sizes from model/ptat_sizing.py.
+.subckt partrim_ptat VDD VSS PB VCTAT
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF
 
 * ---- upper-device sources from PB: unit composites as in partrim_bias (W=1 L=20 sets the ratio,
 *      W=2 L=1 on its drain takes the drain voltage): 1, 1 and 2 units; the ctat sink takes 4 units
@@ -48,12 +16,12 @@ XP3B  Q3B PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.
 XP3BC G3 PB Q3B VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- stage 1: upper fixed part (three equal instances), source X1, drain = gate = G1
-XMU1F0 G1 G1 X1 VSS sky130_fd_pr__nfet_01v8 W=26.23 L=3 nf=1 ad=7.607 as=7.607 pd=53.04 ps=53.04 $ fixed part 1/3
+XMU1F0 G1 G1 X1 VSS sky130_fd_pr__nfet_01v8 W=26.23 L=3 nf=1 ad=7.607 as=7.607 pd=53.04 ps=53.04 $ fixed part 1/3: L=3 in all upper parts, one law; >= 7 um wide, one W bin
 XMU1F1 G1 G1 X1 VSS sky130_fd_pr__nfet_01v8 W=26.23 L=3 nf=1 ad=7.607 as=7.607 pd=53.04 ps=53.04 $ fixed part 2/3
 XMU1F2 G1 G1 X1 VSS sky130_fd_pr__nfet_01v8 W=26.23 L=3 nf=1 ad=7.607 as=7.607 pd=53.04 ps=53.04 $ fixed part 3/3
 * slices, each switched at its source; slice k on when code >= k
 XMU1S1 G1 G1 S1 VSS sky130_fd_pr__nfet_01v8 W=9.85 L=3 nf=1 ad=2.856 as=2.856 pd=20.28 ps=20.28 $ slice 1
-XMSW1 S1 T1 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 1: gate T1
+XMSW1 S1 T1 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 1: lvt, VGS ~0.7 V at ss with the source near 0.72 V; 0.26 mV drop
 XMU1S2 G1 G1 S2 VSS sky130_fd_pr__nfet_01v8 W=11.04 L=3 nf=1 ad=3.202 as=3.202 pd=22.66 ps=22.66 $ slice 2
 XMSW2 S2 T2 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 2: gate T2
 XMU1S3 G1 G1 S3 VSS sky130_fd_pr__nfet_01v8 W=12.37 L=3 nf=1 ad=3.587 as=3.587 pd=25.32 ps=25.32 $ slice 3
@@ -67,7 +35,7 @@ XMSW6 S6 T6 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 XMU1S7 G1 G1 S7 VSS sky130_fd_pr__nfet_01v8 W=19.6 L=3 nf=1 ad=5.684 as=5.684 pd=39.78 ps=39.78 $ slice 7
 XMSW7 S7 T7 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 7: gate T7
 XMU1S8 G1 G1 S8 VSS sky130_fd_pr__nfet_01v8 W=22.02 L=3 nf=1 ad=6.386 as=6.386 pd=44.62 ps=44.62 $ slice 8
-XMSW8 S8 H1 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 8: gate H1 (slice 8 on for code >= 8)
+XMSW8 S8 T8 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 8: gate T8
 XMU1S9 G1 G1 S9 VSS sky130_fd_pr__nfet_01v8 W=24.71 L=3 nf=1 ad=7.166 as=7.166 pd=50 ps=50 $ slice 9
 XMSW9 S9 T9 X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 9: gate T9
 XMU1S10 G1 G1 S10 VSS sky130_fd_pr__nfet_01v8 W=27.76 L=3 nf=1 ad=8.05 as=8.05 pd=56.1 ps=56.1 $ slice 10
@@ -93,7 +61,7 @@ XMSW14 S14 T14 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.2
 XMU2S15 G2 G2 S15 VSS sky130_fd_pr__nfet_01v8 W=12.83 L=3 nf=1 ad=3.721 as=3.721 pd=26.24 ps=26.24 $ slice 15
 XMSW15 S15 T15 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 15: gate T15
 XMU2S16 G2 G2 S16 VSS sky130_fd_pr__nfet_01v8 W=14.41 L=3 nf=1 ad=4.179 as=4.179 pd=29.4 ps=29.4 $ slice 16
-XMSW16 S16 TRIM4 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 16: gate TRIM4 (code >= 16)
+XMSW16 S16 T16 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 16: gate T16
 XMU2S17 G2 G2 S17 VSS sky130_fd_pr__nfet_01v8 W=16.17 L=3 nf=1 ad=4.689 as=4.689 pd=32.92 ps=32.92 $ slice 17
 XMSW17 S17 T17 X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 17: gate T17
 XMU2S18 G2 G2 S18 VSS sky130_fd_pr__nfet_01v8 W=18.16 L=3 nf=1 ad=5.266 as=5.266 pd=36.9 ps=36.9 $ slice 18
@@ -119,7 +87,7 @@ XMSW22 S22 T22 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0
 XMU3S23 G3 G3 S23 VSS sky130_fd_pr__nfet_01v8 W=12.19 L=3 nf=1 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ slice 23
 XMSW23 S23 T23 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 23: gate T23
 XMU3S24 G3 G3 S24 VSS sky130_fd_pr__nfet_01v8 W=13.67 L=3 nf=1 ad=3.964 as=3.964 pd=27.92 ps=27.92 $ slice 24
-XMSW24 S24 H3 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 24: gate H3 (code >= 24)
+XMSW24 S24 T24 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 24: gate T24
 XMU3S25 G3 G3 S25 VSS sky130_fd_pr__nfet_01v8 W=15.32 L=3 nf=1 ad=4.443 as=4.443 pd=31.22 ps=31.22 $ slice 25
 XMSW25 S25 T25 VREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch 25: gate T25
 XMU3S26 G3 G3 S26 VSS sky130_fd_pr__nfet_01v8 W=17.18 L=3 nf=1 ad=4.982 as=4.982 pd=34.94 ps=34.94 $ slice 26
@@ -147,47 +115,6 @@ XMT1 TSA G1 TSB VSS sky130_fd_pr__nfet_01v8 W=7.2 L=11.9 nf=1 ad=2.088 as=2.088 
 XMT2 L1_1 G1 TSA VSS sky130_fd_pr__nfet_01v8 W=7.2 L=11.9 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ TSRCH slice, drain side
 XMTSW TSB TSRCH VCTAT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TSRCH switch at VCTAT (VGS >= 1.1 V on)
 
-* ---- decoder 5 -> 31 (kit hd cells, VDD/VSS; static, so unit drive is enough)
-XDH1 TRIM4 TRIM3 VSS VSS VDD VDD H1 sky130_fd_sc_hd__or2_1    $ H1 = b4|b3 (code >= 8)
-XDH3 TRIM4 TRIM3 VSS VSS VDD VDD H3 sky130_fd_sc_hd__and2_1   $ H3 = b4&b3 (code >= 24)
-XDL1 TRIM2 TRIM1 TRIM0 VSS VSS VDD VDD L1 sky130_fd_sc_hd__or3_1   $ L1 = b2|b1|b0
-XDL2 TRIM2 TRIM1 VSS VSS VDD VDD L2 sky130_fd_sc_hd__or2_1         $ L2 = b2|b1
-XDL3 TRIM1 TRIM0 TRIM2 VSS VSS VDD VDD L3 sky130_fd_sc_hd__a21o_1  $ L3 = (b1&b0)|b2
-XDL5 TRIM1 TRIM0 TRIM2 VSS VSS VDD VDD L5 sky130_fd_sc_hd__o21a_1  $ L5 = (b1|b0)&b2
-XDL6 TRIM2 TRIM1 VSS VSS VDD VDD L6 sky130_fd_sc_hd__and2_1        $ L6 = b2&b1
-XDL7 TRIM2 TRIM1 TRIM0 VSS VSS VDD VDD L7 sky130_fd_sc_hd__and3_1  $ L7 = b2&b1&b0
-XDT1 L1 H1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__or2_1   $ T1 = L1|H1
-XDT2 L2 H1 VSS VSS VDD VDD T2 sky130_fd_sc_hd__or2_1   $ T2 = L2|H1
-XDT3 L3 H1 VSS VSS VDD VDD T3 sky130_fd_sc_hd__or2_1   $ T3 = L3|H1
-XDT4 TRIM2 H1 VSS VSS VDD VDD T4 sky130_fd_sc_hd__or2_1   $ T4 = L4|H1
-XDT5 L5 H1 VSS VSS VDD VDD T5 sky130_fd_sc_hd__or2_1   $ T5 = L5|H1
-XDT6 L6 H1 VSS VSS VDD VDD T6 sky130_fd_sc_hd__or2_1   $ T6 = L6|H1
-XDT7 L7 H1 VSS VSS VDD VDD T7 sky130_fd_sc_hd__or2_1   $ T7 = L7|H1
-* T8 = H1: slice 8's switch gate is H1 itself
-XDT9 H1 L1 TRIM4 VSS VSS VDD VDD T9 sky130_fd_sc_hd__a21o_1   $ T9 = (H1&L1)|H2
-XDT10 H1 L2 TRIM4 VSS VSS VDD VDD T10 sky130_fd_sc_hd__a21o_1   $ T10 = (H1&L2)|H2
-XDT11 H1 L3 TRIM4 VSS VSS VDD VDD T11 sky130_fd_sc_hd__a21o_1   $ T11 = (H1&L3)|H2
-XDT12 H1 TRIM2 TRIM4 VSS VSS VDD VDD T12 sky130_fd_sc_hd__a21o_1   $ T12 = (H1&L4)|H2
-XDT13 H1 L5 TRIM4 VSS VSS VDD VDD T13 sky130_fd_sc_hd__a21o_1   $ T13 = (H1&L5)|H2
-XDT14 H1 L6 TRIM4 VSS VSS VDD VDD T14 sky130_fd_sc_hd__a21o_1   $ T14 = (H1&L6)|H2
-XDT15 H1 L7 TRIM4 VSS VSS VDD VDD T15 sky130_fd_sc_hd__a21o_1   $ T15 = (H1&L7)|H2
-* T16 = H2: slice 16's switch gate is TRIM4 itself
-XDT17 TRIM4 L1 H3 VSS VSS VDD VDD T17 sky130_fd_sc_hd__a21o_1   $ T17 = (H2&L1)|H3
-XDT18 TRIM4 L2 H3 VSS VSS VDD VDD T18 sky130_fd_sc_hd__a21o_1   $ T18 = (H2&L2)|H3
-XDT19 TRIM4 L3 H3 VSS VSS VDD VDD T19 sky130_fd_sc_hd__a21o_1   $ T19 = (H2&L3)|H3
-XDT20 TRIM4 TRIM2 H3 VSS VSS VDD VDD T20 sky130_fd_sc_hd__a21o_1   $ T20 = (H2&L4)|H3
-XDT21 TRIM4 L5 H3 VSS VSS VDD VDD T21 sky130_fd_sc_hd__a21o_1   $ T21 = (H2&L5)|H3
-XDT22 TRIM4 L6 H3 VSS VSS VDD VDD T22 sky130_fd_sc_hd__a21o_1   $ T22 = (H2&L6)|H3
-XDT23 TRIM4 L7 H3 VSS VSS VDD VDD T23 sky130_fd_sc_hd__a21o_1   $ T23 = (H2&L7)|H3
-* T24 = H3: slice 24's switch gate is H3 itself
-XDT25 H3 L1 VSS VSS VDD VDD T25 sky130_fd_sc_hd__and2_1   $ T25 = H3&L1
-XDT26 H3 L2 VSS VSS VDD VDD T26 sky130_fd_sc_hd__and2_1   $ T26 = H3&L2
-XDT27 H3 L3 VSS VSS VDD VDD T27 sky130_fd_sc_hd__and2_1   $ T27 = H3&L3
-XDT28 H3 TRIM2 VSS VSS VDD VDD T28 sky130_fd_sc_hd__and2_1   $ T28 = H3&L4
-XDT29 H3 L5 VSS VSS VDD VDD T29 sky130_fd_sc_hd__and2_1   $ T29 = H3&L5
-XDT30 H3 L6 VSS VSS VDD VDD T30 sky130_fd_sc_hd__and2_1   $ T30 = H3&L6
-XDT31 H3 L7 VSS VSS VDD VDD T31 sky130_fd_sc_hd__and2_1   $ T31 = H3&L7
-
 * ---- estimated wire loads
 C_G1 G1 VSS 6f     $ estimated wire load: gate net over stage 1's upper and lower devices
 C_G2 G2 VSS 6f     $ estimated wire load: gate net of stage 2
@@ -197,40 +124,5 @@ C_X2 X2 VSS 4f     $ estimated wire load: stage 2 sources and switch bus
 C_VR VREF VSS 4f   $ estimated wire load: stage 3 sources and switch bus
 C_PB PB VSS 3f     $ estimated wire load: PB to the three pfets
 C_VC VCTAT VSS 3f  $ estimated wire load: stage 1 lower stack and TSRCH switch
-C_H1 H1 VSS 1f   $ estimated wire load: decoder net
-C_H3 H3 VSS 1f   $ estimated wire load: decoder net
-C_L1 L1 VSS 1f   $ estimated wire load: decoder net
-C_L2 L2 VSS 1f   $ estimated wire load: decoder net
-C_L3 L3 VSS 1f   $ estimated wire load: decoder net
-C_L5 L5 VSS 1f   $ estimated wire load: decoder net
-C_L6 L6 VSS 1f   $ estimated wire load: decoder net
-C_L7 L7 VSS 1f   $ estimated wire load: decoder net
-C_T1 T1 VSS 1f   $ estimated wire load: decoder net
-C_T2 T2 VSS 1f   $ estimated wire load: decoder net
-C_T3 T3 VSS 1f   $ estimated wire load: decoder net
-C_T4 T4 VSS 1f   $ estimated wire load: decoder net
-C_T5 T5 VSS 1f   $ estimated wire load: decoder net
-C_T6 T6 VSS 1f   $ estimated wire load: decoder net
-C_T7 T7 VSS 1f   $ estimated wire load: decoder net
-C_T9 T9 VSS 1f   $ estimated wire load: decoder net
-C_T10 T10 VSS 1f   $ estimated wire load: decoder net
-C_T11 T11 VSS 1f   $ estimated wire load: decoder net
-C_T12 T12 VSS 1f   $ estimated wire load: decoder net
-C_T13 T13 VSS 1f   $ estimated wire load: decoder net
-C_T14 T14 VSS 1f   $ estimated wire load: decoder net
-C_T15 T15 VSS 1f   $ estimated wire load: decoder net
-C_T17 T17 VSS 1f   $ estimated wire load: decoder net
-C_T18 T18 VSS 1f   $ estimated wire load: decoder net
-C_T19 T19 VSS 1f   $ estimated wire load: decoder net
-C_T20 T20 VSS 1f   $ estimated wire load: decoder net
-C_T21 T21 VSS 1f   $ estimated wire load: decoder net
-C_T22 T22 VSS 1f   $ estimated wire load: decoder net
-C_T23 T23 VSS 1f   $ estimated wire load: decoder net
-C_T25 T25 VSS 1f   $ estimated wire load: decoder net
-C_T26 T26 VSS 1f   $ estimated wire load: decoder net
-C_T27 T27 VSS 1f   $ estimated wire load: decoder net
-C_T28 T28 VSS 1f   $ estimated wire load: decoder net
-C_T29 T29 VSS 1f   $ estimated wire load: decoder net
-C_T30 T30 VSS 1f   $ estimated wire load: decoder net
-C_T31 T31 VSS 1f   $ estimated wire load: decoder net
 .ends partrim_ptat
+

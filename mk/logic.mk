@@ -1,30 +1,31 @@
-# Trim search: both views of partrim_sar (build/logic/), from rtl/.
-#   build/logic/partrim_sar.vvp           Icarus image of the d_cosim wrapper
-#   build/logic/partrim_sar_cosim.spice   d_cosim view (mk/sar_cosim.py)
-#   build/logic/partrim_sar_hd.spice      sky130_fd_sc_hd cells (Yosys, mk/sar_synth.ys, mk/sar_hd.py)
+# Logic: the trim search and the trim decoder (build/logic/), from rtl/.
+#   build/logic/partrim_sar.vvp             Icarus image of the search's d_cosim wrapper
+#   build/logic/partrim_sar_cosim.spice     d_cosim view of the search (mk/sar_cosim.py)
+#   build/logic/MODULE_hd.spice             sky130_fd_sc_hd cells (Yosys, mk/hd_netlist.py)
 LOGIC_DIR := build/logic
-LOGIC_HD  := $(LOGIC_DIR)/partrim_sar_hd.spice
+LOGIC_MODULES := partrim_sar partrim_decode
+LOGIC_HD  := $(foreach m,$(LOGIC_MODULES),$(LOGIC_DIR)/$(m)_hd.spice)
 LOGIC_COSIM := $(LOGIC_DIR)/partrim_sar_cosim.spice
 LOGIC_VVP := $(LOGIC_DIR)/partrim_sar.vvp
-LOGIC_SRC := rtl/partrim_sar.sv
 LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 # cells that abc must not pick: no power-gating or probe cells (other supply pins), no delay cells
 LOGIC_DONT_USE := *lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *clkbuf_16
 
 logic: $(LOGIC_VVP) $(LOGIC_COSIM) $(LOGIC_HD)
 
-$(LOGIC_VVP): $(LOGIC_SRC) rtl/partrim_sar_cosim.v
+$(LOGIC_VVP): rtl/partrim_sar.sv rtl/partrim_sar_cosim.v
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s partrim_sar_cosim -o $@ $^
 
 $(LOGIC_COSIM): $(LOGIC_VVP) mk/sar_cosim.py
 	$(PYTHON) mk/sar_cosim.py $(CURDIR)/$(LOGIC_VVP) $@
 
-$(LOGIC_DIR)/partrim_sar_hd.json: $(LOGIC_SRC) mk/sar_synth.ys
+$(LOGIC_DIR)/%_hd.json: rtl/%.sv
 	@mkdir -p $(dir $@)
-	yosys -q -l $(LOGIC_DIR)/yosys.log \
-	  -p "read_liberty -lib $(LOGIC_LIB); script mk/sar_synth.ys; dfflibmap -liberty $(LOGIC_LIB); abc -liberty $(LOGIC_LIB) $(addprefix -dont_use ,$(LOGIC_DONT_USE)); \
+	yosys -q -l $(LOGIC_DIR)/$*_yosys.log \
+	  -p "read_liberty -lib $(LOGIC_LIB); read_verilog -sv $<; hierarchy -check -top $*; synth -top $* -flatten; \
+	      dfflibmap -liberty $(LOGIC_LIB); abc -liberty $(LOGIC_LIB) $(addprefix -dont_use ,$(LOGIC_DONT_USE)); \
 	      opt_clean -purge; check -assert; stat -liberty $(LOGIC_LIB); write_json $@"
 
-$(LOGIC_HD): $(LOGIC_DIR)/partrim_sar_hd.json mk/sar_hd.py
-	$(PYTHON) mk/sar_hd.py $< $(KIT_HD) $@
+$(LOGIC_DIR)/%_hd.spice: $(LOGIC_DIR)/%_hd.json mk/hd_netlist.py
+	$(PYTHON) mk/hd_netlist.py $* $< $(KIT_HD) $@

@@ -1,24 +1,28 @@
 #!/usr/bin/env python3
-"""Write the kit-cell SPICE view of partrim_sar from Yosys's JSON netlist.
+"""Write the kit-cell SPICE view of a logic module from Yosys's JSON netlist.
 
-Generator of build/logic/partrim_sar_hd.spice (not committed). Usage:
-    sar_hd.py NETLIST_JSON KIT_SPICE OUT
+Generator of build/logic/MODULE_hd.spice (not committed). Usage:
+    hd_netlist.py MODULE NETLIST_JSON KIT_SPICE OUT
 Every cell of the mapped netlist becomes an X instance of the kit's sky130_fd_sc_hd subcircuit,
 its pins in the kit's order, VPWR and VPB on VDD, VGND and VNB on VSS; constants are VDD or VSS.
 The ports follow the order that the level partrim expects. A port that would share a net with
-another port is driven through a kit buffer. CLK reaches the flip-flops through two kit clock
-buffers (clkbuf_1, clkbuf_4), as clock-tree synthesis would place them: the tester's clock has
-20 ns edges, and a flip-flop clocked that slowly races. Fails on a cell or pin that the kit does
-not hold.
+another port is driven through a kit buffer. A CLK port reaches the flip-flops through two kit
+clock buffers (clkbuf_1, clkbuf_4), as clock-tree synthesis would place them: the tester's clock
+has 20 ns edges, and a flip-flop clocked that slowly races. Fails on a cell or pin that the kit
+does not hold.
 """
 import json
 import re
 import sys
 
-PORTS = ["VDD", "VSS", "TEST", "CLK", "CMP",
-         "TRIM_PIN4", "TRIM_PIN3", "TRIM_PIN2", "TRIM_PIN1", "TRIM_PIN0",
-         "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TSRCH",
-         "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "DONE"]
+PORTS = {
+    "partrim_sar": ["VDD", "VSS", "TEST", "CLK", "CMP",
+                    "TRIM_PIN4", "TRIM_PIN3", "TRIM_PIN2", "TRIM_PIN1", "TRIM_PIN0",
+                    "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TSRCH",
+                    "CODE4", "CODE3", "CODE2", "CODE1", "CODE0", "DONE"],
+    "partrim_decode": ["VDD", "VSS", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+                      + [f"T{k}" for k in range(1, 32)],
+}
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
@@ -33,11 +37,12 @@ def kit_pins(path):
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: sar_hd.py NETLIST_JSON KIT_SPICE OUT")
-    src, kit, out = argv[1:]
+    if len(argv) != 5 or argv[1] not in PORTS:
+        sys.exit(f"usage: hd_netlist.py {{{'|'.join(PORTS)}}} NETLIST_JSON KIT_SPICE OUT")
+    top, src, kit, out = argv[1:]
+    ports = PORTS[top]
     with open(src) as f:
-        mod = json.load(f)["modules"]["partrim_sar"]
+        mod = json.load(f)["modules"][top]
     pins = kit_pins(kit)
 
     names, lines = {}, []          # bit id -> net name
@@ -45,9 +50,9 @@ def main(argv):
     for port, p in mod["ports"].items():
         bits = p["bits"]
         for i, b in enumerate(bits):
-            name = port if len(bits) == 1 else f"{port}{i}"
-            if name not in PORTS:
-                sys.exit(f"sar_hd: port {name} is not in the partrim_sar port list")
+            name = port if len(bits) == 1 else f"{port}{i + p.get('offset', 0)}"
+            if name not in ports:
+                sys.exit(f"hd_netlist: port {name} is not in the {top} port list")
             if isinstance(b, str):                     # output tied to a constant
                 extra.append((name, "VDD" if b == "1" else "VSS"))
             elif b in names:
@@ -55,20 +60,20 @@ def main(argv):
             else:
                 names[b] = name
 
-    clk_bit = mod["ports"]["CLK"]["bits"][0]
+    clk_bit = mod["ports"]["CLK"]["bits"][0] if "CLK" in mod["ports"] else None
 
     def net(b):
         if isinstance(b, str):
             if b in ("0", "1"):
                 return "VDD" if b == "1" else "VSS"
-            sys.exit(f"sar_hd: undefined bit {b!r} in the netlist")
+            sys.exit(f"hd_netlist: undefined bit {b!r} in the netlist")
         return names.setdefault(b, f"n{b}")
 
     count = {}
     for cname, c in sorted(mod["cells"].items(), key=lambda kv: kv[0]):
         ctype = c["type"]
         if ctype not in pins:
-            sys.exit(f"sar_hd: {ctype} is not a kit cell of {kit}")
+            sys.exit(f"hd_netlist: {ctype} is not a kit cell of {kit}")
         conn = c["connections"]
         nodes = []
         for pin in pins[ctype]:
@@ -78,23 +83,24 @@ def main(argv):
                 b = conn[pin][0]
                 nodes.append("CLK_TREE" if b == clk_bit else net(b))
             else:
-                sys.exit(f"sar_hd: pin {pin} of {ctype} is not connected")
+                sys.exit(f"hd_netlist: pin {pin} of {ctype} is not connected")
         base = ctype.replace("sky130_fd_sc_hd__", "").split("_")[0]
         count[base] = count.get(base, 0) + 1
         lines.append(f"X{base}{count[base]} {' '.join(nodes)} {ctype}")
-    lines.append("Xckbuf1 CLK VSS VSS VDD VDD CLK_MID sky130_fd_sc_hd__clkbuf_1")
-    lines.append("Xckbuf2 CLK_MID VSS VSS VDD VDD CLK_TREE sky130_fd_sc_hd__clkbuf_4")
+    if clk_bit is not None:
+        lines.append("Xckbuf1 CLK VSS VSS VDD VDD CLK_MID sky130_fd_sc_hd__clkbuf_1")
+        lines.append("Xckbuf2 CLK_MID VSS VSS VDD VDD CLK_TREE sky130_fd_sc_hd__clkbuf_4")
     for i, (port, src_net) in enumerate(extra):
         lines.append(f"Xalias{i} {src_net} VSS VSS VDD VDD {port} sky130_fd_sc_hd__buf_1")
 
     with open(out, "w") as f:
-        f.write("* partrim_sar as sky130_fd_sc_hd cells: generated by mk/sar_hd.py from Yosys's netlist of\n"
-                "* rtl/partrim_sar.sv (mk/sar_synth.ys, typical Liberty); do not edit. The cells' transistors\n"
+        f.write(f"* {top} as sky130_fd_sc_hd cells: generated by mk/hd_netlist.py from Yosys's netlist of\n"
+                f"* rtl/{top}.sv (mk/logic.mk, typical Liberty); do not edit. The cells' transistors\n"
                 "* come from build/kit/hd_cells.spice.\n")
-        f.write(f".subckt partrim_sar {' '.join(PORTS)}\n")
+        f.write(f".subckt {top} {' '.join(ports)}\n")
         f.write("\n".join(lines) + "\n")
-        f.write(".ends partrim_sar\n")
-    print(f"sar_hd: {len(lines)} cells -> {out}")
+        f.write(f".ends {top}\n")
+    print(f"hd_netlist: {len(lines)} cells -> {out}")
 
 
 if __name__ == "__main__":
