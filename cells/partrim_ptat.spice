@@ -114,15 +114,5 @@ XML3_4 VREF G3 L3_3 VSS sky130_fd_pr__nfet_01v8 W=10 L=7.5 nf=1 ad=2.9 as=2.9 pd
 XMT1 TSA G1 TSB VSS sky130_fd_pr__nfet_01v8 W=7.2 L=11.9 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ TSRCH slice, source side
 XMT2 L1_1 G1 TSA VSS sky130_fd_pr__nfet_01v8 W=7.2 L=11.9 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ TSRCH slice, drain side
 XMTSW TSB TSRCH VCTAT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TSRCH switch at VCTAT (VGS >= 1.1 V on)
-
-* ---- estimated wire loads
-C_G1 G1 VSS 6f     $ estimated wire load: gate net over stage 1's upper and lower devices
-C_G2 G2 VSS 6f     $ estimated wire load: gate net of stage 2
-C_G3 G3 VSS 6f     $ estimated wire load: gate net of stage 3
-C_X1 X1 VSS 4f     $ estimated wire load: stage 1 sources and switch bus
-C_X2 X2 VSS 4f     $ estimated wire load: stage 2 sources and switch bus
-C_VR VREF VSS 4f   $ estimated wire load: stage 3 sources and switch bus
-C_PB PB VSS 3f     $ estimated wire load: PB to the three pfets
-C_VC VCTAT VSS 3f  $ estimated wire load: stage 1 lower stack and TSRCH switch
 .ends partrim_ptat
 
