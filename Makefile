@@ -10,7 +10,7 @@ KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all kit logic layout sim test check pending clean clean-signoff
+.PHONY: all kit logic layout layout-gds sim test check pending clean clean-signoff
 all: kit logic
 
 include mk/logic.mk
@@ -24,7 +24,13 @@ kit: build/kit/hd_cells.spice
 # bias loop, ctat and ptat drawn from the kit's device generators by one Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := partrim_bias_loop partrim_ctat partrim_ptat
-layout:
+layout: layout-gds
+	@# Magic books a whole net's diffusion on one side of a device whose source and drain are that
+	@# net (the ctat diode): its netlist takes the drawn side's area and perimeter for both sides
+	signoff extract signoff/partrim_core.toml partrim_ctat -D ctat_netlist="" >/dev/null
+	sed -E 's/^(X[0-9]+ (\S+) \S+ \2 \S+ \S+ ad=(\S+) pd=(\S+)) as=\S+ ps=\S+/\1 as=\3 ps=\4/' \
+	  build/extracted/partrim_ctat.spice > build/layout/partrim_ctat.spice
+layout-gds:
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/partrim_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@for c in $(LEAVES); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (build/layout/magic.log)"; exit 1; }; done
