@@ -159,3 +159,55 @@ the README).
 - The trim bench took 73 s alone at tt (budget 60 s). Its print step of 1 us also capped
   ngspice's time step; with 10 us the run takes 55 s and the figures agree within 0.01 mV
   (0.649203 against 0.649206 V). The other transient benches print at 10 us too.
+
+## Layout
+
+The three drawn leaves come from layout/partrim_core.tcl (`make layout`): kit generator devices
+(nf=1, as in the schematics) in rows with their gates on top, metal1 drops from each source or
+drain to metal2 tracks under the row, metal3 spines at the left edge, a substrate or well tap
+strip under every row. DRC, LVS, extraction and the rows on each leaf alone are in
+`signoff/partrim_core.toml`.
+
+Matching, as drawn:
+- partrim_bias_loop: the mirror in one row, P1 between P2 and P3, each under its cascode. NA and
+  NK on a 4 x 4 grid: NA at two diagonal inner places, two dummies (every terminal on VSS) at the
+  other diagonal corners, so NA, NK and the dummies share one centroid. NR and NG rows interleaved
+  (four devices a row, serpentine), the detector's copy of NR in rows above; the hold MIMs over
+  the chains.
+- partrim_ctat: the halving pair's halves identical (same devices, order, joints and drops) side
+  by side in one orientation, each in its own isolated p-well (one deep n-well, n-well ring and
+  divider at VDD), each body tapped by a column beside the half at its source (VCTAT, VSS). The
+  diode pfet W=0.5 L=0.5 with 0.29 um of diffusion each side (0.145 um2, 1.58 um a side, as its
+  ad/as/pd/ps) in its own n-well tapped to VSS. The sink's eight half units at the leaf's top
+  edge, toward the stage sources.
+- partrim_ptat: each stage one row, the lower stack in the middle with a fixed part between its
+  devices and one on each side, the slices alternately left (odd) and right (even) by size, a
+  dummy (W=10 L=3, every terminal on VSS) at each end. Each slice's switch in a row under it, at
+  the slice's source. The PB sources in one row of unit composites.
+
+Areas (signoff run signoff/partrim_core.toml): bias loop 10,161 um2, ctat 4,963 um2, ptat
+16,413 um2: 0.0315 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+stage row is as tall as its widest slice (31 um), and every row carries its own channel.
+
+Failures met:
+- First bias draw, taps only at each row's left end: 148 latch-up errors (LU.2, LU.3: diffusion
+  over 15 um from a tap). Fix: a tap strip under every row, tap columns between the tall devices
+  of a ptat stage and at both ends of its row, a tap column beside each half of the halving pair.
+- Tap contacts: metal1 enclosed the contact by 0.03 um (met1.5); fix: a metal1 pad 0.29 um square.
+  Feed n-well and the diode's n-well 0.58 um apart (nwell.2a, 1.27 um): the diode moved 3 um away.
+  A spine with one connection was under metal3's minimum area: spines extend 0.4 um past their
+  last via.
+- Magic gives a device whose source and drain are one net the whole net's diffusion on one side.
+  The ctat diode (G = S = D = VD) came out with as=1.45 um2, ps=12.32 um (its own 0.145 and 1.58
+  plus the feed cascodes' drains): VD 0.432 V against 0.495 V on the schematic and |VCTAT/VD - 0.5|
+  0.0062 against 0.0025 (core_ctat, tt, 27 C, signoff sim); the ctat bench's ratio_err_max read
+  0.0129 against 0.0046 (tt, 27 C, signoff sim ctat, with its device probes left out). Fix: the
+  leaf's netlist (`make layout`) is Magic's extraction with the drawn side's area and perimeter
+  on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the schematic.
+- The benches that probe a device by its instance name (@m.xdut...xms1, xhu, xhl, xopen.xp1) stop
+  with "no such device" on an extracted leaf: Magic numbers the devices anew. Not solved in the
+  layout; the drawn leaves' layout keys in signoff/partrim.toml wait for benches that read no
+  device by name.
+- core_step: the largest step of the ptat leaf alone is 3.2413 mV at tt, 27 C (limit 3.24 mV), the
+  same on the schematic and the extracted leaf (signoff sim core_stage): a matter of the slice
+  sizes, not of the layout.
