@@ -315,58 +315,122 @@ row {NC bias.NC} {CB PB VSS} 0
 tap p VSS
 drop NC l CB; drop NC r PB; bar NC NC G
 
-# -- NR (R to VSS) and NG (G to R) chains, four to a row, rows interleaved, serpentine
-proc chainrow {names grp k nin nout} {
-  set devs {}
-  set pos [expr {$k % 2 ? [lreverse $names] : $names}]
-  foreach n $pos { lappend devs $n $grp }
-  set nets [lsort -unique [list $nin $nout VSS]]
-  row $devs $nets 0
-  tap p VSS
-  set si [expr {$k % 2 ? "r" : "l"}]; set so [expr {$k % 2 ? "l" : "r"}]
-  drop [lindex $names 0] $si $nin
-  drop [lindex $names end] $so $nout
-  for {set j 0} {$j < [llength $names]-1} {incr j} { joint [lindex $names $j] $so [lindex $names $j+1] $si }
-  bar [lindex $pos 0] [lindex $pos end] G
-}
-proc chain {pfx grp n per k} {
-  set names {}; for {set i 1} {$i <= $n} {incr i} { lappend names $pfx$i }
-  return [lrange $names [expr {$k*$per}] [expr {$k*$per+$per-1}]]
-}
-proc link {pfx k slotl slotr} {
-  set n ${pfx}_$k
-  set ::SP($n) [expr {$k % 2 ? $slotl : $slotr}]
-  return $n
-}
-set rx [expr {4*(20+0.58+0.7)+0.1}]
-set RA [expr {$rx + 1.6}]; set RB [expr {$rx + 2.6}]
-for {set k 0} {$k < 6} {incr k} {
-  set nin [expr {$k == 0 ? "G" : "NG_[expr {$k-1}]"}]
-  set nout [expr {$k == 5 ? "R" : [link NG $k $LA $RA]}]
-  chainrow [chain NG bias.NG 24 4 $k] bias.NG $k $nin $nout
-  if {$k < 5} {
-    set nin [expr {$k == 0 ? "R" : "NR_[expr {$k-1}]"}]
-    set nout [expr {$k == 4 ? "VSS" : [link NR $k $LB $RB]}]
-    chainrow [chain NR bias.NR 19 4 $k] bias.NR $k $nin $nout
+# -- NR (R to VSS) and NG (G to R) chains: one band of devices turned upright (gate length
+#    vertical), NR and NG interleaved, series joints alternately over and under the band (NR in
+#    metal1, NG in metal2, so each chain's joints pass over the other's devices), gates on one
+#    metal2 line G across the middle
+set RP 1.4
+proc rdev {name grp cx cy} {
+  lassign [sz $grp] model w l
+  set key "$model $w $l"
+  if {![info exists ::defs($key)]} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$model tmp_gen w $w l $l nf 1 guard 0 topc 1 botc 0
+    set ::defs($key) [instance list celldef tmp_gen]
+    select cell tmp_gen; delete
   }
+  getcell $::defs($key) 90 child 0 0 parent $cx $cy
+  identify $name
+  set ::D($name) [list $cx $cy $w $l]
+  # gate pad on the right: via1 onto the G line
+  v1 [expr {$cx + $w/2.0 + 0.215}] $cy
 }
+# strip end (t or b) of an upright device: centre x and y
+proc rsx {name} { expr {[dv $name 0] - 0.155} }
+proc rsy {name e} {
+  set h [expr {[dv $name 3]/2.0 + 0.145}]
+  expr {$e eq "t" ? [dv $name 1] + $h : [dv $name 1] - $h}
+}
+# joint level k (1: metal1, 2: metal2) over (t) or under (b) the band
+proc rlev {name e k} {
+  set h [expr {[dv $name 3]/2.0 + ($k == 1 ? 0.65 : 1.15)}]
+  expr {$e eq "t" ? [dv $name 1] + $h : [dv $name 1] - $h}
+}
+proc rjoint {a b e k} {
+  set ya [rsy $a $e]; set yl [rlev $a $e $k]
+  set xa [rsx $a]; set xb [rsx $b]
+  set m [expr {$k == 1 ? "metal1" : "metal2"}]
+  foreach x [list $xa $xb] {
+    if {$k == 2} { v1 $x $ya }
+    p $m [expr {$x-0.115}] [expr {min($ya,$yl)-0.15}] [expr {$x+0.115}] [expr {max($ya,$yl)+0.15}]
+  }
+  p $m [expr {min($xa,$xb)-0.115}] [expr {$yl-0.15}] [expr {max($xa,$xb)+0.115}] [expr {$yl+0.15}]
+}
+# chain end: strip straight to its net's track over (bt) or under (bb) the band
+proc rend {name e net} {
+  set r [expr {$e eq "t" ? "bt" : "bb"}]
+  set x [rsx $name]; set y $::T($r,$net); set ys [rsy $name $e]
+  p metal1 [expr {$x-0.115}] [expr {min($y,$ys)-0.16}] [expr {$x+0.115}] [expr {max($y,$ys)+0.16}]
+  v1 $x $y; lappend ::TX($r,$net) $x
+}
+# one chain over the given band positions: joints alternate t/b starting under the first device
+proc rchain {names k nin nout} {
+  if {$nin ne "-"} { rend [lindex $names 0] t $nin }
+  set e b
+  for {set j 0} {$j < [llength $names]-1} {incr j} {
+    rjoint [lindex $names $j] [lindex $names $j+1] $e $k
+    set e [expr {$e eq "b" ? "t" : "b"}]
+  }
+  rend [lindex $names end] $e $nout
+}
+# ptap strip (li) along the band at y, to VSS at its left end
+proc rtap {x0 x1 y r} {
+  p psd [expr {$x0-0.3}] [expr {$y-0.225}] $x1 [expr {$y+0.225}]
+  p psc [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
+  p li [expr {$x0-0.165}] [expr {$y-0.085}] [expr {$x1-0.12}] [expr {$y+0.085}]
+  p mcon [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x0+0.085}] [expr {$y+0.085}]
+  p metal1 [expr {$x0-0.145}] [expr {$y-0.145}] [expr {$x0+0.145}] [expr {$y+0.145}]
+  set yt $::T($r,VSS)
+  p metal1 [expr {$x0-0.115}] [expr {min($y,$yt)-0.16}] [expr {$x0+0.115}] [expr {max($y,$yt)+0.16}]
+  v1 $x0 $yt; lappend ::TX($r,VSS) $x0
+}
+# band geometry: tracks under (VSS), devices, tracks over (VSS R T)
+set L20 [lindex [sz bias.NR] 2]
+set T(bb,VSS) [expr {$ycur + 0.6}]
+set ybt [expr {$T(bb,VSS) + 1.0}]
+set ycb [expr {$ybt + 0.6 + 1.3 + $L20/2.0}]
+set ytt [expr {$ycb + $L20/2.0 + 1.9}]
+set T(bt,VSS) [expr {$ytt + 0.6}]; set T(bt,R) [expr {$ytt + 1.2}]; set T(bt,T) [expr {$ytt + 1.8}]
+set ycur [expr {$T(bt,T) + 0.3}]
+# NR and NG interleaved: slot s takes NG when it keeps NG's share at 24 of 43
+set seq {}; set ng 0; set nr 0
+for {set s 0} {$s < 43} {incr s} {
+  if {int(($s+1)*24/43) > $ng} { incr ng; lappend seq NG$ng bias.NG } else { incr nr; lappend seq NR$nr bias.NR }
+}
+set x [expr {0.6}]
+set ngs {}; set nrs {}
+foreach {n g} $seq {
+  rdev $n $g $x $ycb; set x [expr {$x + $RP}]
+  if {$g eq "bias.NG"} { lappend ngs $n } else { lappend nrs $n }
+}
+set xband $x
+rchain $nrs 1 R VSS
+rchain $ngs 2 - R
+# NG1 is diode-connected: its drain strip to its gate pad
+set x1 [dv NG1 0]
+p metal1 [expr {$x1-0.1}] [expr {[rsy NG1 t]-0.4}] [expr {$x1+0.4}] [expr {[rsy NG1 t]+0.115}]
+# G line (metal2) to its spine
+p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {$xband}] [expr {$ycb+0.16}]
+v2 $SP(G) $ycb; lappend SY(G) $ycb
 set ytopres $ycur
 
-# -- hold capacitors over the chains (m3/m4 only)
-mim CPB bias.CPB 30 [expr {$ytopres - 40}] PB VDD
-mim CNB bias.CNB 30 [expr {$ytopres - 15}] NB VSS
+# -- hold capacitors over the rows (m3/m4 only)
+mim CPB bias.CPB 30 [expr {$ycb}] PB VDD
+mim CNB bias.CNB 30 [expr {$ycb - 20}] NB VSS
 
-# ---- start-up: MS1/MS2 pull PB down while T is high; MD chain (copy of NR) discharges T; CT
+# ---- start-up: MS1/MS2 pull PB down while T is high; MD chain (copy of NR, in the band beside
+#      NR and NG) discharges T once G is near its final value; CT holds T to VDD
+set mds {}
+for {set i 1} {$i <= 19} {incr i} { rdev MD$i bias.MD $x $ycb; lappend mds MD$i; set x [expr {$x + $RP}] }
+rchain $mds 1 T VSS
+p metal2 $xband [expr {$ycb-0.16}] [expr {$x - $RP + 0.7}] [expr {$ycb+0.16}]
+rtap -0.6 $x $ybt bb
+rtap -0.6 $x $ytt bt
 row {MS1 bias.MS MS2 bias.MS} {PB VSS} 0
 tap p VSS
 drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS
 bar MS1 MS2 T
-for {set k 0} {$k < 5} {incr k} {
-  set nin [expr {$k == 0 ? "T" : "MD_[expr {$k-1}]"}]
-  set nout [expr {$k == 4 ? "VSS" : [link MD $k $LA $RA]}]
-  chainrow [chain MD bias.MD 19 4 $k] bias.MD $k $nin $nout
-}
-mim CT bias.CT 30 [expr {$ycur - 8}] T VDD
+mim CT bias.CT 30 [expr {$ycb - 34}] T VDD
 
 save partrim_bias_loop {VDD VSS PB PBM NB}
 

@@ -171,9 +171,11 @@ strip under every row. DRC, LVS, extraction and the rows on each leaf alone are 
 Matching, as drawn:
 - partrim_bias_loop: the mirror in one row, P1 between P2 and P3, each under its cascode. NA and
   NK on a 4 x 4 grid: NA at two diagonal inner places, two dummies (every terminal on VSS) at the
-  other diagonal corners, so NA, NK and the dummies share one centroid. NR and NG rows interleaved
-  (four devices a row, serpentine), the detector's copy of NR in rows above; the hold MIMs over
-  the chains.
+  other diagonal corners, so NA, NK and the dummies share one centroid. NR and NG interleaved in
+  one band of upright devices (gate length vertical, 1.4 um pitch, NG's share spread evenly), the
+  detector's copy of NR beside them in the same band; series joints alternately over and under
+  the band, NR's in metal1 and NG's in metal2 so that each passes over the other chain's devices;
+  all their gates on one metal2 line. The hold MIMs over the rows.
 - partrim_ctat: the halving pair's halves identical (same devices, order, joints and drops) side
   by side in one orientation, each in its own isolated p-well (one deep n-well, n-well ring and
   divider at VDD), each body tapped by a column beside the half at its source (VCTAT, VSS). The
@@ -185,9 +187,11 @@ Matching, as drawn:
   dummy (W=10 L=3, every terminal on VSS) at each end. Each slice's switch in a row under it, at
   the slice's source. The PB sources in one row of unit composites.
 
-Areas (signoff run signoff/partrim_core.toml): bias loop 10,161 um2, ctat 4,963 um2, ptat
-16,413 um2: 0.0315 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
-stage row is as tall as its widest slice (31 um), and every row carries its own channel.
+Areas (signoff run signoff/partrim_core.toml): bias loop 6,716 um2, ctat 4,963 um2, ptat
+16,413 um2: 0.0281 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+stage row is as tall as its widest slice (31 um), and every row carries its own channel. The
+bias's chains first lay flat, four to a row, with a channel under each: 10,161 um2; upright in
+one band they take a third less.
 
 Failures met:
 - First bias draw, taps only at each row's left end: 148 latch-up errors (LU.2, LU.3: diffusion
