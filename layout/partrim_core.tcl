@@ -266,10 +266,9 @@ proc save {name ports} {
 
 # ================================================================ partrim_bias_loop
 newcell partrim_bias_loop
-# spines left of the rows (m3); link slots a, b beside the rows on both sides
+# spines left of the rows (m3)
 set i 0
 foreach n {VDD VSS PB PBM NB G R CB T} { set SP($n) [expr {-4.0 - $i}]; incr i }
-set LA -1.6; set LB -2.6
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom)
 row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC} {VDD PB NB G} 0
@@ -279,7 +278,6 @@ tap n VDD
 joint P2C r P2 l; joint P1 r P1C l; joint P3 r P3C l
 drop P2C l NB; drop P2 r VDD; drop P1 l VDD; drop P1C r PB; drop P3 l VDD; drop P3C r G
 bar P2C P2 PBM; bar P1 P1C; bar P3 P3C
-set rp $row
 row {} {PB PBM} 0
 gup P1 PB $row; gup P3 PBM $row
 
@@ -412,7 +410,6 @@ p metal1 [expr {$x1-0.1}] [expr {[rsy NG1 t]-0.4}] [expr {$x1+0.4}] [expr {[rsy 
 # G line (metal2) to its spine
 p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {$xband}] [expr {$ycb+0.16}]
 v2 $SP(G) $ycb; lappend SY(G) $ycb
-set ytopres $ycur
 
 # -- hold capacitors over the rows (m3/m4 only)
 mim CPB bias.CPB 30 [expr {$ycb}] PB VDD
@@ -442,7 +439,7 @@ foreach n {VDD VSS PB NB VD VCTAT} { set SP($n) [expr {-2.0 - $i}]; incr i }
 # -- halving pair: two identical halves side by side, each in its own isolated p-well
 #    (one deep n-well, n-well ring and divider at VDD); body tapped at each half's source
 set dx 12.0
-row [list HU ctat.H HUC1 ctat.HC HUC2 ctat.HC HUC3 ctat.HC - [expr {$dx - 4*2.28 + 2.28 - 2.28}] \
+row [list HU ctat.H HUC1 ctat.HC HUC2 ctat.HC HUC3 ctat.HC - [expr {$dx - 4*2.28}] \
           HL ctat.H HLC1 ctat.HC HLC2 ctat.HC HLC3 ctat.HC] {VD VCTAT XU XL VDD VSS} 2.2
 set yt [dv HUC1 1]; set yd0 0.0; set yd1 [expr {$yt + 2.0}]
 set xd1 [expr {24.3}]
@@ -468,7 +465,6 @@ foreach {s c1 c2 c3 src mid top g} {HU HUC1 HUC2 HUC3 VCTAT XU VDD VD HL HLC1 HL
   drop $s l $src; drop $c1 l $mid; drop $c1 r $top; drop $c2 l $top; drop $c3 l $mid; drop $c3 r $top
 }
 bar HU HUC3 VD; bar HL HLC3
-set rh $row
 set ycur [expr {$yd1 + 4.6}]
 
 # -- diode feed (two PB units, composites) and the diode pfet in its own n-well at VSS
@@ -498,6 +494,15 @@ save partrim_ctat {VDD VSS PB NB VD VCTAT}
 newcell partrim_ptat
 set i 0
 foreach n {VDD VSS PB VCTAT VREF G1 G2 G3 X1 X2} { set SP($n) [expr {-2.0 - $i}]; incr i }
+# -- stage sources: PB unit composites, 1, 1 and 2 units (G1, G2, G3), at the bottom edge
+#    (toward the ctat sink at the top edge of partrim_ctat)
+row {P1C ptat.PC P1 ptat.P P2 ptat.P P2C ptat.PC P3AC ptat.PC P3A ptat.P P3B ptat.P P3BC ptat.PC} {VDD G1 G2 G3}
+set yp [dv P1 1]
+p nwell -1.2 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {$yp+0.6}]
+tap n VDD -0.6
+joint P1C r P1 l; joint P2 r P2C l; joint P3AC r P3A l; joint P3B r P3BC l
+drop P1C l G1; drop P1 r VDD; drop P2 l VDD; drop P2C r G2; drop P3AC l G3; drop P3A r VDD; drop P3B l VDD; drop P3BC r G3
+bar P1C P3BC PB
 # stage rows: upper device (fixed part, slices) around the lower stack, dummies at the ends
 set order(1) {| 1.0 DUM1a DUM S11 S S9 S S7 S | 1.0 S5 S S3 S S1 S F10 F1 | 1.0 L1_2 L1 F11 F1 L1_1 L1
               F12 F1 | 1.0 S2 S S4 S S6 S S8 S | 1.0 S10 S MT2 MT | 1.0 MT1 MT | 1.0 DUM1b DUM | 1.0}
@@ -511,8 +516,6 @@ set lower(3) {L3_4 {VREF -} L3_3 {- L32} L3_2 {L32 -} L3_1 {- X2}}
 set joints(1) {MT2 MT1}; set joints(2) {}; set joints(3) {L3_4 L3_3 L3_2 L3_1}
 set lint(1) L11; set lint(2) L21; set lint(3) L32
 set xo {0 VCTAT 1 X1 2 X2 3 VREF}
-set pinno 1
-foreach n {VDD VSS PB VCTAT} { set pinno [expr {$pinno}]; incr pinno }
 for {set st 1} {$st <= 3} {incr st} {
   set xi [dict get $xo $st]; set xp [dict get $xo [expr {$st-1}]]; set gi G$st
   set devs {}
@@ -566,14 +569,6 @@ for {set st 1} {$st <= 3} {incr st} {
   foreach {a b} $joints($st) { joint $a r $b l }
   bar $first $last
 }
-# -- stage sources: PB unit composites, 1, 1 and 2 units (G1, G2, G3)
-row {P1C ptat.PC P1 ptat.P P2 ptat.P P2C ptat.PC P3AC ptat.PC P3A ptat.P P3B ptat.P P3BC ptat.PC} {VDD G1 G2 G3}
-set yp [dv P1 1]
-p nwell -1.2 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {$yp+0.6}]
-tap n VDD -0.6
-joint P1C r P1 l; joint P2 r P2C l; joint P3AC r P3A l; joint P3B r P3BC l
-drop P1C l G1; drop P1 r VDD; drop P2 l VDD; drop P2C r G2; drop P3AC l G3; drop P3A r VDD; drop P3B l VDD; drop P3BC r G3
-bar P1C P3BC PB
 tracks; spines
 set i 1; foreach n {VDD VSS PB VCTAT} { pin $n $i; incr i }
 for {set k 1} {$k <= 31} {incr k} { set pn($k) [expr {4 + $k}] }

@@ -185,10 +185,11 @@ Matching, as drawn:
 - partrim_ptat: each stage one row, the lower stack in the middle with a fixed part between its
   devices and one on each side, the slices alternately left (odd) and right (even) by size, a
   dummy (W=10 L=3, every terminal on VSS) at each end. Each slice's switch in a row under it, at
-  the slice's source. The PB sources in one row of unit composites.
+  the slice's source. The PB sources in one row of unit composites at the leaf's bottom edge,
+  facing the ctat sink at the top edge of partrim_ctat when ptat sits above ctat.
 
 Areas (signoff run signoff/partrim_core.toml): bias loop 6,716 um2, ctat 4,963 um2, ptat
-16,413 um2: 0.0281 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+16,378 um2: 0.0281 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
 stage row is as tall as its widest slice (31 um), and every row carries its own channel. The
 bias's chains first lay flat, four to a row, with a channel under each: 10,161 um2; upright in
 one band they take a third less.
