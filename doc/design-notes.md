@@ -211,8 +211,11 @@ Failures met:
   on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the schematic.
 - The benches that probe a device by its instance name (@m.xdut...xms1, xhu, xhl, xopen.xp1) stop
   with "no such device" on an extracted leaf: Magic numbers the devices anew. Not solved in the
-  layout; the drawn leaves' layout keys in signoff/partrim.toml wait for benches that read no
-  device by name.
+  layout; in signoff/partrim.toml only the ptat leaf (probed by net alone) is simulated extracted,
+  and the bias loop's and ctat's layout keys wait for benches that read no device by name. The
+  extracted ptat on the stage bench (tt, 27 C, signoff sim stage, no mismatch): steps 3.2218 to
+  3.2521 mV and settle_uv 238.9, against 3.2302 to 3.2481 mV and 194.2 on the schematic: the
+  wiring's capacitance slows VREF at 2 ms a code.
 - core_step: the largest step of the ptat leaf alone is 3.2413 mV at tt, 27 C (limit 3.24 mV), the
   same on the schematic and the extracted leaf (signoff sim core_stage): a matter of the slice
   sizes, not of the layout.
