@@ -37,7 +37,7 @@ set devtab {
   ptat.SW    nfet_01v8_lvt 1 0.15 32
   ptat.DUM   nfet_01v8 10   3   6
 }
-# slices: one group each, ptat.S<k>
+# one group per slice
 foreach {g m w l n} $devtab {
   if {[regexp {^ptat\.S(\d+)-(\d+)$} $g -> a b]} {
     for {set k $a} {$k <= $b} {incr k} { lappend devtab ptat.S$k $m [lindex $w [expr {$k-$a}]] $l 1 }
@@ -50,7 +50,7 @@ proc sz {grp} {
 
 # ---- drawing primitives (um)
 units microns
-set TRK 0.6 ;# channel track pitch
+set TRK 0.6 ;# track pitch
 proc p {layer x0 y0 x1 y1} {
   box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
   paint $layer
@@ -60,7 +60,7 @@ proc v1 {x y} { sq via1 $x $y 0.16 }
 proc v2 {x y} { sq via2 $x $y 0.2 }
 proc v3 {x y} { sq via3 $x $y 0.2 }
 
-# a generated device, diffusion top at ytop, centred on x; returns nothing, records geometry
+# generated device: centre x, diffusion top ytop
 proc dev {name grp x ytop} {
   lassign [sz $grp] model w l
   set key "$model $w $l"
@@ -79,22 +79,21 @@ proc dev {name grp x ytop} {
   set ::D($name) [list $x $ytop $w $l $pf $::row]
 }
 proc dv {name i} { lindex $::D($name) $i }
-# strip centre x: side l or r
+# source/drain strip centre
 proc sx {name side} {
   set d [expr {[dv $name 3]/2.0 + 0.145}]
   expr {$side eq "l" ? [dv $name 0] - $d : [dv $name 0] + $d}
 }
 proc sbot {name} { expr {[dv $name 1] - [dv $name 2]} }
-# gate pad y centre
+# gate pad centre
 proc gy {name} { expr {[dv $name 1] + ([dv $name 4] ? 0.32 : 0.275)} }
 
-# channel tracks below the current row: metal2, one per net, first just under the row
+# metal2 tracks under the row
 proc channel {nets} {
   set y [expr {$::ybot - 1.3}]
   foreach n $nets { set ::T($::row,$n) $y; set y [expr {$y - $::TRK}] }
-  set ::chbot($::row) [expr {$y + $::TRK - 0.16}]
 }
-# strip down to its net's track in the row's channel
+# strip down to a track
 proc drop {name side net {r ""}} {
   set x [sx $name $side]; if {$r eq ""} { set r [dv $name 5] }
   set y $::T($r,$net)
@@ -102,14 +101,14 @@ proc drop {name side net {r ""}} {
   v1 $x $y
   lappend ::TX($r,$net) $x
 }
-# gate pad up to a net's track in channel of row r
+# gate pad up to a track
 proc gup {name net r} {
   set x [dv $name 0]; set y $::T($r,$net)
   p metal1 [expr {$x-0.115}] [expr {[gy $name]}] [expr {$x+0.115}] [expr {$y+0.16}]
   v1 $x $y
   lappend ::TX($r,$net) $x
 }
-# series joint: two neighbouring strips joined under the diffusion
+# series joint under the diffusion
 proc joint {a sa b sb} {
   set xa [sx $a $sa]; set xb [sx $b $sb]
   set yb [expr {min([sbot $a],[sbot $b]) - 0.45}]
@@ -118,7 +117,7 @@ proc joint {a sa b sb} {
   p metal1 [expr {$xb-0.115}] $yb [expr {$xb+0.115}] [expr {[sbot $b]+0.01}]
   p metal1 $x0 $yb $x1 [expr {$yb+0.3}]
 }
-# gate bar over devices a..b; to its net's spine on the left when spine given
+# gate bar, optionally to a spine
 proc bar {a b {net ""}} {
   set y [gy $a]
   set x0 [expr {[dv $a 0] - max([dv $a 3]/2.0-0.02, 0.145)}]
@@ -131,12 +130,12 @@ proc bar {a b {net ""}} {
   }
   p metal1 $x0 [expr {$y-0.115}] $x1 [expr {$y+0.115}]
 }
-# dummy: gate tied to its left strip
+# gate tied to left strip
 proc tie {name} {
   set x [sx $name l]; set g [gy $name]
   p metal1 [expr {$x-0.115}] [expr {[dv $name 1]-0.2}] [expr {$x+0.3}] [expr {$g+0.115}]
 }
-# tracks: metal2 from the net's spine (or from xs) across the drops that reach it
+# tracks from spine to drops
 proc tracks {} {
   foreach k [array names ::TX] {
     lassign [split $k ,] r n
@@ -146,15 +145,14 @@ proc tracks {} {
   }
   array unset ::TX
 }
-# spines: metal3, vertical, over every level they reach
+# metal3 spines
 proc spines {} {
   foreach n [array names ::SY] {
     set x $::SP($n); set ys $::SY($n)
     p metal3 [expr {$x-0.2}] [expr {[tcl::mathfunc::min {*}$ys]-0.4}] [expr {$x+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.4}]
   }
 }
-# substrate or well tap: a strip under the row (li only) from x to x1, to its net's track at x;
-# col: also a column at x up to the row's top (tall devices)
+# tap strip under the row; columns at gaps
 proc tap {kind net {x -0.8} {x1 ""} {col 0}} {
   if {$x1 eq ""} { set x1 $::xend }
   set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set c [expr {$kind eq "p" ? "psc" : "nsc"}]
@@ -179,7 +177,7 @@ proc tap {kind net {x -0.8} {x1 ""} {col 0}} {
   p metal1 [expr {$x-0.145}] [expr {$y0+0.08}] [expr {$x+0.145}] [expr {$y1-0.08}]
   v1 $x $y; lappend ::TX($::row,$net) $x
 }
-# kit MIM capacitor centred at x y; top plate (m4) and bottom plate (m4 strip) to spines via m4
+# kit MIM, both plates to spines in m4
 proc mim {name grp x y top bot} {
   lassign [sz $grp] model w l
   box 0um 0um 0um 0um
@@ -189,24 +187,24 @@ proc mim {name grp x y top bot} {
   getcell $def child 0 0 parent $x $y
   identify $name
   set cx [expr {$x - 0.73}]
-  # top plate: m4 left to the spine
+  # top plate
   set s $::SP($top)
   p metal4 [expr {$s-0.25}] [expr {$y-0.25}] [expr {$cx}] [expr {$y+0.25}]
   v3 $s $y; lappend ::SY($top) $y
-  # bottom plate strip: m4 up and over to the spine
+  # bottom plate strip
   set s $::SP($bot); set xb [expr {$x + $w/2.0 + 0.67}]; set yt [expr {$y + $l/2.0 + 0.9}]
   p metal4 [expr {$xb-0.24}] [expr {$y}] [expr {$xb+0.24}] [expr {$yt+0.25}]
   p metal4 [expr {$s-0.25}] [expr {$yt-0.25}] [expr {$xb+0.24}] [expr {$yt+0.25}]
   v3 $s $yt; lappend ::SY($bot) $yt
 }
-# port label on a spine's top
+# port on a spine
 proc pin {net i} {
   set x $::SP($net); set y [tcl::mathfunc::max {*}$::SY($net)]
   box [format %.3fum [expr {$x-0.2}]] [format %.3fum [expr {$y-0.2}]] [format %.3fum [expr {$x+0.2}]] [format %.3fum [expr {$y+0.2}]]
   label $net c metal3
   port make $i
 }
-# port label on a metal2 pad
+# port on a metal2 pad
 proc pin2 {net i x y} {
   box [format %.3fum [expr {$x-0.16}]] [format %.3fum [expr {$y-0.16}]] [format %.3fum [expr {$x+0.16}]] [format %.3fum [expr {$y+0.16}]]
   label $net c metal2
@@ -217,7 +215,7 @@ proc newcell {name} {
   array unset ::D; array unset ::T; array unset ::TX; array unset ::SP; array unset ::SY
   set ::row 0; set ::ycur 0; set ::xend 0; set ::gaps {}
 }
-# centres of a row's devices {name group ...} from x0 ("- g" adds g um and a tap column)
+# device centres of a row ("- g" gap, "| g" tap column)
 proc rowpos {devs {x0 0} {gap 0.7}} {
   set x $x0; set lprev ""; set pos {}; set ::gaps {}; set pend 0
   foreach {n g} $devs {
@@ -232,7 +230,7 @@ proc rowpos {devs {x0 0} {gap 0.7}} {
   if {$lprev ne ""} { set ::xend [expr {$x + $lprev/2.0 + 0.4}] }
   return $pos
 }
-# a row: {name group ...} left to right from x0, tops aligned, channel of nets under it
+# row of devices, tops aligned
 set ycur 0
 proc row {devs nets {x0 0} {gap 0.7}} {
   incr ::row
@@ -245,7 +243,7 @@ proc row {devs nets {x0 0} {gap 0.7}} {
   channel $nets
   set ::ycur [expr {$ytop + 0.32}]
 }
-# a row with each device at its own centre x: {name group x ...}
+# row at given centres
 proc rowx {devs nets} {
   incr ::row
   set wmax 0
@@ -333,13 +331,13 @@ proc rdev {name grp cx cy} {
   # gate pad on the right: via1 onto the G line
   v1 [expr {$cx + $w/2.0 + 0.215}] $cy
 }
-# strip end (t or b) of an upright device: centre x and y
+# upright strip centre (t, b)
 proc rsx {name} { expr {[dv $name 0] - 0.155} }
 proc rsy {name e} {
   set h [expr {[dv $name 3]/2.0 + 0.145}]
   expr {$e eq "t" ? [dv $name 1] + $h : [dv $name 1] - $h}
 }
-# joint level k (1: metal1, 2: metal2) over (t) or under (b) the band
+# joint level (1 m1, 2 m2)
 proc rlev {name e k} {
   set h [expr {[dv $name 3]/2.0 + ($k == 1 ? 0.65 : 1.15)}]
   expr {$e eq "t" ? [dv $name 1] + $h : [dv $name 1] - $h}
@@ -354,14 +352,14 @@ proc rjoint {a b e k} {
   }
   p $m [expr {min($xa,$xb)-0.115}] [expr {$yl-0.15}] [expr {max($xa,$xb)+0.115}] [expr {$yl+0.15}]
 }
-# chain end: strip straight to its net's track over (bt) or under (bb) the band
+# chain end to a band track
 proc rend {name e net} {
   set r [expr {$e eq "t" ? "bt" : "bb"}]
   set x [rsx $name]; set y $::T($r,$net); set ys [rsy $name $e]
   p metal1 [expr {$x-0.115}] [expr {min($y,$ys)-0.16}] [expr {$x+0.115}] [expr {max($y,$ys)+0.16}]
   v1 $x $y; lappend ::TX($r,$net) $x
 }
-# one chain over the given band positions: joints alternate t/b starting under the first device
+# series chain in the band
 proc rchain {names k nin nout} {
   if {$nin ne "-"} { rend [lindex $names 0] t $nin }
   set e b
@@ -371,7 +369,7 @@ proc rchain {names k nin nout} {
   }
   rend [lindex $names end] $e $nout
 }
-# ptap strip (li) along the band at y, to VSS at its left end
+# band tap strip
 proc rtap {x0 x1 y r} {
   p psd [expr {$x0-0.3}] [expr {$y-0.225}] $x1 [expr {$y+0.225}]
   p psc [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
@@ -382,7 +380,7 @@ proc rtap {x0 x1 y r} {
   p metal1 [expr {$x0-0.115}] [expr {min($y,$yt)-0.16}] [expr {$x0+0.115}] [expr {max($y,$yt)+0.16}]
   v1 $x0 $yt; lappend ::TX($r,VSS) $x0
 }
-# band geometry: tracks under (VSS), devices, tracks over (VSS R T)
+# band geometry
 set L20 [lindex [sz bias.NR] 2]
 set T(bb,VSS) [expr {$ycur + 0.6}]
 set ybt [expr {$T(bb,VSS) + 1.0}]
@@ -390,7 +388,7 @@ set ycb [expr {$ybt + 0.6 + 1.3 + $L20/2.0}]
 set ytt [expr {$ycb + $L20/2.0 + 1.9}]
 set T(bt,VSS) [expr {$ytt + 0.6}]; set T(bt,R) [expr {$ytt + 1.2}]; set T(bt,T) [expr {$ytt + 1.8}]
 set ycur [expr {$T(bt,T) + 0.3}]
-# NR and NG interleaved: slot s takes NG when it keeps NG's share at 24 of 43
+# NG's share spread over 43 slots
 set seq {}; set ng 0; set nr 0
 for {set s 0} {$s < 43} {incr s} {
   if {int(($s+1)*24/43) > $ng} { incr ng; lappend seq NG$ng bias.NG } else { incr nr; lappend seq NR$nr bias.NR }
