@@ -215,7 +215,9 @@ Failures met:
   and the bias loop's and ctat's layout keys wait for benches that read no device by name. The
   extracted ptat on the stage bench (tt, 27 C, signoff sim stage, no mismatch): steps 3.2218 to
   3.2521 mV and settle_uv 238.9, against 3.2302 to 3.2481 mV and 194.2 on the schematic: the
-  wiring's capacitance slows VREF at 2 ms a code.
+  wiring's capacitance slows VREF at 2 ms a code. On the codes bench (tt, 27 C, signoff sim codes,
+  ptat extracted, the rest schematic): largest step 0.5137 %, decision_err_max 1.161 mV at 10 kHz
+  and 3.797 mV at 20 kHz, search error 0 codes.
 - core_step: the largest step of the ptat leaf alone is 3.2413 mV at tt, 27 C (limit 3.24 mV), the
   same on the schematic and the extracted leaf (signoff sim core_stage): a matter of the slice
   sizes, not of the layout.
