@@ -7,10 +7,12 @@
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
+.include build/logic/sequence.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
-.param fclk=10k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param fclk=20k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0 t_test=2m
+.param t_srch={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 
 XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
 VDD VDD 0 PWL(0 0 10u {srch*1.8+(1-srch)*vdd})
@@ -34,7 +36,7 @@ XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
 * ---- the tester (bench only): latches CODE 10 us after DONE rises, drops TEST 100 us later
-VST STS 0 PWL(0 0 2m 0 2.001m {srch})
+VST STS 0 PWL(0 0 {t_test} 0 {t_test + 1u} {srch})
 ASTART [STS] [DSTART] tadc1
 .model tadc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
 AREAD [DONE CODE4 CODE3 CODE2 CODE1 CODE0] [DDONE DC4 DC3 DC2 DC1 DC0] tadc
@@ -79,12 +81,13 @@ BP0 PB0 0 V = v(P0) + {b0*vdd}
 RP0 PB0 TP0 1k
 
 .csparam srch={srch}
+.csparam t_srch={t_srch}
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-* the search: 2 ms of start-up, 30 clocks, 100 us to TEST's fall, then 1.9 ms in normal mode;
+* the search: 2 ms of start-up, seq_clocks, 110 us to TEST's fall, then 1 ms in normal mode;
 * each temperature: 3 ms from the ramp
 if srch > 0.5
-  tran 10u 7m uic
+  tran 10u $&t_srch uic
 else
   tran 10u 3m uic
 end

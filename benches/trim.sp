@@ -1,14 +1,18 @@
 * trim: the whole reference at its pins, trimming itself (one transient).
 * VDD ramps from 0 V; TEST rises at 2 ms; the search runs to DONE; the tester latches CODE onto
-* TRIM_PIN 10 us after DONE rises and drops TEST 100 us later; VREF then settles in normal mode (to 7 ms).
+* TRIM_PIN 10 us after DONE rises and drops TEST 100 us later; VREF then settles in normal mode for
+* 1 ms. The run's length follows the search's (seq_clocks, from the logic's build).
 * Figures (measure.post trim): vref_trimmed_v, code_found, done_ms, vref_final_v, idd_na, istart_na.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
+.include build/logic/sequence.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
-.param fclk=10k
+.param fclk=20k t_test=2m
+.param t_end={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
+.csparam t_end={t_end}
 
 XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
 VDD VDD 0 PWL(0 0 10u {vdd})
@@ -32,7 +36,7 @@ XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
 * ---- the tester (bench only): latches CODE 10 us after DONE rises, drops TEST 100 us later
-VST STS 0 PWL(0 0 2m 0 2.001m 1)
+VST STS 0 PWL(0 0 {t_test} 0 {t_test + 1u} 1)
 ASTART [STS] [DSTART] tadc1
 .model tadc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
 AREAD [DONE CODE4 CODE3 CODE2 CODE1 CODE0] [DDONE DC4 DC3 DC2 DC1 DC0] tadc
@@ -68,7 +72,7 @@ RP0 P0 TP0 1k
 
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
-tran 10u 7m uic
+tran 10u $&t_end uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

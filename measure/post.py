@@ -108,9 +108,10 @@ def bench_trim(d):
 
 
 def bench_codes(d):
-    p = _load(d, "codes.raw", SEARCH + TRIM)
+    p = _load(d, "codes.raw", SEARCH + TRIM + ("vtgt",))
     t = p["time"]
-    _, t_done, t_fall, found = _search(p)
+    t_test, t_done, t_fall, found = _search(p)
+    vtgt = fg.window_mean(t, p["vtgt"], t_test, t_fall)
     normal = t > t_fall
     if np.count_nonzero(normal) < 2:
         raise fg.RefusedRun(f"{p.path}: no normal-mode part after TEST falls")
@@ -118,7 +119,7 @@ def bench_codes(d):
     code_n = fg.code_from_bits([v[normal] for v in _bits(p, TRIM)], p["vdd"][normal])
     vn, used = fg.settled_by_code(tn, code_n, p["vref"][normal], 32)
     unsettled = max(s["unsettled"] for s in used)
-    err, best = fg.search_error(found, vn)
+    err, best = fg.search_error(found, vn, target=vtgt)
     st = fg.steps(vn)
     dec = fg.decision_errors(t, p["vref"], _bits(p, TRIM), p["done"], p["test"], p["vdd"], vn)
     if dec["found"] != found:
@@ -131,7 +132,7 @@ def bench_codes(d):
             ("window_pct", st["window_pct"]), ("monotonic", st["monotonic"]),
             ("h_mv", dec["h_mv"]), ("decision_err_max_mv", dec["max_mv"]),
             ("vref_code0_v", vn[0]), ("vref_code31_v", vn[31]),
-            ("code_unsettled_max_mv", unsettled * 1e3)] + trio
+            ("code_unsettled_max_mv", unsettled * 1e3), ("vtgt_v", vtgt)] + trio
 
 
 def bench_tempco(d):

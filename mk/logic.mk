@@ -2,20 +2,27 @@
 #   build/logic/partrim_sar.vvp             Icarus image of the search's d_cosim wrapper
 #   build/logic/partrim_sar_cosim.spice     d_cosim view of the search (mk/sar_cosim.py)
 #   build/logic/MODULE_hd.spice             sky130_fd_sc_hd cells (Yosys, mk/hd_netlist.py)
+#   build/logic/sequence.spice              the search's length in clocks, from an Icarus run
 LOGIC_DIR := build/logic
 LOGIC_MODULES := partrim_sar partrim_decode
 LOGIC_HD  := $(foreach m,$(LOGIC_MODULES),$(LOGIC_DIR)/$(m)_hd.spice)
 LOGIC_COSIM := $(LOGIC_DIR)/partrim_sar_cosim.spice
 LOGIC_VVP := $(LOGIC_DIR)/partrim_sar.vvp
+LOGIC_SEQ := $(LOGIC_DIR)/sequence.spice
 LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 # cells that abc must not pick: no power-gating or probe cells (other supply pins), no delay cells
 LOGIC_DONT_USE := *lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *clkbuf_16
 
-logic: $(LOGIC_VVP) $(LOGIC_COSIM) $(LOGIC_HD)
+logic: $(LOGIC_VVP) $(LOGIC_COSIM) $(LOGIC_HD) $(LOGIC_SEQ)
 
 $(LOGIC_VVP): rtl/partrim_sar.sv rtl/partrim_sar_cosim.v
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s partrim_sar_cosim -o $@ $^
+
+$(LOGIC_SEQ): rtl/partrim_sar.sv mk/seq_length.v
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s seq_length -o $(LOGIC_DIR)/seq_length.vvp $^
+	vvp -n $(LOGIC_DIR)/seq_length.vvp +out=$@
 
 $(LOGIC_COSIM): $(LOGIC_VVP) mk/sar_cosim.py
 	$(PYTHON) mk/sar_cosim.py $(CURDIR)/$(LOGIC_VVP) $@

@@ -1,16 +1,7 @@
 // partrim_sar: trim search of partrim, and the pin/search mux of the trim word.
-//
-// TEST low: the search is held in reset (asynchronously), TRIM follows TRIM_PIN, TSRCH = 0,
-// CODE = 0, DONE = 0. TEST high: the reset is released by a two-flop synchroniser on CLK
-// (CLK itself is never gated), then TSRCH = 1 and TRIM is the search register. The register
-// leaves reset holding b4's trial (code 16), so the largest step of the search (from the pins'
-// code to 16) settles during the 8 clocks of wait, with the comparator. Then it decides b4 down to
-// b0: four clocks after the trial bit is set, at the rising edge, it samples CMP (1: VREF - h
-// above VTGT, so the bit is cleared) and sets the next trial bit on that same edge. DONE rises on the edge that
-// decides b0; CODE takes the result on that edge; both hold while TEST is high.
-// 2 (synchroniser) + 8 (wait) + 5 x 4 (decisions) = 30 clocks from TEST's rise.
-// The rounding is analog: TSRCH lowers VREF by half a step while the search runs, so a plain
-// successive approximation keeps the code nearest the target.
+// TEST low holds the search in reset and passes TRIM_PIN; TEST high releases it through two flops
+// on CLK and runs a successive approximation, b4 to b0, each trial given its own settling wait
+// (sized for VREF's time constant at the slow corner and the highest clock); DONE rises with b0.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -24,6 +15,14 @@ module partrim_sar (
     output wire [4:0] CODE,      // the code found
     output wire       DONE       // the search has ended
 );
+    // clocks each trial settles before its decision: tau 0.26 ms (ss, 0 C), 50 us clocks,
+    // 0.2 mV left of the trial's jump; b4 also waits out the start-up's ~1 ms tail
+    localparam logic [5:0] W4 = 6'd48;  // 16 LSB, 2.4 ms
+    localparam logic [5:0] W3 = 6'd26;  // 8 LSB, 5.0 tau
+    localparam logic [5:0] W2 = 6'd22;  // 4 LSB, 4.2 tau
+    localparam logic [5:0] W1 = 6'd18;  // 2 LSB, 3.5 tau
+    localparam logic [5:0] W0 = 6'd15;  // 1 LSB, 2.9 tau
+
     // reset release: two flops, both cleared while TEST is low
     logic sync1, run;
     always_ff @(posedge CLK or negedge TEST)
@@ -35,38 +34,34 @@ module partrim_sar (
             run   <= sync1;
         end
 
-    logic       waiting;   // settling wait before b4
-    logic [2:0] wcnt;      // 8 clocks of wait
-    logic [1:0] sub;       // 4 clocks a decision
     logic [4:0] ptr;       // one-hot: the trial bit
     logic [4:0] sar;       // search register
+    logic [5:0] cnt;       // clocks left of the trial's wait
     logic [4:0] code_q;
     logic       done_q;
     logic [4:0] kept;      // the register with the trial bit decided
+    logic [5:0] wnext;     // wait of the next trial
 
     assign kept = CMP ? (sar & ~ptr) : sar;
 
+    assign wnext = ptr[4] ? W3 - 6'd1 :
+                   ptr[3] ? W2 - 6'd1 :
+                   ptr[2] ? W1 - 6'd1 : W0 - 6'd1;
+
     always_ff @(posedge CLK or negedge run)
         if (!run) begin
-            waiting <= 1'b1;
-            wcnt    <= 3'd0;
-            sub     <= 2'd0;
-            ptr     <= 5'd0;
-            sar     <= 5'b10000;   // b4's trial, settling through the wait
-            code_q  <= 5'd0;
-            done_q  <= 1'b0;
-        end else if (waiting) begin
-            wcnt <= wcnt + 3'd1;
-            if (wcnt == 3'd7) begin
-                waiting <= 1'b0;
-                ptr     <= 5'b10000;
-                sar     <= 5'b10000;
-            end
+            ptr    <= 5'b10000;    // b4's trial from the release
+            sar    <= 5'b10000;
+            cnt    <= W4 - 6'd1;
+            code_q <= 5'd0;
+            done_q <= 1'b0;
         end else if (!done_q) begin
-            sub <= sub + 2'd1;
-            if (sub == 2'd3) begin
+            if (cnt != 6'd0) begin
+                cnt <= cnt - 6'd1;
+            end else begin
                 ptr <= ptr >> 1;
                 sar <= kept | (ptr >> 1);
+                cnt <= wnext;
                 if (ptr[0]) begin
                     done_q <= 1'b1;
                     code_q <= kept;

@@ -167,7 +167,8 @@ def sar_run(vcode=None, h=1.62e-3, vtgt=0.648, cmp_offset=0.0, tau=20e-6, vdd=1.
     vref = lag(t, target, 0.0, tau)
     vddv = vdd * ramp
     vecs = {"time": t, "vref": vref, "vdd": vddv, "idd": idd * ramp, "istart": istart * ramp,
-            "test": state["test"] * vddv, "clk": np.zeros(n), "done": state["done"] * vddv}
+            "test": state["test"] * vddv, "clk": np.zeros(n), "done": state["done"] * vddv,
+            "vtgt": np.full(n, vtgt)}
     for b in range(4, -1, -1):
         vecs[f"code{b}"] = ((state["code"] >> b) & 1) * vddv
     for b in range(4, -1, -1):

@@ -130,6 +130,15 @@ def test_codes_search_error_one(tmp_path):
     assert f["code_found"] == 14 and f["code_best"] == 15 and f["search_error_codes"] == 1
 
 
+def test_codes_target_from_vtgt(tmp_path):
+    # VTGT 1.5 LSB above 0.648 V: the best code is taken against the VTGT that the run held
+    vecs, info = sar_run(after="sweep", vtgt=0.648 + 4.86e-3)
+    write_raw(tmp_path / "codes.raw", vecs)
+    f = _post_ok("codes", tmp_path)
+    assert f["vtgt_v"] == pytest.approx(0.65286, abs=1e-9)
+    assert f["code_best"] == 17 and f["code_found"] == 17 and f["search_error_codes"] == 0
+
+
 def test_codes_slow_decisions(tmp_path):
     tau = 100e-6
     vecs, info = sar_run(after="sweep", tau=tau, code_hold=1.5e-3, last_hold=1.5e-3)
