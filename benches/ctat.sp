@@ -17,17 +17,26 @@ XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 BTH TH 0 V = v(VDD)
 VTL TL 0 0
 VTS TS 0 0
+* the halving pair's currents: replicas of its source devices (as in partrim_ctat) at the same
+* terminal voltages, so the figures need no device name inside a leaf (an extracted leaf has none)
+EUD UD 0 xdut.xctat.xu 0 1
+EUG UG 0 xdut.vd 0 1
+EUS US 0 xdut.vctat 0 1
+XRU UD UG US US sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+ELD LD 0 xdut.xctat.xl 0 1
+ELG LG 0 xdut.vctat 0 1
+XRL LD LG 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .control
 foreach tc 0 27 70
   reset
-  save v(vref) v(xdut.vd) v(xdut.vctat) i(vdd) @m.xdut.xctat.xhu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat.xhl.msky130_fd_pr__nfet_01v8[id]
+  save v(vref) v(xdut.vd) v(xdut.vctat) i(vdd) @m.xru.msky130_fd_pr__nfet_01v8[id] @m.xrl.msky130_fd_pr__nfet_01v8[id]
   option temp=$tc
   tran 2u 3m uic
   meas tran vd find v(xdut.vd) at=2.95m
   meas tran vc find v(xdut.vctat) at=2.95m
   meas tran vr find v(vref) at=2.95m
-  meas tran iu find @m.xdut.xctat.xhu.msky130_fd_pr__nfet_01v8[id] at=2.95m
-  meas tran il find @m.xdut.xctat.xhl.msky130_fd_pr__nfet_01v8[id] at=2.95m
+  meas tran iu find @m.xru.msky130_fd_pr__nfet_01v8[id] at=2.95m
+  meas tran il find @m.xrl.msky130_fd_pr__nfet_01v8[id] at=2.95m
   meas tran idd avg i(vdd) from=2.5m to=3m
   let ratio = vc/vd
   echo "ratio_t0$tc = $&ratio"

@@ -53,6 +53,15 @@ the README).
 - Logic smoke bench: the first target (code 21 = 10101) and pin word (00101) read the same in
   either bit order, so they could not show the order of d_cosim's vectors. Fix: code 22 and pins
   00110, which differ when reversed.
+- Search waits (decision_settling, 0.3 mV). Attempt 1 (8 clocks of wait, four a decision, CLK
+  at 10 kHz): 1.11 mV at tt, 2.27 mV at ss (run C). Attempt 2: every trial its own wait, sized
+  with VREF's time constant at ss, 0 C, 1.4 V (0.26 ms) at 20 kHz for 0.2 mV left of the trial's
+  jump (b4 30, b3 26, b2 22, b1 18, b0 15 clocks): 0.41 to 0.52 mV at ss (codes bench, three
+  VTGT), all of it at b4's decision, with b3 to b0 within 0.16 mV. Cause: VREF was still on the
+  start-up's slow tail (about 1 ms; 1.7 mV high at 2 ms, when TEST rises) and not on the trial's
+  step, which had settled by 3.2 ms. Fix: b4 waits 48 clocks (2.4 ms at 20 kHz): 0.16 to
+  0.28 mV at ss (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV). The search takes 131
+  clocks (build/logic/sequence.spice, written by an Icarus run of the search), 6.55 ms at 20 kHz.
 
 ## PTAT stages
 
