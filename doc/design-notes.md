@@ -218,10 +218,15 @@ Failures met:
   0.0129 against 0.0046 (tt, 27 C, signoff sim ctat, with its device probes left out). Fix: the
   leaf's netlist (`make layout`) is Magic's extraction with the drawn side's area and perimeter
   on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the schematic.
-- The benches that probe a device by its instance name (@m.xdut...xms1, xhu, xhl, xopen.xp1) stop
-  with "no such device" on an extracted leaf: Magic numbers the devices anew. Not solved in the
-  layout; in signoff/partrim.toml only the ptat leaf (probed by net alone) is simulated extracted,
-  and the bias loop's and ctat's layout keys wait for benches that read no device by name. The
+- The benches that probe a device by its instance name (@m...xms1, xhu, xhl, xopen.xp1) stop
+  with "no such device" on an extracted leaf: Magic numbers the devices anew. The ctat and loop
+  benches now read replicas; in signoff/partrim.toml the ctat and ptat leaves are simulated
+  extracted, and the bias loop waits for benches that read no start-up device by name. Extracted
+  against schematic (tt, 27 C, signoff sim): ctat bench, ctat and ptat extracted, ratio_err_max
+  0.004592 against 0.004605, vd_t027_v 0.49550 against 0.49547 V, v0_vref_v 0.64640 against
+  0.64634 V, pair_over_residual 33.34 against 33.03, idd_na 8.303 against 8.294; loop bench with
+  the bias leaf extracted (a copy of the configuration with its layout key), gain 0.704186 both,
+  op_vs_tran_pct 1.01 against 0.91. The
   extracted ptat on the stage bench (tt, 27 C, signoff sim stage, no mismatch): steps 3.2218 to
   3.2521 mV and settle_uv 238.9, against 3.2302 to 3.2481 mV and 194.2 on the schematic: the
   wiring's capacitance slows VREF at 2 ms a code. On the codes bench (tt, 27 C, signoff sim codes,
