@@ -226,10 +226,9 @@ Failures met:
   0.004592 against 0.004605, vd_t027_v 0.49550 against 0.49547 V, v0_vref_v 0.64640 against
   0.64634 V, pair_over_residual 33.34 against 33.03, idd_na 8.303 against 8.294; loop bench with
   the bias leaf extracted (a copy of the configuration with its layout key), gain 0.704186 both,
-  op_vs_tran_pct 1.01 against 0.91. The
-  extracted ptat on the stage bench (tt, 27 C, signoff sim stage, no mismatch): steps 3.2218 to
-  3.2521 mV and settle_uv 238.9, against 3.2302 to 3.2481 mV and 194.2 on the schematic: the
-  wiring's capacitance slows VREF at 2 ms a code. On the codes bench (tt, 27 C, signoff sim codes,
+  op_vs_tran_pct 1.01 against 0.91. The extracted ptat on the stage bench (tt, 27 C, signoff sim
+  stage, no mismatch): steps 3.2218 to 3.2521 mV and settle_uv 238.9, against 3.2302 to
+  3.2481 mV and 194.2 on the schematic: the wiring's capacitance slows VREF at 2 ms a code. On the codes bench (tt, 27 C, signoff sim codes,
   ptat extracted, the rest schematic): largest step 0.5137 %, decision_err_max 1.161 mV at 10 kHz
   and 3.797 mV at 20 kHz, search error 0 codes.
 - core_step: the largest step of the ptat leaf alone is 3.2413 mV at tt, 27 C (limit 3.24 mV), the
