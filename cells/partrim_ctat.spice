@@ -7,7 +7,7 @@
 * diode node, so ID is the feed alone at every corner and the diode's temperature law is the bias
 * current's. The stage currents of partrim_ptat flow down the stack into VCTAT; the NB sink takes
 * them out again (4 units, matched to the 4 PB units of the stage sources), so the pair carries
-* only its own current, ~1.5 nA at tt, >= 10x the sink's residual.
+* only its own current, 2 to 5 nA over the corners at 27 C, >= 10x the sink's residual.
 .subckt partrim_ctat VDD VSS PB NB VD VCTAT
 * diode feed: two PB units (composites as in partrim_bias), ID ~ 1.8 nA at tt, 27 C
 XF1  QF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,19 +17,20 @@ XF2C VD PB QF2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 * the diode: its current IS its junction, so the areas are those drawn: W=0.5 with 0.29 um of
 * diffusion each side (0.29 um2, 3.16 um of perimeter, perimeter-dominated). VD ~ 0.50 V at tt, 27 C.
 XD VD VD VD VSS sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* halving pair: each half a self-cascode composite of long-ish devices (the kit's L=0.15 nfet has
-* a higher threshold than L=1, so a short drain device does not cascode): a source device W=30 L=1
-* (S=30: ~1.5 nA at VGS ~ 0.25 V, 30 um2 for matching) under a drain device of 3 x W=50 L=1 (S=150).
+* halving pair: each half a self-cascode composite of L=1 devices (the kit's L=0.15 nfet has a
+* higher threshold than L=1, and L=0.5 carries no more per W): a source device W=69 L=1 (S=69:
+* 2 nA at ss, 27 C, the weakest corner; the sink's 0.2 nA residual at 70 C then moves the ratio
+* by < 0.003) under a drain device of 3 x W=115 L=1 (S=345, 5x the source device).
 * The source device then sits at VDS ~ 4.5 VT in both halves, and the upper half's 1.3 V more of
 * drain voltage moves its VGS by < 1 mV (plain W=40 L=1: 7.7 mV).
-XHU   XU VD VCTAT VCTAT sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58   ; upper half, own p-well at VCTAT
-XHUC1 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6    ; drain device: takes VDS from VDD
-XHUC2 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XHUC3 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XHL   XL VCTAT VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58     ; lower half, own p-well at VSS
-XHLC1 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XHLC2 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XHLC3 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XHU   XU VD VCTAT VCTAT sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6   ; upper half, own p-well at VCTAT
+XHUC1 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6    ; drain device: takes VDS from VDD
+XHUC2 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
+XHUC3 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
+XHL   XL VCTAT VSS VSS sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6     ; lower half, own p-well at VSS
+XHLC1 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
+XHLC2 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
+XHLC3 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
 * The upper half's isolated p-well sits at VCTAT over a deep n-well at VDD. The kit has no
 * p-well/deep-n-well diode model, and its p-well/n-diffusion diode as a stand-in stops the transient
 * (timestep too small at the ramp); that reverse junction (~pA at 70 C) is left to the extraction.

@@ -159,3 +159,18 @@ the README).
 - The trim bench took 73 s alone at tt (budget 60 s). Its print step of 1 us also capped
   ngspice's time step; with 10 us the run takes 55 s and the figures agree within 0.01 mV
   (0.649203 against 0.649206 V). The other transient benches print at 10 us too.
+
+## Halving pair current (R13)
+
+- Halving pair of W=30 L=1 under 3 x W=50 L=1: 0.90 nA at ss, 27 C and 1.42 nA at tt (plan
+  2 nA); VCTAT/VD fell to 0.4921 at ss, 70 C, and VREF bent down 3.6 mV from 50 to 70 C
+  (tempco 80.7 ppm/C at ss, 60.9 at tt, 55.6 at ff). Cause: at 70 C the NB sink takes 0.22 nA
+  more than the stage currents bring into VCTAT (NB and PB units track temperature differently;
+  0.04 nA at 27 C), and the lower half, 10 % short of the upper's current, sits 4 mV lower in
+  VGS. L=0.5 carries no more per W than L=1 (the kit's short-L threshold rises), so the current
+  comes from width. Fix: a source device W=69 L=1 under 3 x W=115 L=1 (2.3x, same 5:1 ratio):
+  pair current 2.05, 3.24 and 5.08 nA at 27 C; ratio at 70 C 0.4972, 0.4989 and 0.4998; ratio
+  error 0.0028, 0.0011 and 0.0007; pair_over_residual 50, 75 and 110; V0 0.6446, 0.6435 and
+  0.6426 V (ss, tt, ff; signoff sim ctat at ss_0C_1v40, tt_27C_1v80, ff_70C_1v95). Tempco 52.1,
+  48.0 and 54.7 ppm/C (signoff sim tempco at the same corners); VREF still falls 2.2 mV from 50 to
+  70 C at ss.
