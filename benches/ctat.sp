@@ -22,10 +22,10 @@ VTS TS 0 0
 EUD UD 0 xdut.xctat.xu 0 1
 EUG UG 0 xdut.vd 0 1
 EUS US 0 xdut.vctat 0 1
-XRU UD UG US US sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XRU UD UG US US sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6
 ELD LD 0 xdut.xctat.xl 0 1
 ELG LG 0 xdut.vctat 0 1
-XRL LD LG 0 0 sky130_fd_pr__nfet_01v8 W=30 L=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XRL LD LG 0 0 sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6
 .control
 foreach tc 0 27 70
   reset

@@ -1,52 +1,114 @@
-Design review: cases held against the plan
-==========================================
+Review table
+============
 
-Cases from a second review of the plan (architecture and specification, read without
-simulation) that held, each with what the design does about it and the run or row that shows it.
-The project's review table of findings R1 to R10 is in the docs folder ("Review table"). Figures
-are from the clean-clone CI run of 2026-12-25 07:19 UTC (run C of the README) unless another run
-is named.
+Findings R1 to R16 of the design review of the plan and of its first landing ("Design review of
+the plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
+the trimmed accuracy fails), medium (a project row or a budget fails), low (time or upkeep). The
+figures of each row named here are in the README's results table, with the run that made them;
+a row still missed is in signoff/pending with its attempts.
 
-1. Decisions at the 20 kHz clock came before VREF settled
----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
 
-At the permitted 20 kHz clock a decision two clocks after its trial bit is taken 100 us after the
-step; VREF needs about 150 us to settle a b4 step to 0.1 LSB, so a part close to a boundary could
-keep b4 wrongly and end more than 1 % away (rounding, 2.7 mV of offset and the settling error add
-to 7.7 mV against 6.48 mV).
-
-Held. The search waits four clocks a decision (200 us at 20 kHz, 400 us at 10 kHz): 8 clocks of
-wait, 20 of decisions, 30 in all with the reset release, and the register leaves reset holding
-b4's trial, so the largest step settles through the wait. The codes bench runs at 10 kHz (row
-search_error, and decision_settling, VREF at each decision against its settled value) and again
-at 20 kHz (the project's row search_error_20khz): the search finds the best code at both clocks
-at every corner. VREF turned out slower than the case assumed (a time constant near 0.2 ms in the codes bench at tt, `signoff sim`), so
-a decision is still up to 2.3 mV from its settled value; decision_settling stays open and listed.
-
-2. The halving pair took the diode's current at the fast corner
----------------------------------------------------------------
-
-With the pair's VGS fixed at VD/2 its current is exponential in the nfet threshold; with the pair
-fed from VD, the diode's share of a fixed feed (and so the temperature exponent of its current)
-changed with corner, moving V0 by about 18 mV a unit of exponent.
-
-Held. The upper halving device's drain goes to VDD (gate on VD), so the pair draws nothing from VD
-and the diode takes the whole feed at every corner; the pair is budgeted on its own (1.4 nA at
-tt, 27 C, `signoff sim` of the ctat bench), each half with drain devices of its own (three W=50 L=1) that take the upper half's
-extra drain voltage. Shown by the ctat bench's rows at every corner: halving_ratio (largest
-|VCTAT/VD - 0.5| 0.0079), pair_margin (at least 22 times the sink's residual) and zero_tc_level
-(V0 0.6446 to 0.6488 V).
-
-3. Carry steps at b3 and b4 were differences of slices
-------------------------------------------------------
-
-With b4 and b3 each a slice of its own, the step from code 15 to 16 was the difference of b4's
-slice and eight others in other stages, so a few percent of mismatch in one slice made that one
-step 0.74 % wide, at mid-scale where nominal parts trim.
-
-Held. All five bits are decoded into 31 thermometer slices (11, 10 and 10 over the three stages,
-geometric in size), so each code adds exactly one slice and every step is one slice. The codes
-bench prints the whole circuit's largest step at every corner (row trim_step), and the stage
-bench the ptat block's largest step over 10 mismatch samples (row trim_step_mismatch): 3.31 to
-3.39 mV against 3.24 mV, so one slice's mismatch still widens its step past 0.5 %; both rows
-stay open and listed.
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - upper halving nfet's body at VSS: VCTAT ≈ 0.44·VD, TC 300 to 460 ppm/C after trim
+     - high
+     - both halves in isolated p-wells, body at source; upper drain on VDD
+     - ctat bench: halving_ratio, zero_tc_level; tempco
+   * - R2
+     - 6 to 12 nA of stage current returned into VCTAT swamps the pair
+     - high
+     - NB sink (4 units) takes the stage currents out of VCTAT; pair fed from VDD
+     - ctat bench: pair_margin, halving_ratio
+   * - R3
+     - comparator off: output floats near mid-rail, the kit gate draws µA
+     - high
+     - EN low opens every bias path and parks inner nodes and OUT at the rails
+     - comp bench: comp_off_current; supply bench: supply_current with logic as kit cells
+   * - R4
+     - binary slices and a fixed half-slice round up to 3.24 mV off
+     - high
+     - 31 thermometer slices (one slice a step); TSRCH half-step slice on a device no bit resizes
+     - codes bench: trim_step, trim_monotonic; stage bench: trim_step_mismatch
+   * - R5
+     - ±8 % and 0.5 % steps meet only at exactly 0.5 %
+     - medium
+     - the step wins (it carries the accuracy budget); the window falls where it must
+     - codes bench: trim_step, trim_window (listed with R5's arithmetic after three attempts)
+   * - R6
+     - start-up residue at ff, 70 C multiplied by the loop moves VD
+     - medium
+     - stacked long-L start-up devices released by a detector, then at VGS = 0
+     - startup bench: startup_residue; loop bench: bias_loop_gain
+   * - R7
+     - b4 decided before VREF settles on entering test mode
+     - high
+     - TEST low during the ramp; two-flop reset release; a wait for every trial
+     - codes bench: decision_settling, search_error; comp bench: comp_decision
+   * - R8
+     - a loop stuck at zero passes its own benches
+     - high
+     - measure/ refuses a run with final VREF outside 0.55 to 0.75 V, IDD under 3 nA, or drifting
+     - pytest (make test): never-started and drifting cases of each transient bench
+   * - R9
+     - stage law taken as η·VT (steps 0.8× nominal), diode slope −2 mV/K
+     - medium
+     - slices sized from the simulated stage law (model/ptat_sizing.py)
+     - stage bench: m per stage, step per code
+   * - R10
+     - 94 whole-circuit transients put CI at 25 to 40 min
+     - low
+     - trim is one transient; faults aim at short rows
+     - README's bench times and the whole run's time
+   * - R11
+     - VDD dip to 0.6 V at ss, 0 C, 1.4 V: VREF 12 % low 7 ms after the return
+     - high
+     - a start-up that acts whenever the loop is off
+     - brownout bench: brownout_recovery (10 us and 1 ms returns, every corner)
+   * - R12
+     - VREF peaks at +80 % (ff, 0 C, 10 us ramp); the sleep regulator follows
+     - medium
+     - bounded start-up injection
+     - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner)
+   * - R13
+     - pair at 0.90 nA (ss): ratio 0.4921 at 70 C, VREF bends 3.6 mV down above 50 C
+     - medium
+     - halving pair 2.3× wider (W=69 L=1 under 3 × W=115 L=1): 2 nA or more at every corner
+     - ctat bench: halving_ratio (ratio at 70 C), pair current; tempco at every corner
+   * - R14
+     - longer waits outgrow the decks' windows and the CI budget
+     - medium
+     - sequence length from one Icarus run (build/logic/sequence.spice); decks' windows follow; 20 kHz
+     - codes, trim, tempco decks; README's bench times
+   * - R15
+     - a static re-arm pull-up fights the detector at ff or is too weak at ss
+     - high
+     - re-arm from a supply event, not a static pull-up
+     - brownout bench at every corner; startup_residue; supply_current
+   * - R16
+     - waits sized at tt leave b4 4.7 mV short at ss, 20 kHz
+     - high
+     - every trial's wait sized with τ at ss and 20 kHz; b4's also outwaits the start-up's tail
+     - codes bench at 20 kHz: decision_settling, and with VTGT ±1.5 LSB: search_error_vtgt_above,
+       search_error_vtgt_below, decision_settling_vtgt_above, decision_settling_vtgt_below
+   * - case 1
+     - decisions two clocks after the trial at 20 kHz come before VREF settles
+     - high
+     - as R16: per-trial waits at the highest clock
+     - as R16
+   * - case 2
+     - the halving pair fed from VD takes a corner-dependent share of the diode's current
+     - medium
+     - upper halving drain on VDD: the diode takes the whole feed at every corner
+     - ctat bench: halving_ratio, zero_tc_level at every corner
+   * - case 3
+     - carry steps of binary slices (15 to 16) 0.74 % wide with slice mismatch
+     - high
+     - 31 thermometer slices, each code one slice more
+     - codes bench: trim_step; stage bench: trim_step_mismatch

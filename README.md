@@ -144,10 +144,11 @@ poles are the 90 trim runs and tempco's nine transients in one command (listed a
 
 ## Where things are
 
-`cells/` one SPICE subcircuit a block (partrim_bias, partrim_ctat, partrim_ptat, partrim_comp)
-and the levels partrim_core and partrim · `rtl/` the search in SystemVerilog · `mk/` the logic's
-two views (d_cosim with Icarus; Yosys-mapped sky130_fd_sc_hd cells) and the kit cells ·
-`benches/` ngspice decks (and steps.py, which runs a deck once per supply or temperature) ·
-`measure/` raw reader and figures · `model/` the PTAT stage sizing · `tests/` pytest ·
-`signoff/` configuration, the locked limits copy, pending · `docs/` design notes and the review
-table · `doc/` the review cases held against the plan.
+`cells/` one SPICE subcircuit a block (partrim_bias_loop, partrim_ctat, partrim_ptat,
+partrim_comp) and the levels partrim_bias, partrim_core and partrim · `rtl/` the search and the
+trim decoder in SystemVerilog · `mk/` the logic's views (d_cosim with Icarus; Yosys-mapped
+sky130_fd_sc_hd cells; the search's length) and the kit cells · `layout/` the core's Magic
+script and its pictures' script · `benches/` ngspice decks (and steps.py, which runs a deck once
+per supply or temperature) · `measure/` raw reader and figures · `model/` the PTAT stage sizing ·
+`tests/` pytest, and tests/faults/ the planted faults · `signoff/` configurations, the locked
+limits copy, pending · `doc/` design notes, the review table (design_review.rst), pictures.
