@@ -1,13 +1,5 @@
-* partrim_ctat: junction diode, halving pair, and the sink for the stage currents.
-*
-*   VD     = njs VT ln(ID/IS(T))  forward p+/n-well junction of a pfet_01v8 with G=S=D, its n-well at VSS
-*   VCTAT  = VD/2                 two identical self-cascode nfets in series, each in its own isolated
-*                                 p-well with body at its source (exact half: no body effect)
-* The upper halving device has its drain on VDD and its gate on VD: the pair draws nothing from the
-* diode node, so ID is the feed alone at every corner and the diode's temperature law is the bias
-* current's. The stage currents of partrim_ptat flow down the stack into VCTAT; the NB sink takes
-* them out again (4 units, matched to the 4 PB units of the stage sources), so the pair carries
-* only its own current, 2 to 5 nA over the corners at 27 C, >= 10x the sink's residual.
+* partrim_ctat: junction diode VD = njs VT ln(ID/IS), halved by a stacked nfet pair, VCTAT = VD/2.
+* The NB sink takes the stage currents of partrim_ptat back out of VCTAT.
 .subckt partrim_ctat VDD VSS PB NB VD VCTAT
 * diode feed: two PB units (composites as in partrim_bias), ID ~ 1.8 nA at tt, 27 C
 XF1  QF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,8 +15,8 @@ XD VD VD VD VSS sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.
 * by < 0.003) under a drain device of 3 x W=115 L=1 (S=345, 5x the source device).
 * The source device then sits at VDS ~ 4.5 VT in both halves, and the upper half's 1.3 V more of
 * drain voltage moves its VGS by < 1 mV (plain W=40 L=1: 7.7 mV).
-XHU   XU VD VCTAT VCTAT sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6   ; upper half, own p-well at VCTAT
-XHUC1 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6    ; drain device: takes VDS from VDD
+XHU   XU VD VCTAT VCTAT sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6   ; upper half, own p-well at VCTAT: no body effect
+XHUC1 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6    ; drain on VDD: the pair draws nothing from VD
 XHUC2 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
 XHUC3 VDD VD XU VCTAT sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.35 pd=230.6 ps=230.6
 XHL   XL VCTAT VSS VSS sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6     ; lower half, own p-well at VSS
@@ -34,7 +26,8 @@ XHLC3 VCTAT VCTAT XL VSS sky130_fd_pr__nfet_01v8 W=115 L=1 nf=1 ad=33.35 as=33.3
 * The upper half's isolated p-well sits at VCTAT over a deep n-well at VDD. The kit has no
 * p-well/deep-n-well diode model, and its p-well/n-diffusion diode as a stand-in stops the transient
 * (timestep too small at the ramp); that reverse junction (~pA at 70 C) is left to the extraction.
-* NB sink: 4 units (8 x W=1 L=16, each half a unit, as NA in partrim_bias) take the stage currents
+* NB sink: 4 units (8 x W=1 L=16, each half a unit, as NA in partrim_bias) take the stage currents,
+* matched to the 4 PB units of the stage sources, so the pair carries only its own current
 XS1 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3 VCTAT NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
