@@ -78,7 +78,6 @@ XCT T VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7                          ; 0.1 pF t
 * detector: a copy of NR (19 x W=0.5 L=20, gate G) discharges T only once G is near its final
 * value, so the injection holds until the 3.6 pF of stack gates on G is charged, instead of leaving
 * the loop to creep up from weak inversion (an NB mirror on T let go after 50 us: 5 ms start-up).
-* Nothing pulls T up again: the branch acts once per supply ramp.
 XMD1 T G d1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD2 d1 G d2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD3 d2 G d3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -98,6 +97,19 @@ XMD16 d15 G d16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd
 XMD17 d16 G d17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD18 d17 G d18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD19 d18 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* re-arm: H keeps the supply's level; when VDD dips below it, D rises and empties G and NB
+* (every return is then a cold start, with MD off) and XDT lifts T from H, so the injection runs
+* again on the return however slowly VDD comes back.
+XDH H H VDD H sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt diode: H within ~0.1 V of VDD
+XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: lifts T and holds D for the dip
+XDP D VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; on once VDD < H - 0.2 V; long: ~1 nA leak at ff, 70 C
+XDT T VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lifts T from H in the dip; its leak MD sinks at mV on T
+XDN1 D VDD dn1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; holds D low while VDD is up
+XDN2 dn1 VDD dn2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack of 4: ~2 nA at 0.6 V, ss, 0 C
+XDN3 dn2 VDD dn3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; (XDP gives far more)
+XDN4 dn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG G D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; empties G's 5 pF within the dip; L=2: pA off
+XRN NB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; empties NB
 * PB and NB hold the gate voltage of every copy: kit MIM capacitors to their own rails keep the
 * comparator's switching and supply steps off them (PB to VDD holds VSG; NB to VSS holds VGS),
 * so a kick does not reach the slow G node (5 pF of stack gates) and take milliseconds to die.
@@ -110,4 +122,6 @@ CWG G VSS 4f
 CWR R VSS 3f
 CWCB CB VSS 1f
 CWT T VSS 1f
+CWH H VSS 2f
+CWD D VSS 1f
 .ends partrim_bias_loop

@@ -238,12 +238,57 @@ def bench_startup(d):
     ts = fg.settle_time(t, v, final, 0.01, t0=0.0)
     if not math.isfinite(ts):
         raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
-    return [("settle_ms", ts * 1e3), ("vref_10ms_v", v10)] + trio
+    # overshoot: highest VREF from the ramp's start on, above the final value (0 if none)
+    peak = float(np.max(v[t >= 0.0]))
+    over = max(peak - final, 0.0) / final * 100
+    return [("settle_ms", ts * 1e3), ("overshoot_pct", over), ("vref_peak_v", peak),
+            ("vref_10ms_v", v10)] + trio
+
+
+DIP_V = 0.65          # VDD below this is the dip
+BACK_FRAC = 0.999     # VDD back at its level: within 0.1 % of the final VDD
+
+
+def bench_brownout(d):
+    """recover_ms: from the return's end (VDD back within 0.1 % of its final level after the dip)
+    to VREF's last entry into 1 % of its final value; dip_ms: where VDD leaves that level; the R8
+    guard on the final window, and the reference must have started before the dip (VREF over the
+    0.2 ms before dip_ms in the guard's band)."""
+    p = _load(d, "brownout.raw")
+    t, v, vdd = p["time"], p["vref"], p["vdd"]
+    low = np.nonzero(vdd < DIP_V)[0]
+    low = low[t[low] > 20e-6]
+    if low.size == 0:
+        raise PostError(f"{p.path}: VDD never dips below {DIP_V:g} V after the ramp")
+    i_dip = int(low[0])
+    vdd_top = float(vdd[-1])
+    back = np.nonzero((t > t[low[-1]]) & (vdd >= BACK_FRAC * vdd_top))[0]
+    if back.size == 0:
+        raise PostError(f"{p.path}: VDD does not return to {vdd_top:g} V after the dip")
+    t_back = float(t[back[0]])
+    up = np.nonzero((t < t[i_dip]) & (vdd >= BACK_FRAC * vdd_top))[0]
+    if up.size == 0 or t[up[-1]] < 0.3e-3:
+        raise PostError(f"{p.path}: VDD is not at {vdd_top:g} V for 0.3 ms before the dip")
+    t_pre = float(t[up[-1]])
+    v_pre = fg.window_mean(t, v, t_pre - 0.2e-3, t_pre)
+    if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
+        raise fg.RefusedRun(f"{p.path}: VREF before the dip ({v_pre:.4f} V) lies outside "
+                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference did not start")
+    g, trio = _trio(p, "brownout")
+    if t[-1] - g["window"] < t_back:
+        raise PostError(f"{p.path}: the final window begins before VDD is back at "
+                        f"{t_back * 1e3:.4f} ms")
+    final = g["vref_final"]
+    tr = fg.settle_time(t, v, final, 0.01, t0=t_back)
+    if not math.isfinite(tr):
+        raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
+    return [("recover_ms", tr * 1e3), ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3),
+            ("back_ms", t_back * 1e3)] + trio
 
 
 BENCHES = {"trim": bench_trim, "codes": bench_codes, "tempco": bench_tempco,
            "supply": bench_supply, "line": bench_line, "psrr": bench_psrr,
-           "startup": bench_startup}
+           "startup": bench_startup, "brownout": bench_brownout}
 
 
 def measure(bench, folder):

@@ -38,7 +38,7 @@ def test_signoff_dir_not_a_folder(tmp_path):
 @pytest.mark.parametrize("bench,fname", [("trim", "trim.raw"), ("codes", "codes.raw"),
                                          ("tempco", "tempco_search.raw"), ("supply", "supply.raw"),
                                          ("line", "line_1v40.raw"), ("psrr", "psrr.raw"),
-                                         ("startup", "startup.raw")])
+                                         ("startup", "startup.raw"), ("brownout", "brownout.raw")])
 def test_missing_raw_file(tmp_path, bench, fname):
     _post_refused(bench, tmp_path, f"{fname}: missing")
 
@@ -304,6 +304,19 @@ def test_startup_known_answer(tmp_path):
     assert f["settle_ms"] == pytest.approx(0.3 * math.log(100), rel=1e-3)
     assert f["istart_na"] == pytest.approx(0.2, rel=1e-6)           # magnitude
     assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-9)
+    assert f["overshoot_pct"] == 0                                    # never above its final value
+
+
+def test_startup_overshoot(tmp_path):
+    # a bump of 5 % of the final value, highest at 0.5 ms, gone long before 10 ms
+    v = _startup(0.05e-3)
+    t = v["time"]
+    v["vref"] = v["vref"] + 0.05 * 0.648 * (t / 0.5e-3) * np.exp(1 - t / 0.5e-3)
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["overshoot_pct"] == pytest.approx(5.0, abs=0.01)
+    assert f["vref_peak_v"] == pytest.approx(0.648 * 1.05, abs=1e-4)
+    assert f["overshoot_pct"] > 0
 
 
 def test_startup_late_refused(tmp_path):
@@ -315,3 +328,78 @@ def test_startup_late_refused(tmp_path):
 def test_startup_drifting_refused(tmp_path):
     write_raw(tmp_path / "startup.raw", _startup(0.3e-3, drift=1.5))
     _post_refused("startup", tmp_path, "still moves")
+
+
+# ---------------------------------------------------------------------------------- brownout
+def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True):
+    """VDD 1.8 V in 10 us, dip to 0.6 V at 2.5 ms (10 us fall), 1 ms, back over `ramp`; VREF
+    settles (50 us), sags to 0.5 V in the dip and comes back with tau_r from the return's end."""
+    t_back = 2.5e-3 + 10e-6 + 1e-3 + ramp
+    t_end = t_back + 3.5e-3 if t_end is None else t_end
+    t = np.arange(0, t_end + 1e-9, 2e-6)
+    vdd = np.interp(t, [0, 10e-6, 2.5e-3, 2.51e-3, 3.51e-3, t_back, t_end],
+                    [0, 1.8, 1.8, 0.6, 0.6, 1.8, 1.8])
+    vref = vfinal * (1 - np.exp(-t / 50e-6))
+    sag = (t > 2.5e-3) & (t <= t_back)
+    vref[sag] = vfinal - (vfinal - 0.5) * np.clip((t[sag] - 2.5e-3) / 1e-3, 0, 1)
+    after = t > t_back
+    vref[after] = vfinal - (vfinal - 0.5) * np.exp(-(t[after] - t_back) / tau_r)
+    vref = vref + drift * t
+    if not started:
+        vref = np.full_like(t, 0.003)
+    return ({"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 15e-9 if started else 0.3e-9),
+             "istart": np.full_like(t, -0.2e-9)}, t_back)
+
+
+@pytest.mark.parametrize("ramp", [10e-6, 1e-3])
+def test_brownout_known_answer(tmp_path, ramp):
+    v, t_back = _brownout(ramp)
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    # VDD is back (within 0.1 %) 0.0015 ramp before its end, still in the sag
+    early = ramp * 0.001 * 1.8 / 1.2
+    assert f["back_ms"] == pytest.approx((t_back - early) * 1e3, abs=0.003)
+    assert f["recover_ms"] == pytest.approx((0.3e-3 * math.log(0.148 / 0.00648) + early) * 1e3,
+                                            abs=0.003)
+    assert f["dip_ms"] == pytest.approx(2.5, abs=0.003)
+    assert f["vref_predip_v"] == pytest.approx(0.648, abs=1e-6)
+    assert f["istart_na"] == pytest.approx(0.2, rel=1e-6)
+    assert set(f) == {"recover_ms", "vref_predip_v", "dip_ms", "back_ms"} | set(TRIO)
+
+
+def test_brownout_quick_recovery(tmp_path):
+    # VREF back at once: a few us at most (the sag's last samples), and 0 on a step return
+    v, _ = _brownout(1e-3, tau_r=1e-9)
+    write_raw(tmp_path / "brownout.raw", v)
+    assert 0 <= _post_ok("brownout", tmp_path)["recover_ms"] < 0.003
+    v, _ = _brownout(1e-3, tau_r=1e-9)
+    v["vref"] = np.where(v["time"] > 1e-3, 0.648, v["vref"])
+    write_raw(tmp_path / "brownout.raw", v)
+    assert _post_ok("brownout", tmp_path)["recover_ms"] == 0
+
+
+def test_brownout_no_dip(tmp_path):
+    v, _ = _brownout(10e-6)
+    v["vdd"] = np.minimum(v["time"] / 10e-6, 1) * 1.8
+    write_raw(tmp_path / "brownout.raw", v)
+    _post_refused("brownout", tmp_path, "never dips")
+
+
+def test_brownout_never_started(tmp_path):
+    v, _ = _brownout(10e-6, started=False)
+    write_raw(tmp_path / "brownout.raw", v)
+    _post_refused("brownout", tmp_path, "did not start")
+
+
+def test_brownout_drifting_refused(tmp_path):
+    v, _ = _brownout(10e-6, drift=1.5)
+    write_raw(tmp_path / "brownout.raw", v)
+    _post_refused("brownout", tmp_path, "still moves")
+
+
+def test_brownout_not_recovered_refused(tmp_path):
+    # 2 ms time constant: 4 % low and still moving at the end
+    v, _ = _brownout(10e-6, tau_r=2e-3)
+    write_raw(tmp_path / "brownout.raw", v)
+    out = _post_refused("brownout", tmp_path, "REFUSED")
+    assert "still moves" in out or "outside 1 %" in out
