@@ -16,8 +16,13 @@ set devtab {
   bias.MS    nfet_01v8 0.5  20  2
   bias.MD    nfet_01v8 0.5  20  19
   bias.CT    cap_mim_m3_1 7  7  1
-  ctat.H     nfet_01v8 30   1   2
-  ctat.HC    nfet_01v8 50   1   6
+  bias.DH    pfet_01v8_lvt 2 0.5 1
+  bias.DP    pfet_01v8_lvt 0.5 2 2
+  bias.DN    nfet_01v8 0.5  20  4
+  bias.RG    nfet_01v8 0.5  2   2
+  bias.CH    cap_mim_m3_1 22 22 1
+  ctat.H     nfet_01v8 69   1   2
+  ctat.HC    nfet_01v8 115  1   6
   ctat.F     pfet_01v8 1    20  2
   ctat.FC    pfet_01v8 2    1   2
   ctat.D     pfet_01v8 0.5  0.5 1
@@ -177,9 +182,10 @@ proc tap {kind net {x -0.8} {x1 ""} {col 0}} {
   p metal1 [expr {$x-0.145}] [expr {$y0+0.08}] [expr {$x+0.145}] [expr {$y1-0.08}]
   v1 $x $y; lappend ::TX($::row,$net) $x
 }
-# kit MIM, both plates to spines in m4
+# kit MIM, both plates to spines in m4; y "" stacks it in the column at x
 proc mim {name grp x y top bot} {
   lassign [sz $grp] model w l
+  if {$y eq ""} { set y [expr {$::capy + $l/2.0 + 0.3}]; set ::capy [expr {$y + $l/2.0 + 1.8}] }
   box 0um 0um 0um 0um
   magic::gencell sky130::$model $name w $w l $l
   set def [instance list celldef $name]
@@ -266,7 +272,7 @@ proc save {name ports} {
 newcell partrim_bias_loop
 # spines left of the rows (m3)
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T} { set SP($n) [expr {-4.0 - $i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T H D} { set SP($n) [expr {-4.0 - $i}]; incr i }
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom)
 row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC} {VDD PB NB G} 0
@@ -409,9 +415,10 @@ p metal1 [expr {$x1-0.1}] [expr {[rsy NG1 t]-0.4}] [expr {$x1+0.4}] [expr {[rsy 
 p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {$xband}] [expr {$ycb+0.16}]
 v2 $SP(G) $ycb; lappend SY(G) $ycb
 
-# -- hold capacitors over the rows (m3/m4 only)
-mim CPB bias.CPB 30 [expr {$ycb}] PB VDD
-mim CNB bias.CNB 30 [expr {$ycb - 20}] NB VSS
+# -- hold capacitors: one column over the rows (m3/m4 only)
+set capx 62; set capy 1.0
+mim CPB bias.CPB $capx "" PB VDD
+mim CNB bias.CNB $capx "" NB VSS
 
 # ---- start-up: MS1/MS2 pull PB down while T is high; MD chain (copy of NR, in the band beside
 #      NR and NG) discharges T once G is near its final value; CT holds T to VDD
@@ -425,7 +432,21 @@ row {MS1 bias.MS MS2 bias.MS} {PB VSS} 0
 tap p VSS
 drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS
 bar MS1 MS2 T
-mim CT bias.CT 30 [expr {$ycb - 34}] T VDD
+mim CT bias.CT $capx "" T VDD
+# -- re-arm: XRG, XRN empty G and NB while D is high; XDN stack holds D low while VDD is up
+row {XRG bias.RG XRN bias.RG XDN1 bias.DN XDN2 bias.DN XDN3 bias.DN XDN4 bias.DN} {G NB VSS D} 0
+tap p VSS
+drop XRG l G; drop XRG r VSS; drop XRN l NB; drop XRN r VSS
+drop XDN1 l D; joint XDN1 r XDN2 l; joint XDN2 r XDN3 l; joint XDN3 r XDN4 l; drop XDN4 r VSS
+bar XRG XRN D; bar XDN1 XDN4
+# -- XDP, XDT (gates VDD) and the H diode XDH in one n-well at H
+row {XDP bias.DP XDT bias.DP XDH bias.DH} {VDD H D T} 0
+gup XDN2 VDD $row
+p nwell -1.6 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {[dv XDH 1]+0.6}]
+tap n H
+drop XDP l H; drop XDP r D; drop XDT l T; drop XDT r H; drop XDH l H; drop XDH r VDD
+bar XDP XDT VDD; tie XDH
+mim XCH bias.CH $capx "" H VSS
 
 save partrim_bias_loop {VDD VSS PB PBM NB}
 

@@ -169,6 +169,21 @@ the README).
   ngspice's time step; with 10 us the run takes 55 s and the figures agree within 0.01 mV
   (0.649203 against 0.649206 V). The other transient benches print at 10 us too.
 
+## Halving pair current (R13)
+
+- Halving pair of W=30 L=1 under 3 x W=50 L=1: 0.90 nA at ss, 27 C and 1.42 nA at tt (plan
+  2 nA); VCTAT/VD fell to 0.4921 at ss, 70 C, and VREF bent down 3.6 mV from 50 to 70 C
+  (tempco 80.7 ppm/C at ss, 60.9 at tt, 55.6 at ff). Cause: at 70 C the NB sink takes 0.22 nA
+  more than the stage currents bring into VCTAT (NB and PB units track temperature differently;
+  0.04 nA at 27 C), and the lower half, 10 % short of the upper's current, sits 4 mV lower in
+  VGS. L=0.5 carries no more per W than L=1 (the kit's short-L threshold rises), so the current
+  comes from width. Fix: a source device W=69 L=1 under 3 x W=115 L=1 (2.3x, same 5:1 ratio):
+  pair current 2.05, 3.24 and 5.08 nA at 27 C; ratio at 70 C 0.4972, 0.4989 and 0.4998; ratio
+  error 0.0028, 0.0011 and 0.0007; pair_over_residual 50, 75 and 110; V0 0.6446, 0.6435 and
+  0.6426 V (ss, tt, ff; signoff sim ctat at ss_0C_1v40, tt_27C_1v80, ff_70C_1v95). Tempco 52.1,
+  48.0 and 54.7 ppm/C (signoff sim tempco at the same corners); VREF still falls 2.2 mV from 50 to
+  70 C at ss.
+
 ## Layout
 
 The three drawn leaves come from layout/partrim_core.tcl (`make layout`): kit generator devices
@@ -184,7 +199,8 @@ Matching, as drawn:
   one band of upright devices (gate length vertical, 1.4 um pitch, NG's share spread evenly), the
   detector's copy of NR beside them in the same band; series joints alternately over and under
   the band, NR's in metal1 and NG's in metal2 so that each passes over the other chain's devices;
-  all their gates on one metal2 line. The hold MIMs over the rows.
+  all their gates on one metal2 line. The re-arm's lvt pfets (XDH, XDP, XDT) in one n-well tapped
+  to H. The four MIMs in one column over the rows.
 - partrim_ctat: the halving pair's halves identical (same devices, order, joints and drops) side
   by side in one orientation, each in its own isolated p-well (one deep n-well, n-well ring and
   divider at VDD), each body tapped by a column beside the half at its source (VCTAT, VSS). The
@@ -197,11 +213,12 @@ Matching, as drawn:
   the slice's source. The PB sources in one row of unit composites at the leaf's bottom edge,
   facing the ctat sink at the top edge of partrim_ctat when ptat sits above ctat.
 
-Areas (signoff run signoff/partrim_core.toml): bias loop 6,716 um2, ctat 4,963 um2, ptat
-16,378 um2: 0.0281 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
-stage row is as tall as its widest slice (31 um), and every row carries its own channel. The
-bias's chains first lay flat, four to a row, with a channel under each: 10,161 um2; upright in
-one band they take a third less.
+Areas (signoff run signoff/partrim_core.toml): bias loop 8,220 um2, ctat 8,796 um2, ptat
+16,378 um2: 0.0334 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+stage row is as tall as its widest slice (31 um) and the halving row as its 115 um drain
+devices (nf=1, as in the schematic), and every row carries its own channel. The bias's chains
+first lay flat, four to a row, with a channel under each: 10,161 um2 before the re-arm; upright
+in one band, 6,716 um2.
 
 Failures met:
 - First bias draw, taps only at each row's left end: 148 latch-up errors (LU.2, LU.3: diffusion
@@ -214,8 +231,9 @@ Failures met:
 - Magic gives a device whose source and drain are one net the whole net's diffusion on one side.
   The ctat diode (G = S = D = VD) came out with as=1.45 um2, ps=12.32 um (its own 0.145 and 1.58
   plus the feed cascodes' drains): VD 0.432 V against 0.495 V on the schematic and |VCTAT/VD - 0.5|
-  0.0062 against 0.0025 (core_ctat, tt, 27 C, signoff sim); the ctat bench's ratio_err_max read
-  0.0129 against 0.0046 (tt, 27 C, signoff sim ctat, with its device probes left out). Fix: the
+  0.0062 against 0.0025 (core_ctat, tt, 27 C, signoff sim, pair of W=30/50); the ctat bench's
+  ratio_err_max read 0.0129 against 0.0046 (tt, 27 C, signoff sim ctat, with its device probes
+  left out). Fix: the
   leaf's netlist (`make layout`) is Magic's extraction with the drawn side's area and perimeter
   on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the schematic.
 - The benches that probe a device by its instance name (@m...xms1, xhu, xhl, xopen.xp1) stop
@@ -223,14 +241,15 @@ Failures met:
   benches now read replicas; in signoff/partrim.toml the ctat and ptat leaves are simulated
   extracted, and the bias loop waits for benches that read no start-up device by name. Extracted
   against schematic (tt, 27 C, signoff sim): ctat bench, ctat and ptat extracted, ratio_err_max
-  0.004592 against 0.004605, vd_t027_v 0.49550 against 0.49547 V, v0_vref_v 0.64640 against
-  0.64634 V, pair_over_residual 33.34 against 33.03, idd_na 8.303 against 8.294; loop bench with
-  the bias leaf extracted (a copy of the configuration with its layout key), gain 0.704186 both,
-  op_vs_tran_pct 1.01 against 0.91. The extracted ptat on the stage bench (tt, 27 C, signoff sim
+  0.001097 against 0.001103, vd_t027_v 0.49546 against 0.49543 V, v0_vref_v 0.64365 against
+  0.64360 V, pair_over_residual 78.9 against 78.1, idd_na 10.131 against 10.121; loop bench with
+  the bias leaf extracted (a copy of the configuration with its layout key), gain 0.70493 both,
+  op_vs_tran_pct 1.02 against 0.92. The extracted ptat on the stage bench (tt, 27 C, signoff sim
   stage, no mismatch): steps 3.2218 to 3.2521 mV and settle_uv 238.9, against 3.2302 to
-  3.2481 mV and 194.2 on the schematic: the wiring's capacitance slows VREF at 2 ms a code. On the codes bench (tt, 27 C, signoff sim codes,
-  ptat extracted, the rest schematic): largest step 0.5137 %, decision_err_max 1.161 mV at 10 kHz
-  and 3.797 mV at 20 kHz, search error 0 codes.
+  3.2481 mV and 194.2 on the schematic: the wiring's capacitance slows VREF at 2 ms a code. On
+  the codes bench (tt, 27 C, signoff sim codes, ptat extracted, the rest schematic, pair of
+  W=30/50): largest step 0.5137 %, decision_err_max 1.161 mV at 10 kHz and 3.797 mV at 20 kHz,
+  search error 0 codes.
 - core_step: the largest step of the ptat leaf alone is 3.2413 mV at tt, 27 C (limit 3.24 mV), the
   same on the schematic and the extracted leaf (signoff sim core_stage): a matter of the slice
   sizes, not of the layout.
