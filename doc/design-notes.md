@@ -233,9 +233,9 @@ Failures met:
   plus the feed cascodes' drains): VD 0.432 V against 0.495 V on the schematic and |VCTAT/VD - 0.5|
   0.0062 against 0.0025 (core_ctat, tt, 27 C, signoff sim, pair of W=30/50); the ctat bench's
   ratio_err_max read 0.0129 against 0.0046 (tt, 27 C, signoff sim ctat, with its device probes
-  left out). Fix: the
-  leaf's netlist (`make layout`) is Magic's extraction with the drawn side's area and perimeter
-  on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the schematic.
+  left out). Fix: the leaf's netlist (`make layout`) is Magic's extraction with the drawn side's
+  area and perimeter on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the
+  schematic.
 - The benches that probe a device by its instance name (@m...xms1, xhu, xhl, xopen.xp1) stop
   with "no such device" on an extracted leaf: Magic numbers the devices anew. The ctat and loop
   benches now read replicas; in signoff/partrim.toml the ctat and ptat leaves are simulated
