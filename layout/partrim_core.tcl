@@ -1,7 +1,7 @@
 # partrim_core layout: bias loop, ctat and ptat leaves from the kit's device generators.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/partrim_core.tcl
 
-# ---- device table: group  model  W  L  count
+# ---- device table: group  model  W (per finger x fingers)  L  count
 set devtab {
   bias.P     pfet_01v8 1    20  3
   bias.PC    pfet_01v8 2    1   3
@@ -21,8 +21,8 @@ set devtab {
   bias.DN    nfet_01v8 0.5  20  4
   bias.RG    nfet_01v8 0.5  2   2
   bias.CH    cap_mim_m3_1 22 22 1
-  ctat.H     nfet_01v8 69   1   2
-  ctat.HC    nfet_01v8 115  1   6
+  ctat.H     nfet_01v8 23x3 1   2
+  ctat.HC    nfet_01v8 23x5 1   6
   ctat.F     pfet_01v8 1    20  2
   ctat.FC    pfet_01v8 2    1   2
   ctat.D     pfet_01v8 0.5  0.5 1
@@ -49,9 +49,15 @@ foreach {g m w l n} $devtab {
   }
 }
 proc sz {grp} {
-  foreach {g m w l n} $::devtab { if {$g eq $grp} { return [list sky130_fd_pr__$m $w $l] } }
+  foreach {g m w l n} $::devtab {
+    if {$g ne $grp} continue
+    set f 1; regexp {^([0-9.]+)x([0-9]+)$} $w -> w f
+    return [list sky130_fd_pr__$m $w $l $f]
+  }
   error "no group $grp"
 }
+# drawn width of a row device
+proc wd {grp} { lassign [sz $grp] m w l f; expr {$f*($l+0.29)+0.29} }
 
 # ---- drawing primitives (um)
 units microns
@@ -67,11 +73,11 @@ proc v3 {x y} { sq via3 $x $y 0.2 }
 
 # generated device: centre x, diffusion top ytop
 proc dev {name grp x ytop} {
-  lassign [sz $grp] model w l
-  set key "$model $w $l"
+  lassign [sz $grp] model w l f
+  set key "$model $w $l $f"
   if {![info exists ::defs($key)]} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::$model tmp_gen w $w l $l nf 1 guard 0 topc 1 botc 0
+    magic::gencell sky130::$model tmp_gen w $w l $l nf $f guard 0 topc 1 botc 0
     set ::defs($key) [instance list celldef tmp_gen]
     select cell tmp_gen
     delete
@@ -81,13 +87,14 @@ proc dev {name grp x ytop} {
   set cy [expr {$ytop - $w/2.0 + $dy}]
   getcell $::defs($key) child 0 0 parent $x $cy
   identify $name
-  set ::D($name) [list $x $ytop $w $l $pf $::row]
+  set ::D($name) [list $x $ytop $w $l $pf $::row $f]
 }
 proc dv {name i} { lindex $::D($name) $i }
-# source/drain strip centre
+# source/drain strip centre: l, r or finger edge k
 proc sx {name side} {
-  set d [expr {[dv $name 3]/2.0 + 0.145}]
-  expr {$side eq "l" ? [dv $name 0] - $d : [dv $name 0] + $d}
+  set f [dv $name 6]; set pt [expr {[dv $name 3] + 0.29}]
+  set k [expr {$side eq "l" ? 0 : ($side eq "r" ? $f : $side)}]
+  expr {[dv $name 0] - $f*$pt/2.0 + $k*$pt}
 }
 proc sbot {name} { expr {[dv $name 1] - [dv $name 2]} }
 # gate pad centre
@@ -125,8 +132,8 @@ proc joint {a sa b sb} {
 # gate bar, optionally to a spine
 proc bar {a b {net ""}} {
   set y [gy $a]
-  set x0 [expr {[dv $a 0] - max([dv $a 3]/2.0-0.02, 0.145)}]
-  set x1 [expr {[dv $b 0] + max([dv $b 3]/2.0-0.02, 0.145)}]
+  set x0 [expr {min([sx $a l] + 0.165, [dv $a 0] - 0.145)}]
+  set x1 [expr {max([sx $b r] - 0.165, [dv $b 0] + 0.145)}]
   if {$net ne ""} {
     set s $::SP($net)
     set x0 [expr {$s + 0.5}]
@@ -227,7 +234,7 @@ proc rowpos {devs {x0 0} {gap 0.7}} {
   foreach {n g} $devs {
     if {$n eq "-"} { set x [expr {$x + $g}]; continue }
     if {$n eq "|"} { set x [expr {$x + $g}]; set pend $g; continue }
-    set l [lindex [sz $g] 2]
+    set l [expr {[wd $g] - 0.58}]
     if {$lprev ne ""} { set x [expr {$x + $lprev/2.0 + $l/2.0 + 0.58 + $gap}] } else { set x [expr {$x + $l/2.0 + 0.4}] }
     if {$pend > 0} { lappend ::gaps [expr {$x - $l/2.0 - 0.29 - ($gap + $pend)/2.0}]; set pend 0 }
     dict set pos $n $x; set lprev $l
@@ -457,31 +464,34 @@ foreach n {VDD VSS PB NB VD VCTAT} { set SP($n) [expr {-2.0 - $i}]; incr i }
 
 # -- halving pair: two identical halves side by side, each in its own isolated p-well
 #    (one deep n-well, n-well ring and divider at VDD); body tapped at each half's source
-set dx 12.0
-row [list HU ctat.H HUC1 ctat.HC HUC2 ctat.HC HUC3 ctat.HC - [expr {$dx - 4*2.28}] \
-          HL ctat.H HLC1 ctat.HC HLC2 ctat.HC HLC3 ctat.HC] {VD VCTAT XU XL VDD VSS} 2.2
+row {HU ctat.H HUC1 ctat.HC | 1.0 HUC2 ctat.HC | 1.0 HUC3 ctat.HC - 2.4
+     HL ctat.H HLC1 ctat.HC | 1.0 HLC2 ctat.HC | 1.0 HLC3 ctat.HC} {VD VCTAT XU XL VDD VSS} 2.2
 set yt [dv HUC1 1]; set yd0 0.0; set yd1 [expr {$yt + 2.0}]
-set xd1 [expr {24.3}]
-p dnwell 0 $yd0 $xd1 $yd1
-p nwell -0.4 [expr {$yd0-0.4}] [expr {$xd1+0.4}] [expr {$yd0+1.1}]
-p nwell -0.4 [expr {$yd1-1.1}] [expr {$xd1+0.4}] [expr {$yd1+0.4}]
-p nwell -0.4 [expr {$yd0-0.4}] 1.1 [expr {$yd1+0.4}]
+set xa0 [expr {[sx HU l] - 0.145}]; set xa1 [expr {[sx HUC3 r] + 0.145}]
+set xb0 [expr {[sx HL l] - 0.145}]; set xb1 [expr {[sx HLC3 r] + 0.145}]
+set xd0 [expr {$xa0 - 2.3}]; set xd1 [expr {$xb1 + 1.6}]
+p dnwell $xd0 $yd0 $xd1 $yd1
+p nwell [expr {$xd0-0.4}] [expr {$yd0-0.4}] [expr {$xd1+0.4}] [expr {$yd0+1.1}]
+p nwell [expr {$xd0-0.4}] [expr {$yd1-1.1}] [expr {$xd1+0.4}] [expr {$yd1+0.4}]
+p nwell [expr {$xd0-0.4}] [expr {$yd0-0.4}] [expr {$xd0+1.1}] [expr {$yd1+0.4}]
 p nwell [expr {$xd1-1.1}] [expr {$yd0-0.4}] [expr {$xd1+0.4}] [expr {$yd1+0.4}]
-p nwell 11.2 $yd0 12.1 $yd1
+p nwell [expr {$xa1+0.5}] $yd0 [expr {$xa1+1.5}] $yd1
 # ring tap (VDD)
-p nsd 0.0 [expr {$yd0+0.05}] $xd1 [expr {$yd0+0.5}]
-p nsc 0.25 [expr {$yd0+0.19}] [expr {$xd1-0.25}] [expr {$yd0+0.36}]
-p li 0.17 [expr {$yd0+0.19}] [expr {$xd1-0.17}] [expr {$yd0+0.36}]
-p mcon 0.25 [expr {$yd0+0.19}] 0.42 [expr {$yd0+0.36}]
-p metal1 0.19 [expr {$yd0+0.13}] 0.48 [expr {$yd0+0.42}]
-p metal1 0.22 [expr {$yd0+0.13}] 0.45 [expr {$T($row,VDD)+0.16}]
-v1 0.335 $T($row,VDD); lappend TX($row,VDD) 0.335
+set xt [expr {$xd0 + 0.335}]
+p nsd $xd0 [expr {$yd0+0.05}] $xd1 [expr {$yd0+0.5}]
+p nsc [expr {$xd0+0.25}] [expr {$yd0+0.19}] [expr {$xd1-0.25}] [expr {$yd0+0.36}]
+p li [expr {$xd0+0.17}] [expr {$yd0+0.19}] [expr {$xd1-0.17}] [expr {$yd0+0.36}]
+p mcon [expr {$xt-0.085}] [expr {$yd0+0.19}] [expr {$xt+0.085}] [expr {$yd0+0.36}]
+p metal1 [expr {$xt-0.145}] [expr {$yd0+0.13}] [expr {$xt+0.145}] [expr {$yd0+0.42}]
+p metal1 [expr {$xt-0.115}] [expr {$yd0+0.13}] [expr {$xt+0.115}] [expr {$T($row,VDD)+0.16}]
+v1 $xt $T($row,VDD); lappend TX($row,VDD) $xt
 # bodies: VCTAT (upper half), VSS (lower half)
-tap p VCTAT 1.7 10.9 [expr {$yt - $ybot}]
-tap p VSS [expr {1.7+$dx}] [expr {10.9+$dx}] [expr {$yt - $ybot}]
-foreach {s c1 c2 c3 src mid top g} {HU HUC1 HUC2 HUC3 VCTAT XU VDD VD HL HLC1 HLC2 HLC3 VSS XL VCTAT VCTAT} {
-  joint $s r $c1 l; joint $c2 r $c3 l
-  drop $s l $src; drop $c1 l $mid; drop $c1 r $top; drop $c2 l $top; drop $c3 l $mid; drop $c3 r $top
+tap p VCTAT [expr {$xa0-0.6}] [expr {$xa1+0.2}] [expr {$yt - $ybot}]
+tap p VSS [expr {$xb0-0.6}] [expr {$xb1+0.2}] [expr {$yt - $ybot}]
+# finger edges: even, odd nets (drain devices alternate so that neighbours share a net)
+foreach {n ev od} {HU VCTAT XU HUC1 XU VDD HUC2 VDD XU HUC3 XU VDD
+                   HL VSS XL HLC1 XL VCTAT HLC2 VCTAT XL HLC3 XL VCTAT} {
+  for {set k 0} {$k <= [dv $n 6]} {incr k} { drop $n $k [expr {$k % 2 ? $od : $ev}] }
 }
 bar HU HUC3 VD; bar HL HLC3
 set ycur [expr {$yd1 + 4.6}]

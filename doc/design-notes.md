@@ -201,9 +201,12 @@ Matching, as drawn:
   the band, NR's in metal1 and NG's in metal2 so that each passes over the other chain's devices;
   all their gates on one metal2 line. The re-arm's lvt pfets (XDH, XDP, XDT) in one n-well tapped
   to H. The four MIMs in one column over the rows.
-- partrim_ctat: the halving pair's halves identical (same devices, order, joints and drops) side
-  by side in one orientation, each in its own isolated p-well (one deep n-well, n-well ring and
-  divider at VDD), each body tapped by a column beside the half at its source (VCTAT, VSS). The
+- partrim_ctat: the halving pair's halves identical (same devices, order and drops) side by side
+  in one orientation, each in its own isolated p-well (one deep n-well, n-well ring and divider
+  at VDD), each body tapped by a column beside the half at its source (VCTAT, VSS). The source
+  device W=69 is drawn as 3 fingers and each drain device W=115 as 5 fingers of 23 um (the
+  schematic's nf=1 devices, 115 um tall, made the leaf 8,796 um2); the drain devices alternate
+  their finger order so that neighbouring edges share a net. The
   diode pfet W=0.5 L=0.5 with 0.29 um of diffusion each side (0.145 um2, 1.58 um a side, as its
   ad/as/pd/ps) in its own n-well tapped to VSS. The sink's eight half units at the leaf's top
   edge, toward the stage sources.
@@ -213,10 +216,9 @@ Matching, as drawn:
   the slice's source. The PB sources in one row of unit composites at the leaf's bottom edge,
   facing the ctat sink at the top edge of partrim_ctat when ptat sits above ctat.
 
-Areas (signoff run signoff/partrim_core.toml): bias loop 8,220 um2, ctat 8,796 um2, ptat
-16,378 um2: 0.0334 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
-stage row is as tall as its widest slice (31 um) and the halving row as its 115 um drain
-devices (nf=1, as in the schematic), and every row carries its own channel. The bias's chains
+Areas (signoff run signoff/partrim_core.toml): bias loop 8,220 um2, ctat 4,091 um2, ptat
+16,378 um2: 0.0287 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+stage row is as tall as its widest slice (31 um), and every row carries its own channel. The bias's chains
 first lay flat, four to a row, with a channel under each: 10,161 um2 before the re-arm; upright
 in one band, 6,716 um2.
 
@@ -240,9 +242,11 @@ Failures met:
   with "no such device" on an extracted leaf: Magic numbers the devices anew. The ctat and loop
   benches now read replicas; in signoff/partrim.toml the ctat and ptat leaves are simulated
   extracted, and the bias loop waits for benches that read no start-up device by name. Extracted
-  against schematic (tt, 27 C, signoff sim): ctat bench, ctat and ptat extracted, ratio_err_max
-  0.001097 against 0.001103, vd_t027_v 0.49546 against 0.49543 V, v0_vref_v 0.64365 against
-  0.64360 V, pair_over_residual 78.9 against 78.1, idd_na 10.131 against 10.121; loop bench with
+  against schematic (tt, 27 C, signoff sim): ctat bench, ctat (pair in 23 um fingers) and ptat
+  extracted, ratio_err_max 0.000927 against 0.001103, ratio_t027 0.50068 against 0.50049,
+  vd_t027_v 0.49546 against 0.49543 V, v0_vref_v 0.64391 against 0.64360 V, pair_over_residual
+  126 against 78 (residual 0.026 against 0.041 nA), idd_na 10.121 both; with the pair drawn
+  nf=1 the extracted figures were 0.001097, 0.64365 V and 78.9. Loop bench with
   the bias leaf extracted (a copy of the configuration with its layout key), gain 0.70493 both,
   op_vs_tran_pct 1.02 against 0.92. The extracted ptat on the stage bench (tt, 27 C, signoff sim
   stage, no mismatch): steps 3.2218 to 3.2521 mV and settle_uv 238.9, against 3.2302 to
