@@ -279,7 +279,7 @@ proc save {name ports} {
 newcell partrim_bias_loop
 # spines left of the rows (m3)
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T H D} { set SP($n) [expr {-4.0 - $i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T H D} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom)
 row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC} {VDD PB NB G} 0
@@ -460,7 +460,7 @@ save partrim_bias_loop {VDD VSS PB PBM NB}
 # ================================================================ partrim_ctat
 newcell partrim_ctat
 set i 0
-foreach n {VDD VSS PB NB VD VCTAT} { set SP($n) [expr {-2.0 - $i}]; incr i }
+foreach n {VDD VSS PB NB VD VCTAT} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
 # -- halving pair: two identical halves side by side, each in its own isolated p-well
 #    (one deep n-well, n-well ring and divider at VDD); body tapped at each half's source
@@ -522,7 +522,7 @@ save partrim_ctat {VDD VSS PB NB VD VCTAT}
 # ================================================================ partrim_ptat
 newcell partrim_ptat
 set i 0
-foreach n {VDD VSS PB VCTAT VREF G1 G2 G3 X1 X2} { set SP($n) [expr {-2.0 - $i}]; incr i }
+foreach n {VDD VSS PB VCTAT VREF G1 G2 G3 X1 X2} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 # -- stage sources: PB unit composites, 1, 1 and 2 units (G1, G2, G3), at the bottom edge
 #    (toward the ctat sink at the top edge of partrim_ctat)
 row {P1C ptat.PC P1 ptat.P P2 ptat.P P2C ptat.PC P3AC ptat.PC P3A ptat.P P3B ptat.P P3BC ptat.PC} {VDD G1 G2 G3}

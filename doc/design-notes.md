@@ -216,8 +216,8 @@ Matching, as drawn:
   the slice's source. The PB sources in one row of unit composites at the leaf's bottom edge,
   facing the ctat sink at the top edge of partrim_ctat when ptat sits above ctat.
 
-Areas (signoff run signoff/partrim_core.toml): bias loop 8,220 um2, ctat 4,091 um2, ptat
-16,378 um2: 0.0287 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
+Areas (signoff run signoff/partrim_core.toml): bias loop 7,831 um2, ctat 4,005 um2, ptat
+16,046 um2: 0.0279 mm2 in all against the 0.01 mm2 design target. Rows align their gates, so a
 stage row is as tall as its widest slice (31 um), and every row carries its own channel. The bias's chains
 first lay flat, four to a row, with a channel under each: 10,161 um2 before the re-arm; upright
 in one band, 6,716 um2.
