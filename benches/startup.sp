@@ -1,6 +1,6 @@
 * startup: a supply ramp of {ramp} from 0 V at t = 0, code 16 from the pins, test mode off; 20 ms.
-* Figures (measure.post startup): settle_ms (last exit from 1 % of the final value, which is checked
-* at 10 ms against 20 ms), vref_10ms_v, and final VREF, IDD and start-up branch current.
+* Figures (measure.post startup): settle_ms (last exit from 1 % of the final value, checked at 10 ms
+* against 20 ms), overshoot_pct (peak above it), vref_10ms_v; final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include cells/partrim_bias.spice

@@ -113,6 +113,42 @@ the README).
 - Device probes (@m...[id]) vanished after `reset` in the benches that run several transients.
   Cause: reset drops the save list. Fix: the save line follows each reset.
 
+- Brown-out (design review R11, R15): at ss, 0 C, 1.4 V with res and cap low, VDD at 0.6 V for 1 ms
+  and back over 1 ms left VREF 12 % low 7 ms after the return. Cause: the timing node T was lifted
+  only by its capacitor on a ramp from 0 V; in the dip G sagged (0.69 to 0.56 V) but not to 0, so
+  the detector MD still drained the 80 pA that a 1 ms return couples into T, and the loop crept up
+  from 8 % of its current (a core-only deck, outside the benches: VREF 0.526 V and IDD 0.7 nA 3 ms
+  after the return). A static pull-up on T can't serve both ss and ff (R15). Fix: a dip detector. H
+  keeps the supply's level through an lvt pfet diode and 1 pF; once VDD falls about 0.2 V below it,
+  D rises and empties G and NB (MD off: every return is a cold start) and an lvt pfet lifts T from
+  H, so the injection runs on the return however slowly VDD comes back. First cuts: H behind a
+  plain pfet diode sat 0.37 V under VDD at ss, 0 C and never fired at 0.6 V; H charged through a
+  switch gated by D followed VDD down within the 10 us fall; short lvt devices leaked 16 nA at ff,
+  70 C and held T at 0.47 V (start-up stuck on), so XDP and XDT are W=0.5 L=2. After (brownout
+  bench, signoff sim, schematic): recover_ms 0.88 (10 us return) and 0.47 (1 ms) at ss_0C_1v40,
+  0.56 and 0.06 at ff_70C_1v95, 0.61 and 0.17 at tt_27C_1v80; start-up residue at most 1.3e-4 nA
+  (ff, 70 C; startup bench).
+- Start-up overshoot (R12), not met: VREF peaks 12.8 to 29.8 % over its final value at ss_0C_1v40,
+  10.0 to 80.4 % at ff_70C_1v95 and 15.4 to 64.5 % at tt_27C_1v80, worst on the 10 us ramp at 0 C
+  (startup bench, signoff sim, schematic; as before the dip detector). Cause, in part: T reaches
+  0.52 VDD on a fast ramp and the stacked MS then pulls about 0.3 uA from PB; then the loop
+  regenerates (NB leads G, which carries 5 pF) and G overshoots its final value by 0.2 V, decaying
+  over a millisecond. Attempts (core-only deck, ff, 0 C, 10 us / ss, 0 C): (1) a stronger detector,
+  MD 5, 2 or 1 devices instead of 19: +35, +27, +25 %, but the 1 ms ramp at ss then took 3.0 to 3.6
+  ms (MD let go before G was up); (2) less injection, CT 0.05 or 0.03 pF: +20 and +17 %, the ss 10
+  us start 3.7 ms or none; (3) a 20x pfet diode switched onto PB while T is high, so the copies see
+  1/21 of MS: +23 %, ss 3.9 ms; (4) T clamped by a pfet diode (its |Vt| tracks MS's Vt): +25 %
+  (W=0.5 L=1) with tt, 10 us 2.3 ms and ss, 1 ms 2.1 ms, or +49 % (L=4). With only 11 nA of
+  injection VREF still rose 17 % over its final value 3 ms after the ramp: stage 1's gate G1, fed
+  by one PB unit into about 6 pF of stage gates, lags while stages 2 and 3 push their currents down
+  stage 1's lower stack, so X1 sits 0.13 V high (X1 0.555 V against 0.422 V at 0.5 ms, G1 0.698 V
+  against 0.717 V). A bound of 10 % needs the PTAT stages' start (G1 fed harder while T is high) as
+  well as the injection.
+- Start-up time at ss, 0 C, 1 ms ramp: 1.88 ms (startup bench, signoff sim; tt 1.44, ff 1.20),
+  inside the 2 ms row but not the 1.6 ms that the extracted core's extra capacitance needs. Cause:
+  the same G overshoot (0.89 V against 0.69 V) and its slow decay; the dip detector does not change
+  this run.
+
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
