@@ -138,12 +138,13 @@ the README).
   ms (MD let go before G was up); (2) less injection, CT 0.05 or 0.03 pF: +20 and +17 %, the ss 10
   us start 3.7 ms or none; (3) a 20x pfet diode switched onto PB while T is high, so the copies see
   1/21 of MS: +23 %, ss 3.9 ms; (4) T clamped by a pfet diode (its |Vt| tracks MS's Vt): +25 %
-  (W=0.5 L=1) with tt, 10 us 2.3 ms and ss, 1 ms 2.1 ms, or +49 % (L=4). With only 11 nA of
-  injection VREF still rose 17 % over its final value 3 ms after the ramp: stage 1's gate G1, fed
-  by one PB unit into about 6 pF of stage gates, lags while stages 2 and 3 push their currents down
-  stage 1's lower stack, so X1 sits 0.13 V high (X1 0.555 V against 0.422 V at 0.5 ms, G1 0.698 V
-  against 0.717 V). A bound of 10 % needs the PTAT stages' start (G1 fed harder while T is high) as
-  well as the injection.
+  (W=0.5 L=1) with tt, 10 us 2.3 ms and ss, 1 ms 2.1 ms, or +49 % (L=4); (5) the switched diode
+  (1/11 or 1/21) with CT 0.3 pF, so the injection lasts longer: +61 or +36 %, ss 1 ms 2.1 or 2.4
+  ms. With only 11 nA of injection VREF still rose 17 % over its final value 3 ms after the ramp:
+  stage 1's gate G1, fed by one PB unit into about 6 pF of stage gates, lags while stages 2 and 3
+  push their currents down stage 1's lower stack, so X1 sits 0.13 V high (X1 0.555 V against 0.422
+  V at 0.5 ms, G1 0.698 V against 0.717 V). A bound of 10 % needs the PTAT stages' start (G1 fed
+  harder while T is high) as well as the injection.
 - Start-up time at ss, 0 C, 1 ms ramp: 1.88 ms (startup bench, signoff sim; tt 1.44, ff 1.20),
   inside the 2 ms row but not the 1.6 ms that the extracted core's extra capacitance needs. Cause:
   the same G overshoot (0.89 V against 0.69 V) and its slow decay; the dip detector does not change
