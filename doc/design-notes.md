@@ -126,8 +126,10 @@ the README).
   switch gated by D followed VDD down within the 10 us fall; short lvt devices leaked 16 nA at ff,
   70 C and held T at 0.47 V (start-up stuck on), so XDP and XDT are W=0.5 L=2. After (brownout
   bench, signoff sim, schematic): recover_ms 0.88 (10 us return) and 0.47 (1 ms) at ss_0C_1v40,
-  0.56 and 0.06 at ff_70C_1v95, 0.61 and 0.17 at tt_27C_1v80; start-up residue at most 1.3e-4 nA
-  (ff, 70 C; startup bench).
+  0.56 and 0.06 at ff_70C_1v95, 0.61 and 0.17 at tt_27C_1v80, and 0.88 and 0.15 at the failing
+  case's corner (ss, 0 C, 1.4 V, res and cap low, run once outside CI); start-up residue at most
+  1.3e-4 nA (ff, 70 C; startup bench); supply current 9.60 nA and loop gain 0.705 (tt, 27 C, supply
+  and loop benches).
 - Start-up overshoot (R12), not met: VREF peaks 12.8 to 29.8 % over its final value at ss_0C_1v40,
   10.0 to 80.4 % at ff_70C_1v95 and 15.4 to 64.5 % at tt_27C_1v80, worst on the 10 us ramp at 0 C
   (startup bench, signoff sim, schematic; as before the dip detector). Cause, in part: T reaches
