@@ -8,28 +8,35 @@
 .include build/kit/hd_cells.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
-XDUT VDD 0 T4 T3 T2 T1 T0 TS VREF PB partrim_core
+XDUT VDD 0 TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH
++ TL TL TL TL TL TL TL TL TL TL TL TL TL TL TL TS VREF PB partrim_core
 VDD VDD 0 PWL(0 0 10u {vdd})
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* code 16 and TSRCH low from the logic (bench fixture: follows VDD)
-BT4 T4 0 V = v(VDD)
-VT3 T3 0 0
-VT2 T2 0 0
-VT1 T1 0 0
-VT0 T0 0 0
+* code 16 (slices 1 to 16 on) and TSRCH low from the logic (bench fixture: follows VDD)
+BTH TH 0 V = v(VDD)
+VTL TL 0 0
 VTS TS 0 0
+* the halving pair's currents: replicas of its source devices (as in partrim_ctat) at the same
+* terminal voltages, so the figures need no device name inside a leaf (an extracted leaf has none)
+EUD UD 0 xdut.xctat.xu 0 1
+EUG UG 0 xdut.vd 0 1
+EUS US 0 xdut.vctat 0 1
+XRU UD UG US US sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6
+ELD LD 0 xdut.xctat.xl 0 1
+ELG LG 0 xdut.vctat 0 1
+XRL LD LG 0 0 sky130_fd_pr__nfet_01v8 W=69 L=1 nf=1 ad=20.01 as=20.01 pd=138.6 ps=138.6
 .control
 foreach tc 0 27 70
   reset
-  save v(vref) v(xdut.vd) v(xdut.vctat) i(vdd) @m.xdut.xctat.xhu.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat.xhl.msky130_fd_pr__nfet_01v8[id]
+  save v(vref) v(xdut.vd) v(xdut.vctat) i(vdd) @m.xru.msky130_fd_pr__nfet_01v8[id] @m.xrl.msky130_fd_pr__nfet_01v8[id]
   option temp=$tc
   tran 2u 3m uic
   meas tran vd find v(xdut.vd) at=2.95m
   meas tran vc find v(xdut.vctat) at=2.95m
   meas tran vr find v(vref) at=2.95m
-  meas tran iu find @m.xdut.xctat.xhu.msky130_fd_pr__nfet_01v8[id] at=2.95m
-  meas tran il find @m.xdut.xctat.xhl.msky130_fd_pr__nfet_01v8[id] at=2.95m
+  meas tran iu find @m.xru.msky130_fd_pr__nfet_01v8[id] at=2.95m
+  meas tran il find @m.xrl.msky130_fd_pr__nfet_01v8[id] at=2.95m
   meas tran idd avg i(vdd) from=2.5m to=3m
   let ratio = vc/vd
   echo "ratio_t0$tc = $&ratio"

@@ -53,6 +53,15 @@ the README).
 - Logic smoke bench: the first target (code 21 = 10101) and pin word (00101) read the same in
   either bit order, so they could not show the order of d_cosim's vectors. Fix: code 22 and pins
   00110, which differ when reversed.
+- Search waits (decision_settling, 0.3 mV). Attempt 1 (8 clocks of wait, four a decision, CLK
+  at 10 kHz): 1.11 mV at tt, 2.27 mV at ss (run C). Attempt 2: every trial its own wait, sized
+  with VREF's time constant at ss, 0 C, 1.4 V (0.26 ms) at 20 kHz for 0.2 mV left of the trial's
+  jump (b4 30, b3 26, b2 22, b1 18, b0 15 clocks): 0.41 to 0.52 mV at ss (codes bench, three
+  VTGT), all of it at b4's decision, with b3 to b0 within 0.16 mV. Cause: VREF was still on the
+  start-up's slow tail (about 1 ms; 1.7 mV high at 2 ms, when TEST rises) and not on the trial's
+  step, which had settled by 3.2 ms. Fix: b4 waits 48 clocks (2.4 ms at 20 kHz): 0.16 to
+  0.28 mV at ss (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV). The search takes 131
+  clocks (build/logic/sequence.spice, written by an Icarus run of the search), 6.55 ms at 20 kHz.
 
 ## PTAT stages
 
@@ -198,3 +207,18 @@ the README).
 - The trim bench took 73 s alone at tt (budget 60 s). Its print step of 1 us also capped
   ngspice's time step; with 10 us the run takes 55 s and the figures agree within 0.01 mV
   (0.649203 against 0.649206 V). The other transient benches print at 10 us too.
+
+## Halving pair current (R13)
+
+- Halving pair of W=30 L=1 under 3 x W=50 L=1: 0.90 nA at ss, 27 C and 1.42 nA at tt (plan
+  2 nA); VCTAT/VD fell to 0.4921 at ss, 70 C, and VREF bent down 3.6 mV from 50 to 70 C
+  (tempco 80.7 ppm/C at ss, 60.9 at tt, 55.6 at ff). Cause: at 70 C the NB sink takes 0.22 nA
+  more than the stage currents bring into VCTAT (NB and PB units track temperature differently;
+  0.04 nA at 27 C), and the lower half, 10 % short of the upper's current, sits 4 mV lower in
+  VGS. L=0.5 carries no more per W than L=1 (the kit's short-L threshold rises), so the current
+  comes from width. Fix: a source device W=69 L=1 under 3 x W=115 L=1 (2.3x, same 5:1 ratio):
+  pair current 2.05, 3.24 and 5.08 nA at 27 C; ratio at 70 C 0.4972, 0.4989 and 0.4998; ratio
+  error 0.0028, 0.0011 and 0.0007; pair_over_residual 50, 75 and 110; V0 0.6446, 0.6435 and
+  0.6426 V (ss, tt, ff; signoff sim ctat at ss_0C_1v40, tt_27C_1v80, ff_70C_1v95). Tempco 52.1,
+  48.0 and 54.7 ppm/C (signoff sim tempco at the same corners); VREF still falls 2.2 mV from 50 to
+  70 C at ss.
