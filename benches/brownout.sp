@@ -2,6 +2,7 @@
 * Figures (measure.post brownout): recover_ms from the return's end, final VREF, IDD and start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
+.include build/logic/partrim_decode_hd.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
