@@ -134,13 +134,13 @@ the README).
   plain pfet diode sat 0.37 V under VDD at ss, 0 C and never fired at 0.6 V; H charged through a
   switch gated by D followed VDD down within the 10 us fall; short lvt devices leaked 16 nA at ff,
   70 C and held T at 0.47 V (start-up stuck on), so XDP and XDT are W=0.5 L=2. After (brownout
-  bench, signoff sim, schematic): recover_ms 0.88 (10 us return) and 0.47 (1 ms) at ss_0C_1v40,
-  0.56 and 0.06 at ff_70C_1v95, 0.61 and 0.17 at tt_27C_1v80, and 0.88 and 0.15 at the failing
+  bench, signoff sim, schematic): recover_ms 0.75 (10 us return) and 0.41 (1 ms) at ss_0C_1v40,
+  0.60 and 0.06 at ff_70C_1v95, 0.60 and 0.12 at tt_27C_1v80, and 0.72 and 0.21 at the failing
   case's corner (ss, 0 C, 1.4 V, res and cap low, run once outside CI); start-up residue at most
-  1.3e-4 nA (ff, 70 C; startup bench); supply current 9.60 nA and loop gain 0.705 (tt, 27 C, supply
-  and loop benches).
-- Start-up overshoot (R12), not met: VREF peaks 12.8 to 29.8 % over its final value at ss_0C_1v40,
-  10.0 to 80.4 % at ff_70C_1v95 and 15.4 to 64.5 % at tt_27C_1v80, worst on the 10 us ramp at 0 C
+  1.3e-4 nA (ff, 70 C; startup bench); supply current 11.43 nA and loop gain 0.705 (tt, 27 C,
+  supply and loop benches).
+- Start-up overshoot (R12), not met: VREF peaks 15.8 to 31.5 % over its final value at ss_0C_1v40,
+  11.4 to 84.3 % at ff_70C_1v95 and 17.9 to 67.9 % at tt_27C_1v80, worst on the 10 us ramp at 0 C
   (startup bench, signoff sim, schematic; as before the dip detector). Cause, in part: T reaches
   0.52 VDD on a fast ramp and the stacked MS then pulls about 0.3 uA from PB; then the loop
   regenerates (NB leads G, which carries 5 pF) and G overshoots its final value by 0.2 V, decaying
@@ -156,11 +156,10 @@ the README).
   push their currents down stage 1's lower stack, so X1 sits 0.13 V high (X1 0.555 V against 0.422
   V at 0.5 ms, G1 0.698 V against 0.717 V). A bound of 10 % needs the PTAT stages' start (G1 fed
   harder while T is high) as well as the injection.
-- Start-up time at ss, 0 C, 1 ms ramp: 1.88 ms (startup bench, signoff sim; tt 1.44, ff 1.20),
+- Start-up time at ss, 0 C, 1 ms ramp: 1.66 ms (startup bench, signoff sim; tt 1.31, ff 1.16),
   inside the 2 ms row but not the 1.6 ms that the extracted core's extra capacitance needs. Cause:
   the same G overshoot (0.89 V against 0.69 V) and its slow decay; the dip detector does not change
   this run.
-
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
