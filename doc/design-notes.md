@@ -158,8 +158,9 @@ the README).
   harder while T is high) as well as the injection.
 - Start-up time at ss, 0 C, 1 ms ramp: 1.66 ms (startup bench, signoff sim; tt 1.31, ff 1.16),
   inside the 2 ms row but not the 1.6 ms that the extracted core's extra capacitance needs. Cause:
-  the same G overshoot (0.89 V against 0.69 V) and its slow decay; the dip detector does not change
-  this run.
+  the same G overshoot (0.89 V against 0.69 V, core-only deck) and its slow decay; the dip detector
+  does not change this run.
+
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
