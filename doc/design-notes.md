@@ -159,7 +159,8 @@ the README).
 - Start-up time at ss, 0 C, 1 ms ramp: 1.66 ms (startup bench, signoff sim; tt 1.31, ff 1.16),
   inside the 2 ms row but not the 1.6 ms that the extracted core's extra capacitance needs. Cause:
   the same G overshoot (0.89 V against 0.69 V, core-only deck) and its slow decay; the dip detector
-  does not change this run.
+  does not change this run. A larger CT (W=9 L=9, 0.16 pF) starts the loop earlier on the 1 ms ramp
+  but settles no sooner: 1.67 ms (same run).
 
 ## Whole circuit at typical
 
