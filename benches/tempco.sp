@@ -80,10 +80,16 @@ RP1 PB1 TP1 1k
 BP0 PB0 0 V = v(P0) + {b0*vdd}
 RP0 PB0 TP0 1k
 
+* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
+* so no device inside a leaf is read by name (an extracted leaf's devices have none)
+ESPB SPB 0 xdut.pb 0 1
+EST ST 0 xdut.xcore.xbias.xopen.t 0 1
+ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
+XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .csparam srch={srch}
 .csparam t_srch={t_srch}
 .control
-save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 * the search: 2 ms of start-up, seq_clocks, 110 us to TEST's fall, then 1 ms in normal mode;
 * each temperature: 3 ms from the ramp
 if srch > 0.5
@@ -94,7 +100,7 @@ end
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)
-let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+let istart = @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 let test = v(test)
 let done = v(done)
 let code4 = v(code4)
