@@ -1,6 +1,6 @@
 * startup: a supply ramp of {ramp} from 0 V at t = 0, code 16 from the pins, test mode off; 20 ms.
-* Figures (measure.post startup): settle_ms (last exit from 1 % of the final value, which is checked
-* at 10 ms against 20 ms), vref_10ms_v, and final VREF, IDD and start-up branch current.
+* Figures (measure.post startup): settle_ms (last exit from 1 % of the final value, checked at 10 ms
+* against 20 ms), overshoot_pct (peak above it), vref_10ms_v; final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
@@ -41,13 +41,19 @@ XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
+* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
+* so no device inside a leaf is read by name (an extracted leaf's devices have none)
+ESPB SPB 0 xdut.pb 0 1
+EST ST 0 xdut.xcore.xbias.xopen.t 0 1
+ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
+XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .control
-save v(vref) v(vdd) i(vdd) @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(vdd) i(vdd) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u 20m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)
-let istart = @m.xdut.xcore.xbias.xopen.xms1.msky130_fd_pr__nfet_01v8[id]
+let istart = @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 set filetype=binary
 write startup.raw vref vdd idd istart
 .endc
