@@ -279,16 +279,15 @@ Failures met:
   area and perimeter on both sides of such a device: VD 0.49499 V, ratio_err 0.0025, as on the
   schematic.
 - The benches that probe a device by its instance name (@m...xms1, xhu, xhl, xopen.xp1) stop
-  with "no such device" on an extracted leaf: Magic numbers the devices anew. The ctat and loop
-  benches now read replicas; in signoff/partrim.toml the ctat and ptat leaves are simulated
-  extracted, and the bias loop waits for benches that read no start-up device by name. Extracted
-  against schematic (tt, 27 C, signoff sim): ctat bench, ctat (pair in 23 um fingers) and ptat
-  extracted, ratio_err_max 0.000927 against 0.001103, ratio_t027 0.50068 against 0.50049,
-  vd_t027_v 0.49546 against 0.49543 V, v0_vref_v 0.64391 against 0.64360 V, pair_over_residual
-  126 against 78 (residual 0.026 against 0.041 nA), idd_na 10.121 both; with the pair drawn
-  nf=1 the extracted figures were 0.001097, 0.64365 V and 78.9. Loop bench with
-  the bias leaf extracted (a copy of the configuration with its layout key), gain 0.70493 both,
-  op_vs_tran_pct 1.02 against 0.92. The extracted ptat on the stage bench (tt, 27 C, signoff sim
+  with "no such device" on an extracted leaf: Magic numbers the devices anew. The benches now read
+  replicas, and signoff/partrim.toml simulates all three leaves extracted. Extracted against
+  schematic (tt, 27 C, signoff sim): ctat bench, ratio_err_max 0.000926 against 0.001103,
+  ratio_t027 0.50068 against 0.50049 (the pair in 23 um fingers), vd_t027_v 0.49552 against
+  0.49543 V, v0_vref_v 0.64398 against 0.64360 V, pair_over_residual 126 against 78 (residual
+  0.026 against 0.041 nA), idd_na 10.137 against 10.121; loop bench, gain 0.70493 both,
+  op_vs_tran_pct 1.02 against 0.92; startup bench, settle_ms 0.66 to 1.43 (1 ms ramp, 0 C the
+  slowest) and overshoot_pct 25.0 to 64.8, against 1.31 ms and 17.9 to 67.9 % on the schematic
+  (the start-up entry above). The extracted ptat on the stage bench (tt, 27 C, signoff sim
   stage, no mismatch): steps 3.2218 to 3.2521 mV and settle_uv 238.9, against 3.2302 to
   3.2481 mV and 194.2 on the schematic: the wiring's capacitance slows VREF at 2 ms a code. On
   the codes bench (tt, 27 C, signoff sim codes, ptat extracted, the rest schematic, pair of
