@@ -285,9 +285,9 @@ Failures met:
   ratio_t027 0.50068 against 0.50049 (the pair in 23 um fingers), vd_t027_v 0.49552 against
   0.49543 V, v0_vref_v 0.64398 against 0.64360 V, pair_over_residual 126 against 78 (residual
   0.026 against 0.041 nA), idd_na 10.137 against 10.121; loop bench, gain 0.70493 both,
-  op_vs_tran_pct 1.02 against 0.92; startup bench, settle_ms 0.66 to 1.43 (1 ms ramp, 0 C the
-  slowest) and overshoot_pct 25.0 to 64.8, against 1.31 ms and 17.9 to 67.9 % on the schematic
-  (the start-up entry above). The extracted ptat on the stage bench (tt, 27 C, signoff sim
+  op_vs_tran_pct 1.02 against 0.92; startup bench, settle_ms 0.66 to 1.43 against 0.67 to 1.30
+  (the 1 ms ramp at 0 C the slowest) and overshoot_pct 25.0 to 64.8 against 17.8 to 68.2 (1 ms
+  ramps higher, 10 us ramps lower). The extracted ptat on the stage bench (tt, 27 C, signoff sim
   stage, no mismatch): steps 3.2218 to 3.2521 mV and settle_uv 238.9, against 3.2302 to
   3.2481 mV and 194.2 on the schematic: the wiring's capacitance slows VREF at 2 ms a code. On
   the codes bench (tt, 27 C, signoff sim codes, ptat extracted, the rest schematic, pair of
