@@ -6,10 +6,12 @@ their switches, lower stacks, the TSRCH slice), which are typed into cells/partr
 
 Each stage i obeys dV_i = m*VT*ln(1 + rho_i), rho_i = (Su/Sl)*(Il/Iu). Code k turns on slice k,
 which must multiply its stage's (1 + rho) by the same factor f, so that every step is
-STEP = 0.5 % of 0.648 V at tt, 27 C, 1.8 V. The law is not assumed: each pass simulates the 32
-codes of the stages (switch gates from ideal levels, PB from a 0.75 nA fixture into a unit composite, as partrim_bias, VCTAT held
-at 0.2525 V), takes each slice's local m*VT from its measured step, resizes the slice for the
-target step, and scales the fixed parts so that VREF midway between codes 15 and 16 is 0.648 V.
+STEP = 3.00 mV (0.463 % of 0.648 V) at tt, 27 C, 1.8 V. The law is not assumed: each pass
+simulates the 32 codes of the stages (switch gates from ideal levels, PB from a 0.75 nA fixture
+into a unit composite, as partrim_bias, VCTAT held at 0.2477 V), takes each slice's local m*VT
+from its measured step, resizes the slice for the target step, and scales the fixed parts so that
+VREF midway between codes 15 and 16 is 0.648 V. The TSRCH slice's L is then set so that its drop
+h is half a step.
 
     python3 model/ptat_sizing.py            # sizes, after a few simulated passes
     python3 model/ptat_sizing.py -v         # also each pass's 31 steps
@@ -25,7 +27,8 @@ import numpy as np
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 VREF_MID = 0.648           # V, midway between codes 15 and 16
-STEP = 0.005 * VREF_MID    # 3.24 mV
+STEP = 3.00e-3             # V: 0.463 %; the whole circuit's largest step lies up to 0.09 mV above
+                           # the block's (ss), and one slice's mismatch adds up to 0.14 mV (R4, R5)
 VCTAT = 0.2477            # VCTAT at tt, 27 C, 1.8 V (ctat bench)
 L = 3.0                    # upper devices (fixed parts and slices): one L, one law
 WLOW = [18.72, 12.87, 10.0]  # lower-stack device width of stages 1..3
@@ -36,7 +39,8 @@ IRATIO = [4.0, 3.0, 1.0]   # Il/Iu of stages 1..3 (1, 1 and 2 PB units: 4, 3 and
 NSLICE = [11, 10, 10]      # slices 1..11 in stage 1, 12..21 in stage 2, 22..31 in stage 3
 NFIX = 3                   # fixed part of each upper device: NFIX equal instances
 GRID = 0.01                # width grid of the table, um
-TS_W, TS_L = 7.2, 11.9     # TSRCH slice: two in series across stage 1's source-side lower device
+TS_W, TS_L = 7.2, 11.9     # TSRCH slice: two in series across stage 1's source-side lower device;
+                           # TS_L is re-set by size_tsrch for h = STEP/2
 
 
 def first_guess(m=1.07):
@@ -101,11 +105,11 @@ def header(corner="tt"):
         f".include {d}/rescap/res_{rc[2]}.spice"])
 
 
-def simulate(fix, sl, corner="tt", temp=27, vdd=1.8):
-    """VREF at codes 0..31 (TSRCH low) and the stage nodes, from .op at each code."""
+def simulate(fix, sl, corner="tt", temp=27, vdd=1.8, tsrch=False):
+    """VREF at codes 0..31 and the stage nodes, from .op at each code."""
     lines = ["* partrim_ptat stages, all codes", header(corner),
              ".option scale=1u reltol=1e-6 vntol=1e-9 abstol=1e-16",
-             f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCT VCTAT 0 {VCTAT}", "VTS TSRCH 0 0",
+             f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCT VCTAT 0 {VCTAT}", f"VTS TSRCH 0 {vdd if tsrch else 0}",
              "XPB QPB PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "XPBC PB PB QPB VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              "IPB PB 0 0.75n",
@@ -171,6 +175,17 @@ def one_pass(fix, sl, res):
     return new_fix, new_sl
 
 
+def size_tsrch(fix, sl, passes=3):
+    """TS_L for h = STEP/2 at every code (mean of the 32): h scales about as 1/TS_L."""
+    global TS_L
+    lo = simulate(fix, sl)[:, 0]
+    for _ in range(passes):
+        h = np.mean(lo - simulate(fix, sl, tsrch=True)[:, 0])
+        TS_L = round(TS_L * h / (STEP / 2), 1)
+    h = lo - simulate(fix, sl, tsrch=True)[:, 0]
+    print(f"* TSRCH slice: 2 x W={TS_W:g} L={TS_L:g}; h {h.min() * 1e3:.3f}..{h.max() * 1e3:.3f} mV")
+
+
 def snap(fix, sl):
     fix = [round(x / NFIX / GRID) * GRID * NFIX for x in fix]
     sl = [[round(w / GRID) * GRID for w in s] for s in sl]
@@ -195,6 +210,7 @@ def main():
         fix, sl = snap(*one_pass(fix, sl, res))
     res = simulate(fix, sl)
     report(res, "final")
+    size_tsrch(fix, sl)
     if "--at" in sys.argv:
         i = sys.argv.index("--at")
         corner, temp, vdd = sys.argv[i + 1], float(sys.argv[i + 2]), float(sys.argv[i + 3])

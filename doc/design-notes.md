@@ -174,3 +174,35 @@ the README).
   0.6426 V (ss, tt, ff; signoff sim ctat at ss_0C_1v40, tt_27C_1v80, ff_70C_1v95). Tempco 52.1,
   48.0 and 54.7 ppm/C (signoff sim tempco at the same corners); VREF still falls 2.2 mV from 50 to
   70 C at ss.
+
+## Trim step and window (R4, R5)
+
+- Slices sized for 3.24 mV (exactly 0.5 %) at tt, 27 C in the block: the whole circuit's largest
+  step 0.5127 % at ss and 0.5101 % at tt (codes bench), and 3.389 mV in the worst of 10 mismatch
+  samples (stage bench, tt; limit 3.24 mV). Cause: a design step equal to the limit leaves no room
+  for what adds to one step: the W-dependent corner shift of the kit's Vth (narrow first slices
+  of a stage weaker at ss, stronger at ff: steps 2.97 to 3.04 mV in the block at ss and ff, 27 C),
+  the codes bench's settling at the carry codes 8, 16 and 24 (level at code 16 0.03 mV low at tt,
+  0.06 mV at ss; 1 ms holds) and one slice's mismatch (up to 0.14 mV). Fix: slices and TSRCH slice
+  re-sized by model/ptat_sizing.py for 3.00 mV (0.463 %) and h = 1.50 mV: largest step 0.4679,
+  0.4713 and 0.4719 % (tt, ss, ff; signoff sim codes at tt_27C_1v80, ss_0C_1v40, ff_70C_1v95,
+  27 C, 1.8 V), 3.145 mV in the worst of 10 samples (signoff sim stage, tt_27C_1v80). Search and
+  trim hold: search error 1, 0, 0 codes; trimmed VREF 0.64643 V at code 15 (signoff sim trim,
+  tt_27C_1v80, nominal); V0 0.6433, 0.6444, 0.6425 V (signoff sim ctat, tt, ss, ff).
+- Trim window (row trim_window, at least 8 %), from the codes bench's definition (measure/post.py
+  bench_codes, figures.steps): window = (V31 - V0 + (s1 + s31)/2) / 2 / 0.648 V, and V31 - V0 is
+  the sum of the 31 steps, so window = (s1 + ... + s31 + (s1 + s31)/2) / 1.296 V <= 32 x s_max /
+  1.296 V = 16 x s_max (in %). With s_max <= 0.5 % the window reaches 8 % only if all 31 steps
+  are exactly 0.5 % (3.24 mV), at that corner and in every sample.
+  Attempt 1 (first cut, slices for 3.24 mV at tt): 7.975 % at ss_0C_1v40, 8.004 % at tt,
+  8.029 % at ff, with trim_step missed (0.5127 % at ss).
+  Attempt 2 (slices for 3.00 mV, trim_step and trim_step_mismatch met): 7.382 % at ss,
+  7.412 % at tt, 7.441 % at ff (signoff sim codes; window / s_max = 15.66, 15.84, 15.77 of 16).
+  Attempt 3 (analysis of what any slice law can reach): a non-uniform law (finer at one end) only
+  lowers window / s_max below 16. Scaling attempt 2's slices scales every step alike; the room left
+  is 3.24 / 3.145 = 1.030 (mismatch, tt) and 0.5 / 0.4719 = 1.060 (corners), so the best window
+  with both step rows met is 1.030 x 7.382 = 7.60 % at ss, and 7.82 % with no mismatch margin at
+  all. 8 % at ss needs 1.084x: then the step reaches 0.5114 % at ff and about 3.41 mV in the worst
+  sample. The mean step itself spreads 0.8 % over the corners (2.989 mV at ss, 3.013 at ff, m*VT
+  of the ln law), so even equal steps within each corner can't give 8 % at ss with 0.5 % at ff.
+  Best figure with the step rows met: 7.382 % at ss (attempt 2); the row stays unmet (R5).
