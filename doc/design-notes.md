@@ -313,9 +313,9 @@ Failures met:
 - The benches that probe a device by its instance name (@m...xms1, xhu, xhl, xopen.xp1) stop
   with "no such device" on an extracted leaf: Magic numbers the devices anew. The benches now read
   replicas, and signoff/partrim.toml simulates all three leaves extracted. Extracted against
-  schematic (tt, 27 C, signoff sim): ctat bench, ratio_err_max 0.000926 against 0.001103,
+  schematic (tt, 27 C, signoff sim): ctat bench, ratio_err_max 0.00084 against 0.00102,
   ratio_t027 0.50068 against 0.50049 (the pair in 23 um fingers), vd_t027_v 0.49552 against
-  0.49543 V, v0_vref_v 0.64398 against 0.64360 V, pair_over_residual 126 against 78 (residual
+  0.49543 V, v0_vref_v 0.64380 against 0.64342 V, pair_over_residual 126 against 78 (residual
   0.026 against 0.041 nA), idd_na 10.137 against 10.121; loop bench, gain 0.70493 both,
   op_vs_tran_pct 1.02 against 0.92; startup bench, settle_ms 0.66 to 1.43 against 0.67 to 1.30
   (the 1 ms ramp at 0 C the slowest) and overshoot_pct 25.0 to 64.8 against 17.8 to 68.2 (1 ms
