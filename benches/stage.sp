@@ -200,13 +200,14 @@ let sl31 = (vr[5] - vr[2])/70*1e6
 echo "slope_code0_uvk = $&sl0"
 echo "slope_code15_uvk = $&sl15"
 echo "slope_code31_uvk = $&sl31"
-* m from each stage's dV at 0 and 70 C, at code 15; ln(1 + rho) from the cell's sizes
-let ln1_c15 = 5.75795
-let ln2_c15 = 4.95142
-let ln3_c15 = 4.48176
-let dln1 = 1.27571
-let dln2 = 1.16587
-let dln3 = 1.15542
+* m from each stage's dV at 0 and 70 C, at code 15; ln(1 + rho) from the cell's sizes, as
+* printed by model/ptat_sizing.py (its 'stage bench' line)
+let ln1_c15 = 5.70918
+let ln2_c15 = 4.96098
+let ln3_c15 = 4.52461
+let dln1 = 1.18341
+let dln2 = 1.08187
+let dln3 = 1.07129
 let m1 = (s1[4] - s1[1])/70/kq/ln1_c15
 let m2 = (s2[4] - s2[1])/70/kq/ln2_c15
 let m3 = (s3[4] - s3[1])/70/kq/ln3_c15
