@@ -1,17 +1,22 @@
 * core_ctat: the drawn ctat leaf alone, halving ratio at the corner's temperature (extracted leaf).
-* Fixtures: PB from an ideal 0.75 nA out of a diode-connected unit composite (W=1 L=20 under W=2
-* L=1) on its own supply; NB from 0.75 nA into a diode-connected unit (two W=1 L=16); the stage
-* currents as an ideal 3.0 nA (4 units) from VDD into VCTAT, which the leaf's sink takes out.
+* PB and NB from the bias (partrim_bias over the bias leaf); the stage currents from four PB unit
+* composites, as the ptat's stage sources, into VCTAT, which the leaf's sink takes out.
 * Figures: vd_v, vctat_v, ratio (VCTAT/VD), ratio_err (|ratio - 0.5|).
+.include $ROOT/cells/partrim_bias.spice
 VDD VDD 0 PWL(0 0 10u {vdd})
-VDDF VDDF 0 {vdd}
-XPB QPB PB VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBC PB PB QPB VDDF sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IPB PB 0 0.75n
-XNB1 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB2 NB NB 0 0 sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-INB VDDF NB 0.75n
-ISTG VDD VCTAT 3.0n
+XBIAS VDD 0 PB NB partrim_bias
+* stage sources: 1, 1 and 2 units
+XS1  QS1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1C VCTAT PB QS1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2  QS2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2C VCTAT PB QS2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  QS3 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3C VCTAT PB QS3 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4  QS4 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4C VCTAT PB QS4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate loads of the ptat and comparator copies on PB and NB: estimated
+CPBL PB 0 40f
+CNBL NB 0 10f
 XDUT VDD 0 PB NB VD VCTAT partrim_ctat
 .control
 save v(vd) v(vctat)

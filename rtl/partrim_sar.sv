@@ -17,7 +17,7 @@ module partrim_sar (
 );
     // clocks each trial settles before its decision: tau 0.26 ms (ss, 0 C), 50 us clocks,
     // 0.2 mV left of the trial's jump; b4 also waits out the start-up's ~1 ms tail
-    localparam logic [5:0] W4 = 6'd48;  // 16 LSB, 2.4 ms
+    localparam logic [5:0] W4 = 6'd62;  // 16 LSB, 3.1 ms
     localparam logic [5:0] W3 = 6'd26;  // 8 LSB, 5.0 tau
     localparam logic [5:0] W2 = 6'd22;  // 4 LSB, 4.2 tau
     localparam logic [5:0] W1 = 6'd18;  // 2 LSB, 3.5 tau

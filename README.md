@@ -89,19 +89,19 @@ that failed (the rows marked listed and the parts not built) is on the pending l
 | VTGT | in | tester-forced target, 0.648 V; reaches only the comparator's gate |
 | CODE[4:0], DONE | out | the code the search found and its done flag; valid while TEST is high |
 
-Tester sequence (clock counts from rtl/partrim_sar.sv; their sum, 131, is written to
+Tester sequence (clock counts from rtl/partrim_sar.sv; their sum, 145, is written to
 build/logic/sequence.spice by an Icarus run in `make logic`, and every search deck's windows follow it):
 
 | step | what | clocks | at 20 kHz |
 |---|---|---|---|
 | 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 2 ms |
 | 2 | TEST high; reset released through two flops on CLK | 2 | 0.1 ms |
-| 3 | b4's trial (code 16) settles, then is decided | 48 | 2.4 ms |
+| 3 | b4's trial (code 16) settles, then is decided | 62 | 3.1 ms |
 | 4 | b3, b2, b1, b0: each trial settles, then is decided | 26, 22, 18, 15 | 4.05 ms |
 | 5 | DONE rises with b0's decision; read CODE | | |
 | 6 | drive CODE onto TRIM_PIN, then drop TEST (comparator off, TRIM = TRIM_PIN) | | |
 
-CLK runs at 20 kHz at most (10 kHz nominal, 13.1 ms for the search).
+CLK runs at 20 kHz at most (10 kHz nominal, 14.5 ms for the search).
 
 ## Commands
 

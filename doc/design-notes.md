@@ -59,9 +59,11 @@ the README).
   jump (b4 30, b3 26, b2 22, b1 18, b0 15 clocks): 0.41 to 0.52 mV at ss (codes bench, three
   VTGT), all of it at b4's decision, with b3 to b0 within 0.16 mV. Cause: VREF was still on the
   start-up's slow tail (about 1 ms; 1.7 mV high at 2 ms, when TEST rises) and not on the trial's
-  step, which had settled by 3.2 ms. Fix: b4 waits 48 clocks (2.4 ms at 20 kHz): 0.16 to
-  0.28 mV at ss (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV). The search takes 131
-  clocks (build/logic/sequence.spice, written by an Icarus run of the search), 6.55 ms at 20 kHz.
+  step, which had settled by 3.2 ms. Attempt 3: b4 waits 48 clocks (2.4 ms at 20 kHz): 0.16 to
+  0.28 mV at ss on the schematic (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV), but 0.203
+  to 0.298 mV with the drawn core extracted and the resized slices, again all at b4 (the extracted
+  G node is slower). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
+  (build/logic/sequence.spice, written by an Icarus run of the search), 7.25 ms at 20 kHz.
 
 ## PTAT stages
 
@@ -329,3 +331,30 @@ Failures met:
   27 C (limit 3.24 mV), the same on the schematic and the extracted leaf (signoff sim core_stage):
   a matter of the slice sizes, not of the layout. With the slices of "Trim step and window"
   redrawn: 3.0015 mV, extracted and schematic alike (signoff run signoff/partrim_core.toml).
+
+## Crossings
+
+Each block's shortest bench, once, outside CI, at four crossings of the corners (a scratch copy
+of signoff/partrim.toml with four more corners, not committed; `signoff sim CONFIG BENCH
+--corner NAME --samples 0`, schematic, after the re-arm, the wider pair and the resized slices).
+Corners: ss, 0 C, 1.95 V (res and cap high); ff, 70 C, 1.4 V (res and cap low); ss, 0 C, 1.4 V
+with res and cap low; ff, 70 C, 1.95 V with res and cap high.
+
+| block (bench) | figure | ss 0 C 1.95 V | ff 70 C 1.4 V | ss 0 C 1.4 V, rc low | ff 70 C 1.95 V, rc high |
+|---|---|---|---|---|---|
+| bias (loop) | bias_loop_gain | 0.714 | 0.692 | 0.717 | 0.690 |
+| ctat (ctat) | halving_ratio (largest \|VCTAT/VD − 0.5\|) | 0.0021 | 0.0005 | 0.0026 | 0.0007 |
+| ctat (ctat) | pair current, nA, 27 C / pair_margin | 2.06 / 55 | 5.04 / 107 | 2.05 / 52 | 5.08 / 116 |
+| ctat (ctat) | V0 of VREF, V | 0.6447 | 0.6424 | 0.6443 | 0.6428 |
+| ptat (stage) | largest step, mV (block, at the corner's temperature) | 2.757 | 3.408 | 2.757 | 3.408 |
+| ptat (stage) | headroom of the top stage, mV | 677 | 159 | 127 | 709 |
+| start-up (startup) | settle_ms, worst of 0/70 C, 10 us/1 ms | 1.43 | 1.34 | 1.59 | 1.22 |
+| start-up (startup) | overshoot, worst, % | 71.7 | 40.0 | 33.9 | 78.9 |
+| start-up (startup) | residue, nA | 5.4e-5 | 1.2e-4 | 5.3e-5 | 1.3e-4 |
+| start-up (brownout) | recover_ms, 10 us / 1 ms return | 0.61 / 0.25 | 0.60 / 0.05 | 0.71 / 0.20 | 0.61 / 0.06 |
+| comparator (comp) | trip, mV / on nA / off nA / decision us | 0.39 / 86.9 / 0.024 / 15.9 | 0.14 / 53.4 / 0.048 / 15.2 | 0.40 / 83.8 / 0.015 / 14.2 | 0.15 / 54.5 / 0.062 / 17.9 |
+
+No block stops working at a crossing, and every row holds there except startup_overshoot, which
+misses at every corner already (listed). The stage's step at the corner's own temperature (2.76 mV
+at 0 C, 3.41 mV at 70 C) is the PTAT law, not a row: trim_step is held at 27 C, 1.8 V. The least
+headroom is at 1.4 V (127 mV at ss, 0 C, rc low), still positive.
