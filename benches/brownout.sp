@@ -6,6 +6,7 @@
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
+.option klu   $ faster than Sparse here
 .param code=16 ramp=10u tdip=2.5m
 .param tret={tdip+10u+1m} tend={tret+ramp} tstop={tend+3.5m}
 * start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,

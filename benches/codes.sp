@@ -9,6 +9,7 @@
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
+.option klu   $ faster than Sparse here
 .param fclk=20k dvtgt=0 t_test=2m
 .param t_fall={t_test + (seq_clocks + 2)/fclk + 1m} t_sweep={t_fall + 1m}
 .csparam t_end={t_sweep + 32m}

@@ -8,6 +8,7 @@
 .include build/kit/hd_cells.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
+.option klu   $ faster than Sparse here
 XDUT VDD 0 TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH
 + TL TL TL TL TL TL TL TL TL TL TL TL TL TL TL TS VREF PB partrim_core
 VDD VDD 0 PWL(0 0 10u {vdd})

@@ -19,6 +19,7 @@
 .include $ROOT/build/kit/hd_cells.spice
 .include $ROOT/build/logic/partrim_decode_hd.spice
 .include $ROOT/cells/partrim_ptat.spice
+.option klu   $ faster than Sparse here
 
 VDDB VDD 0 {vdd}
 VDDF VDDF 0 {vdd}

@@ -11,6 +11,7 @@
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
+.option klu   $ faster than Sparse here
 .param fclk=20k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0 t_test=2m
 .param t_srch={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 

@@ -10,6 +10,7 @@
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
+.option klu   $ faster than Sparse here
 .param fclk=20k t_test=2m
 .param t_end={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 .csparam t_end={t_end}

@@ -69,13 +69,16 @@ a row still missed is in signoff/pending with its attempts.
    * - R11
      - VDD dip to 0.6 V at ss, 0 C, 1.4 V: VREF 12 % low 7 ms after the return
      - high
-     - a start-up that acts whenever the loop is off
-     - brownout bench: brownout_recovery (10 us and 1 ms returns, every corner)
+     - a dip detector (node H holds the supply's level) empties G and NB and lifts T whenever VDD
+       falls 0.2 V below H, so every return is a cold start
+     - brownout bench: brownout_recovery (10 us and 1 ms returns, every corner); the failing case
+       once at ss, 0 C, 1.4 V with res and cap low (design notes, "Crossings")
    * - R12
      - VREF peaks at +80 % (ff, 0 C, 10 us ramp); the sleep regulator follows
      - medium
-     - bounded start-up injection
-     - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner)
+     - none met: five attempts at bounding the injection (design notes) kept 17 to 25 % at ff and
+       broke the ss start-up; PTAT stage 1's gate lags, so the stages' own start needs a change too
+     - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner), listed
    * - R13
      - pair at 0.90 nA (ss): ratio 0.4921 at 70 C, VREF bends 3.6 mV down above 50 C
      - medium
@@ -89,8 +92,9 @@ a row still missed is in signoff/pending with its attempts.
    * - R15
      - a static re-arm pull-up fights the detector at ff or is too weak at ss
      - high
-     - re-arm from a supply event, not a static pull-up
-     - brownout bench at every corner; startup_residue; supply_current
+     - re-arm from the dip detector (a supply event), not a static pull-up; its lvt devices L=2 so
+       their leak into T stays under what MD sinks at ff, 70 C
+     - brownout bench at ss and ff; startup_residue; supply_current
    * - R16
      - waits sized at tt leave b4 4.7 mV short at ss, 20 kHz
      - high

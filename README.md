@@ -8,10 +8,12 @@ self-cascode nfet stages in weak inversion add a PTAT voltage. The upper devices
 are cut into 31 thermometer slices, so one 5-bit code sets level and slope together, and an
 on-chip successive-approximation search finds that code on the production tester to within 1 %.
 
-This is the first usable product: every analog block as first-cut transistors, the search in
-d_cosim, the whole reference starting up and trimming itself at the typical corner. Corners and
-local mismatch, the drawn core, the model, the logic's own bench and flow come next; what is not
-met or not built yet stands in [signoff/pending](signoff/pending).
+Built so far: every analog block as transistors, closed over corners and local mismatch; the
+search in d_cosim and the trim decoder as kit cells; the start-up re-armed after a brown-out; and
+the core's three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device
+generators, DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core.
+The model, the logic's own bench and flow, and the datasheet come next; what is not met or not
+built yet stands in [signoff/pending](signoff/pending).
 
 ```
  VDD ──┬──────────────┬─────────────────┬───────────────────────────┐
@@ -29,53 +31,76 @@ met or not built yet stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and estimated wire loads, the
-search in d_cosim); none comes from the model, which is not built yet, and no layout is drawn yet.
-Run **C**: `.ci/run` on a clean clone (CI=true, empty HOME), that is `make check` with
-`signoff run signoff/partrim.toml`, 2026-12-25 from 07:19 UTC, 31 min on 8 cores, verdict
-SIGNOFF OPEN. Run **S**: `signoff sim signoff/partrim.toml BENCH --corner NAME` of the same day,
-one bench at one corner. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over the
-three, or over every mismatch sample where a row has samples. Rows marked *own* are the project's
-own (signoff/partrim.toml); the others are the specification's locked rows.
+Every figure is from transistors: the core's three leaves (bias loop, ctat, ptat) as drawn and
+extracted (capacitance only), the comparator, the decoder and the CLK pull-down as schematics
+with their estimated wire loads, the search in d_cosim; none comes from the model, which is not
+built yet. View: **extracted core** where the row runs the whole reference or the drawn leaf
+(the rest schematic), **schematic** where the bench holds no drawn leaf. Run **C**: `.ci/run` on a
+clean clone of main (CI=true, empty HOME), that is `make check` with `signoff run` of
+signoff/partrim.toml and signoff/partrim_core.toml, 2026-12-25 from 13:52 UTC, 39.5 min on 8
+cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80,
+ss_0C_1v40, ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row
+has samples. Rows marked *own* are the project's own; the others are the specification's locked
+rows.
 
-| row | limit | typical | worst | run | status |
+| row | limit | view | typical | worst | status |
 |---|---|---|---|---|---|
-| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | 0.64920 V | | C | met |
-| function_corners | 0.648 V ± 1 % | 0.64920 V | 0.64653 V (ss) | C | met |
-| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | | 0.64475 to 0.65002 V (90 runs) | C | met |
-| search_error | ≤ 1 code | 0 | 0 | C | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | 60.9 | 80.7 (ss) | C | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | 60.9 | 80.7 (ss) | C | missed, listed |
-| supply_current, test mode off, logic as kit cells | ≤ 40 nA | 9.61 nA | (tt only) | C | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | 0.098 | 0.102 (ff) | C | met |
-| psrr_100hz, loaded | ≥ 25 dB | 53.3 | 49.6 (ss) | C | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | 1.44 ms | 1.88 ms (ss, 1 ms ramp, 0 C) | C | met |
-| bias_loop_gain | ≤ 0.9 | 0.704 | 0.716 (ss) | C | met |
+| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64940 V (code 16) | | met |
+| function_corners | 0.648 V ± 1 % | extracted core | 0.64940 V | 0.64693 V | met |
+| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64513 to 0.65063 V (90 runs) | met |
+| search_error, CLK 20 kHz | ≤ 1 code | extracted core | 1 | 1 (tt) | met |
+| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 57.9 | 57.9 (tt); 50.8 ss, 54.3 ff | met |
+| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 57.9 | 57.9 (tt) | met |
+| supply_current, test mode off, logic as kit cells | ≤ 40 nA | extracted core | 11.42 nA | (tt only) | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.096 | 0.101 (ss) | met |
+| psrr_100hz, loaded | ≥ 25 dB | extracted core | 44.5 | 42.3 (ss) | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 1.43 ms | 1.73 ms (ss, 1 ms, 0 C) | met |
+| bias_loop_gain | ≤ 0.9 | extracted core | 0.705 | 0.717 (ss) | met |
 | untrimmed_spread (stretch, model) | ≤ 3 % | | | | not built |
 | model_agreement | ≤ 2 mV | | | | not built, listed |
 | logic_bench, logic_reset | 0 failures | | | | not built, listed |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | not built, listed |
-| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | 0.0046 | 0.0079 (ss) | C | met |
-| *own* pair_margin, pair current over the sink's residual | ≥ 10 | 33.1 | 22.4 (ss) | C | met |
-| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | 0.6463 V | 0.6446 V (ff) | C | met |
-| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | C | met |
-| *own* trim_step, whole circuit | ≤ 0.5 % | 0.510 % | 0.513 % (ss) | C | missed, listed |
-| *own* trim_step_mismatch, ptat block, 10 samples | ≤ 3.24 mV | | 3.389 mV | C | missed, listed |
-| *own* trim_window | ≥ 8 % | 8.004 % | 7.975 % (ss) | C | missed, listed |
-| *own* trim_monotonic | 1 | 1 | 1 | C | met |
-| *own* decision_settling, VREF at each decision | ≤ 0.3 mV | 1.11 mV | 2.27 mV (ss) | C | missed, listed |
-| *own* search_error_20khz | ≤ 1 code | 0 | 0 | C | met |
-| *own* comp_offset, 30 samples | ≤ 2.7 mV | | 1.38 mV | C | met |
-| *own* comp_on_current | ≤ 100 nA | 64.5 nA | 83.8 nA (ss) | C | met |
-| *own* comp_off_current | ≤ 0.5 nA | 0.022 nA | 0.062 nA (ff) | C | met |
-| *own* comp_decision, 1 mV overdrive | ≤ 20 us | 16.7 us | 17.9 us (ff) | C | met |
+| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0008 | 0.0024 (ss) | met |
+| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 126 | 72 (ss) | met |
+| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6438 V | 0.6430 V (ff) | met |
+| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.4e-5 nA | 1.3e-4 nA (ff, 70 C) | met |
+| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 65.5 % | 80.4 % (ff, 10 us, 0 C) | missed, listed |
+| *own* brownout_recovery, dip to 0.6 V for 1 ms | ≤ 2 ms | extracted core | 0.20 ms | 0.75 ms (ss, 10 us return) | met |
+| *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.471 % | 0.475 % (ss) | met |
+| *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted core | | 3.114 mV | met |
+| *own* trim_window | ≥ 8 % | extracted core | 7.412 % | 7.381 % (ss) | missed, listed (out of reach) |
+| *own* trim_monotonic | 1 | extracted core | 1 | 1 | met |
+| *own* decision_settling, VREF at each decision, 20 kHz | ≤ 0.3 mV | extracted core | 0.073 mV | 0.119 mV (ss) | met |
+| *own* search_error_vtgt_above, _below, VTGT ± 4.86 mV | ≤ 1 code | extracted core | 0, 0 | 0, 0 | met |
+| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.104, 0.113 mV | 0.204, 0.201 mV (ss) | met |
+| *own* comp_offset, 30 samples | ≤ 2.7 mV | schematic | | 1.38 mV | met |
+| *own* comp_on_current | ≤ 100 nA | schematic | 64.5 nA | 83.8 nA (ss) | met |
+| *own* comp_off_current | ≤ 0.5 nA | schematic | 0.022 nA | 0.062 nA (ff) | met |
+| *own* comp_decision, 1 mV overdrive | ≤ 20 us | schematic | 16.7 us | 17.9 us (ff) | met |
+| *own* core_loop_gain, bias leaf alone | ≤ 0.9 | extracted leaf | 0.705 | 0.717 (ss) | met |
+| *own* core_halving_ratio, ctat leaf alone | ≤ 0.01 | extracted leaf | 0.0018 | 0.0023 (ff) | met |
+| *own* core_step, ptat leaf alone | ≤ 3.24 mV | extracted leaf | 3.002 mV | (tt only) | met |
 
-V0, the 0 K intercept of VREF (code 16, from its 0 to 70 C slope, ctat bench): **0.6463 V at
-typical**, 0.6446 to 0.6488 V over the corners, against the central budget of 0.648 V ± 8 mV.
-The trimmed code at typical is 16; VREF's steps are 3.17 to 3.31 mV (codes bench, tt, run C).
+The trimmed code at typical is 16; VREF's steps are 2.95 to 3.05 mV at tt (codes bench, run C).
+The search takes 145 clocks (7.25 ms at 20 kHz); b4's decision, the slowest, settles within
+0.20 mV at ss.
 
-Run C ended SIGNOFF OPEN: function_typical and every row above marked met hold, and everything
-that failed (the rows marked listed and the parts not built) is on the pending list.
+Run C ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
+failed (the rows marked listed and the parts not built) is on the pending list. partrim_core
+ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows met, and its
+planted layout fault caught by LVS.
+
+## The drawn core
+
+layout/partrim_core.tcl draws the three leaves from the kit's device generators; the pictures
+in doc/img/ come from layout/png.py. Areas from run C (CELL.area_um2):
+
+| leaf | area | matching as drawn | picture |
+|---|---|---|---|
+| partrim_bias_loop | 7,831 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band | [bias](doc/img/partrim_bias_loop_layout.png) |
+| partrim_ctat | 4,005 um2 | halving halves identical, side by side, one orientation, each in its own isolated p-well over deep n-well, body tapped at its source; diode in its own n-well tapped to VSS; sink at the edge toward the stage sources | [ctat](doc/img/partrim_ctat_layout.png) |
+| partrim_ptat | 15,696 um2 | each stage's lower stack in the middle, fixed parts and slices around it, dummies at the row ends; stage sources at the edge toward the ctat sink | [ptat](doc/img/partrim_ptat_layout.png) |
+| core | 0.0275 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
 
 ## Pins
 
@@ -107,12 +132,17 @@ CLK runs at 20 kHz at most (10 kHz nominal, 14.5 ms for the search).
 
     make sim      the whole reference at typical: prints the trimmed VREF (vref_trimmed_v),
                   the code (code_found) and the supply current (idd_na)
-    make check    everything from source (kit cells, both views of the logic), pytest of
-                  measure/, then `signoff run` on each configuration, then signoff/pending
+    make layout   the core's three leaves from layout/partrim_core.tcl into build/layout/ (GDS,
+                  and the ctat netlist with the diode's drawn junctions)
+    make check    everything from source (kit cells, the logic's views, the layout), pytest of
+                  measure/, then `signoff run` on each configuration (signoff/partrim.toml, every
+                  row on the extracted core; signoff/partrim_core.toml, DRC, LVS and one row on
+                  each drawn leaf alone), then signoff/pending
+    $PYTHON_EXE layout/png.py   after `make layout`: the layout pictures in doc/img/
 
 `.ci/run` installs what the project uses (numpy, scipy, pytest, matplotlib from PyPI) and calls
 `make check`. Needed on the machine: ngspice with its Icarus bridge (ivlng), Icarus Verilog, Yosys,
-the SKY130 kit under $PDK_ROOT, and `signoff`.
+Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`.
 
 **`signoff` is a tool this project needs**: it runs the benches at every corner and mismatch
 sample and holds each figure to the specification. Its last line is the verdict, and only
