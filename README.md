@@ -37,8 +37,10 @@ with their estimated wire loads, the search in d_cosim; none comes from the mode
 built yet. View: **extracted core** where the row runs the whole reference or the drawn leaf
 (the rest schematic), **schematic** where the bench holds no drawn leaf. Run **C**: `.ci/run` on a
 clean clone of main (CI=true, empty HOME), that is `make check` with `signoff run` of
-signoff/partrim.toml and signoff/partrim_core.toml, 2026-12-25 from 13:52 UTC, 39.5 min on 8
-cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80,
+signoff/partrim.toml and signoff/partrim_core.toml, of commit a12ba88, 2026-12-25 from 14:38
+UTC, 31.5 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). An
+earlier clean-clone run of the same circuits with ngspice's Sparse solver (13:52 UTC, 39.5 min)
+gave the same figures to three digits. Corners: tt_27C_1v80,
 ss_0C_1v40, ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row
 has samples. Rows marked *own* are the project's own; the others are the specification's locked
 rows.
@@ -52,7 +54,7 @@ rows.
 | tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 57.9 | 57.9 (tt); 50.8 ss, 54.3 ff | met |
 | tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 57.9 | 57.9 (tt) | met |
 | supply_current, test mode off, logic as kit cells | ≤ 40 nA | extracted core | 11.42 nA | (tt only) | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.096 | 0.101 (ss) | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.096 | 0.100 (ss) | met |
 | psrr_100hz, loaded | ≥ 25 dB | extracted core | 44.5 | 42.3 (ss) | met |
 | startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 1.43 ms | 1.73 ms (ss, 1 ms, 0 C) | met |
 | bias_loop_gain | ≤ 0.9 | extracted core | 0.705 | 0.717 (ss) | met |
@@ -151,26 +153,29 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run): the mean over run C, where up to
-eight runs shared the 8 cores (so more than a run alone), and for three benches a run alone at
-tt_27C_1v80 (S).
+Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run C,
+where up to eight runs shared the 8 cores (so more than a run alone); budgets from the plan.
 
-| bench | runs in C | mean in C, s | alone, s (S) | budget, s |
+| bench | runs in C | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 86 | 56 | 60 |
-| codes (10 and 20 kHz) | 6 | 171 | | 90 |
-| tempco (9 transients in one command) | 3 | 578 | 508 | 240 |
-| supply (logic as kit cells) | 1 | 299 | | 120 |
-| line (2 transients in one command) | 3 | 86 | | 60 |
-| psrr | 3 | 58 | | 120 |
-| startup | 12 | 107 | | 60 |
-| loop | 3 | 10 | 13 | 30 |
-| ctat (block) | 3 | 85 | | |
-| stage (block, 10 samples at tt) | 10 | 77 | | |
-| comp (block) | 33 | 2 | | |
+| trim | 93 | 103 | 134 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 192 | 233 | 90 |
+| tempco (9 transients in one command) | 3 | 256 | 301 | 240 |
+| supply (logic as kit cells) | 1 | 50 | 50 | 120 |
+| line (2 transients in one command) | 3 | 26 | 38 | 60 |
+| psrr | 3 | 24 | 28 | 120 |
+| startup | 12 | 101 | 486 | 60 |
+| brownout | 6 | 16 | 25 | 60 |
+| loop | 3 | 7 | 13 | 30 |
+| ctat (block) | 3 | 15 | 15 | |
+| stage (block, 10 samples at tt) | 10 | 59 | 63 | |
+| comp (block) | 33 | 3 | 3 | |
+| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 26 | | |
 
-The whole `signoff run` took 1838 s (31 min) in run C, over the 25 minutes planned: the long
-poles are the 90 trim runs and tempco's nine transients in one command (listed as plan_ci_time).
+The whole CI run took 31.5 min in run C, within the 40 minutes allowed and over the 25 planned
+(listed as plan_ci_time). The search's 145 clocks at 20 kHz make every trim run 10.4 ms long;
+the startup bench's 1 ms ramp at 70 C takes 6 to 8 min a run, most of it in the ramp's first
+millisecond, where ngspice takes 5,500 steps.
 
 ## Where things are
 
