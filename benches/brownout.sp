@@ -9,12 +9,7 @@
 .option klu   $ faster than Sparse here
 .param code=16 ramp=10u tdip=2.5m
 .param tret={tdip+10u+1m} tend={tret+ramp} tstop={tend+3.5m}
-* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
-* so no device inside a leaf is read by name (an extracted leaf's devices have none)
-ESPB SPB 0 xdut.pb 0 1
-EST ST 0 xdut.xcore.xbias.xopen.t 0 1
-ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
-XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.include benches/startup_probe.spice
 .csparam tstop={tstop}
 
 XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim

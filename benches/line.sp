@@ -43,12 +43,7 @@ XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
-* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
-* so no device inside a leaf is read by name (an extracted leaf's devices have none)
-ESPB SPB 0 xdut.pb 0 1
-EST ST 0 xdut.xcore.xbias.xopen.t 0 1
-ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
-XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.include benches/startup_probe.spice
 .control
 save v(vref) v(vdd) i(vdd) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u 3m uic

@@ -81,12 +81,7 @@ RP1 PB1 TP1 1k
 BP0 PB0 0 V = v(P0) + {b0*vdd}
 RP0 PB0 TP0 1k
 
-* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
-* so no device inside a leaf is read by name (an extracted leaf's devices have none)
-ESPB SPB 0 xdut.pb 0 1
-EST ST 0 xdut.xcore.xbias.xopen.t 0 1
-ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
-XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.include benches/startup_probe.spice
 .csparam srch={srch}
 .csparam t_srch={t_srch}
 .control

@@ -71,12 +71,7 @@ RP2 P2 TP2 1k
 RP1 P1 TP1 1k
 RP0 P0 TP0 1k
 
-* start-up branch current: a replica of XMS1 (as in partrim_bias_loop) at its terminal voltages,
-* so no device inside a leaf is read by name (an extracted leaf's devices have none)
-ESPB SPB 0 xdut.pb 0 1
-EST ST 0 xdut.xcore.xbias.xopen.t 0 1
-ESMS SMS 0 xdut.xcore.xbias.xopen.ms 0 1
-XRMS1 SPB ST SMS 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.include benches/startup_probe.spice
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u $&t_end uic

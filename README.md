@@ -85,7 +85,7 @@ rows.
 
 The trimmed code at typical is 16; VREF's steps are 2.95 to 3.05 mV at tt (codes bench, run C).
 The search takes 145 clocks (7.25 ms at 20 kHz); b4's decision, the slowest, settles within
-0.20 mV at ss.
+0.20 mV at ss (codes bench, run C).
 
 Run C ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
 failed (the rows marked listed and the parts not built) is on the pending list. partrim_core

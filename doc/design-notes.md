@@ -1,10 +1,10 @@
 # Design notes
 
-Each design failure met on the way, with its cause and fix. Figures are from the schematic, from
+Each design failure met on the way, with its cause and fix. Figures are from
 `signoff sim signoff/partrim.toml BENCH --corner NAME` of the bench and corner named beside them
-(or from a copy of that bench's deck run directly in ngspice, where a note says so), run while designing;
-figures of the whole configuration name the clean-clone CI run of 2026-12-25 07:19 UTC (run C of
-the README).
+(or from a copy of that bench's deck run directly in ngspice, where a note says so), run while
+designing: on the schematic until the core was drawn, on the extracted core after, as each note
+says. Figures of the whole configuration name the clean-clone CI run they come from.
 
 ## Measurement
 
@@ -53,16 +53,20 @@ the README).
 - Logic smoke bench: the first target (code 21 = 10101) and pin word (00101) read the same in
   either bit order, so they could not show the order of d_cosim's vectors. Fix: code 22 and pins
   00110, which differ when reversed.
+- The Icarus bench that measures the search's length first stopped with a syntax error at its
+  module line. Cause: `sequence` is a SystemVerilog keyword under -g2012. Fix: the module is
+  seq_length (mk/seq_length.v).
 - Search waits (decision_settling, 0.3 mV). Attempt 1 (8 clocks of wait, four a decision, CLK
-  at 10 kHz): 1.11 mV at tt, 2.27 mV at ss (run C). Attempt 2: every trial its own wait, sized
+  at 10 kHz): 1.11 mV at tt, 2.27 mV at ss (clean-clone CI run of 2026-12-25 07:19 UTC). Attempt 2: every trial its own wait, sized
   with VREF's time constant at ss, 0 C, 1.4 V (0.26 ms) at 20 kHz for 0.2 mV left of the trial's
   jump (b4 30, b3 26, b2 22, b1 18, b0 15 clocks): 0.41 to 0.52 mV at ss (codes bench, three
   VTGT), all of it at b4's decision, with b3 to b0 within 0.16 mV. Cause: VREF was still on the
   start-up's slow tail (about 1 ms; 1.7 mV high at 2 ms, when TEST rises) and not on the trial's
   step, which had settled by 3.2 ms. Attempt 3: b4 waits 48 clocks (2.4 ms at 20 kHz): 0.16 to
   0.28 mV at ss on the schematic (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV), but 0.203
-  to 0.298 mV with the drawn core extracted and the resized slices, again all at b4 (the extracted
-  G node is slower). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
+  to 0.298 mV with the drawn core extracted and the resized slices (codes bench, ss_0C_1v40), again
+  all at b4 (the extracted G node is slower). After: 0.119 mV, and 0.204 mV with VTGT offset, at
+  ss (clean-clone CI run of 14:38 UTC, run C of the README). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
   (build/logic/sequence.spice, written by an Icarus run of the search), 7.25 ms at 20 kHz.
 
 ## PTAT stages
@@ -331,6 +335,15 @@ Failures met:
   27 C (limit 3.24 mV), the same on the schematic and the extracted leaf (signoff sim core_stage):
   a matter of the slice sizes, not of the layout. With the slices of "Trim step and window"
   redrawn: 3.0015 mV, extracted and schematic alike (signoff run signoff/partrim_core.toml).
+
+- core_ctat, first cut: PB and NB came from ideal current sources into diode-connected units and
+  the stage currents from an ideal 3 nA source, so an ideal source stood in for the bias and the
+  ptat. Fix: the bias (partrim_bias over the bias leaf) feeds PB and NB, and four PB unit
+  composites, as the ptat's stage sources, feed VCTAT: core_halving_ratio 0.00181 at tt against
+  0.00183 with the ideal fixtures (signoff sim signoff/partrim_core.toml core_ctat).
+- The start-up branch's current was read by device name in eight decks; once the bias leaf was
+  extracted the name was gone. Fix: one include, benches/startup_probe.spice, a replica of XMS1
+  at its terminal voltages; the startup bench's residue was unchanged (7.35e-5 nA at tt, 70 C).
 
 ## Crossings
 
