@@ -37,8 +37,8 @@ with their estimated wire loads, the search in d_cosim; none comes from the mode
 built yet. View: **extracted core** where the row runs the whole reference or the drawn leaf
 (the rest schematic), **schematic** where the bench holds no drawn leaf. Run **C**: `.ci/run` on a
 clean clone of main (CI=true, empty HOME), that is `make check` with `signoff run` of
-signoff/partrim.toml and signoff/partrim_core.toml, of commit a12ba88, 2026-12-25 from 14:38
-UTC, 31.5 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). An
+signoff/partrim.toml and signoff/partrim_core.toml, of commit f56d0e2, 2026-12-25 from 15:15
+UTC, 30.8 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). An
 earlier clean-clone run of the same circuits with ngspice's Sparse solver (13:52 UTC, 39.5 min)
 gave the same figures to three digits. Corners: tt_27C_1v80,
 ss_0C_1v40, ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row
@@ -158,21 +158,21 @@ where up to eight runs shared the 8 cores (so more than a run alone); budgets fr
 
 | bench | runs in C | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 103 | 134 | 60 |
-| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 192 | 233 | 90 |
-| tempco (9 transients in one command) | 3 | 256 | 301 | 240 |
-| supply (logic as kit cells) | 1 | 50 | 50 | 120 |
-| line (2 transients in one command) | 3 | 26 | 38 | 60 |
-| psrr | 3 | 24 | 28 | 120 |
-| startup | 12 | 101 | 486 | 60 |
-| brownout | 6 | 16 | 25 | 60 |
-| loop | 3 | 7 | 13 | 30 |
-| ctat (block) | 3 | 15 | 15 | |
-| stage (block, 10 samples at tt) | 10 | 59 | 63 | |
-| comp (block) | 33 | 3 | 3 | |
-| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 26 | | |
+| trim | 93 | 97 | 141 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 212 | 242 | 90 |
+| tempco (9 transients in one command) | 3 | 257 | 265 | 240 |
+| supply (logic as kit cells) | 1 | 61 | 61 | 120 |
+| line (2 transients in one command) | 3 | 30 | 49 | 60 |
+| psrr | 3 | 22 | 27 | 120 |
+| startup | 12 | 93 | 470 | 60 |
+| brownout | 6 | 15 | 23 | 60 |
+| loop | 3 | 8 | 13 | 30 |
+| ctat (block) | 3 | 16 | 17 | |
+| stage (block, 10 samples at tt) | 10 | 58 | 64 | |
+| comp (block) | 33 | 3 | 4 | |
+| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 33 | | |
 
-The whole CI run took 31.5 min in run C, within the 40 minutes allowed and over the 25 planned
+The whole CI run took 30.8 min in run C, within the 40 minutes allowed and over the 25 planned
 (listed as plan_ci_time). The search's 145 clocks at 20 kHz make every trim run 10.4 ms long;
 the startup bench's 1 ms ramp at 70 C takes 6 to 8 min a run, most of it in the ramp's first
 millisecond, where ngspice takes 5,500 steps.

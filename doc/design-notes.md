@@ -66,7 +66,7 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
   0.28 mV at ss on the schematic (codes bench, ss_0C_1v40, VTGT 0.648 V and +-4.86 mV), but 0.203
   to 0.298 mV with the drawn core extracted and the resized slices (codes bench, ss_0C_1v40), again
   all at b4 (the extracted G node is slower). After: 0.119 mV, and 0.204 mV with VTGT offset, at
-  ss (clean-clone CI run of 14:38 UTC, run C of the README). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
+  ss (clean-clone CI runs of 14:38 and 15:15 UTC, the latter run C of the README). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
   (build/logic/sequence.spice, written by an Icarus run of the search), 7.25 ms at 20 kHz.
 
 ## PTAT stages
