@@ -3,14 +3,15 @@
 #   make logic   both views of the trim search (build/logic/)
 #   make sim     the whole reference at typical: trimmed VREF, code, supply current
 #   make layout  the core's drawn leaves from layout/partrim_core.tcl (build/layout/*.gds)
-#   make test    pytest of measure/
+#   make yield   the 1000-draw trim-yield record through the model (doc/yield_record.txt)
+#   make test    pytest of measure/ and model/
 #   make check   everything from source, pytest, signoff run on each configuration, the pending list
 PYTHON  ?= python3
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all kit logic layout layout-gds sim test check pending clean clean-signoff
+.PHONY: all kit logic layout layout-gds sim yield test check pending clean clean-signoff
 all: kit logic
 
 include mk/logic.mk
@@ -38,6 +39,17 @@ layout-gds:
 # the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na)
 sim: kit logic
 	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80 --samples 0
+
+# the model bench's block runs at each corner and the comparator's 30 offset samples, then 1000
+# draws of process and mismatch through the model and the search (model/trim_yield.py)
+YIELD_DIR := build/yield
+yield: kit logic layout
+	rm -rf $(YIELD_DIR)
+	for c in tt_27C_1v80:tt ss_0C_1v40:ss ff_70C_1v95:ff; do \
+	  signoff sim signoff/partrim.toml model --corner $${c%%:*} --out $(YIELD_DIR)/model.$${c##*:} || exit 1; done
+	signoff sim signoff/partrim.toml comp --corner tt_27C_1v80 --samples 30 -j 2 --out $(YIELD_DIR)/comp
+	$(PYTHON) -m model.trim_yield $(YIELD_DIR) --draws 1000 --seed 1 > $(YIELD_DIR)/yield_record.txt
+	cp $(YIELD_DIR)/yield_record.txt doc/yield_record.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,1 @@
+"""partrim's model of errors and noise: equations, fit to block runs, trim-yield record."""
