@@ -1,6 +1,7 @@
 # partrim: build, simulate and sign off.
 #   make kit     kit standard cells used by the circuits, as one include (build/kit/hd_cells.spice)
 #   make logic   both views of the trim search (build/logic/)
+#   make logic-bench  the search's Icarus bench and reset test (build/logic/bench/)
 #   make sim     the whole reference at typical: trimmed VREF, code, supply current
 #   make layout  the core's drawn leaves from layout/partrim_core.tcl (build/layout/*.gds)
 #   make test    pytest of measure/

@@ -3,6 +3,7 @@
 #   build/logic/partrim_sar_cosim.spice     d_cosim view of the search (mk/sar_cosim.py)
 #   build/logic/MODULE_hd.spice             sky130_fd_sc_hd cells (Yosys, mk/hd_netlist.py)
 #   build/logic/sequence.spice              the search's length in clocks, from an Icarus run
+#   build/logic/bench/                      make logic-bench: the self-checking bench and reset test
 LOGIC_DIR := build/logic
 LOGIC_MODULES := partrim_sar partrim_decode
 LOGIC_HD  := $(foreach m,$(LOGIC_MODULES),$(LOGIC_DIR)/$(m)_hd.spice)
@@ -14,6 +15,11 @@ LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 LOGIC_DONT_USE := *lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *clkbuf_16
 
 logic: $(LOGIC_VVP) $(LOGIC_COSIM) $(LOGIC_HD) $(LOGIC_SEQ)
+
+# the logic bench by hand (signoff runs it as the command bench logic)
+.PHONY: logic-bench
+logic-bench:
+	$(PYTHON) benches/logic.py --out $(LOGIC_DIR)/bench
 
 $(LOGIC_VVP): rtl/partrim_sar.sv rtl/partrim_sar_cosim.v
 	@mkdir -p $(dir $@)
