@@ -5,14 +5,15 @@
 #   make sim     the whole reference at typical: trimmed VREF, code, supply current
 #   make layout  the core's drawn leaves from layout/partrim_core.tcl (build/layout/*.gds)
 #   make yield   the 1000-draw trim-yield record through the model (doc/yield_record.txt)
-#   make test    pytest of measure/ and model/
+#   make plots   the datasheet's curves (doc/img/) from a signoff run (RUN=build/signoff/partrim)
+#   make test    pytest of measure/, model/ and the logic bench's runner
 #   make check   everything from source, pytest, signoff run on each configuration, the pending list
 PYTHON  ?= python3
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all kit logic layout layout-gds sim yield test check pending clean clean-signoff
+.PHONY: all kit logic layout layout-gds sim yield plots test check pending clean clean-signoff
 all: kit logic
 
 include mk/logic.mk
@@ -51,6 +52,10 @@ yield: kit logic layout
 	signoff sim signoff/partrim.toml comp --corner tt_27C_1v80 --samples 30 -j 2 --out $(YIELD_DIR)/comp
 	$(PYTHON) -m model.trim_yield $(YIELD_DIR) --draws 1000 --seed 1 > $(YIELD_DIR)/yield_record.txt
 	cp $(YIELD_DIR)/yield_record.txt doc/yield_record.txt
+
+RUN ?= build/signoff/partrim
+plots:
+	$(PYTHON) -m measure.plots $(RUN) --record doc/yield_record.txt --out doc/img
 
 test:
 	$(PYTHON) -m pytest -q tests

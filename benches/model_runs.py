@@ -1,20 +1,4 @@
-"""Block runs of the model bench, then the model's figures: python3 benches/model_runs.py
-
-Run by signoff as a command bench (cell = the core's leaves), from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST. Each run is a fresh ngspice on the deck
-benches/model_core.sp (the core, bias included, at one code from ideal slice levels):
-
-    tran_T{t}     supply ramp, 4 ms, at t = 0, 27, 70 C: the settled state of every node
-    op_T{t}       operating points from those nodes (.nodeset), at codes 0, 11, 16, 21, 31 (each
-                  stage's slices all off and all on) and, at the corner's temperature, all 32
-                  codes, TSRCH high at codes 0, 16 and 31, and .noise of VREF at code 16
-    mm_S{n}       local mismatch (the kit's mismatch sections, seeds 101 ..), 27 C: operating
-                  points at codes 0, 11, 16, 21, 31 from the 27 C nodes
-
-Each operating point at code 16 is checked against its transient (within 0.5 mV), and every run's
-VREF against 0.55 to 0.75 V. The values go to blockruns.json in SIGNOFF_DIR; model.fit prints the
-figures. Any ngspice error, a missing value or a failed check exits non-zero.
-"""
+"""Model bench: block runs of the core in ngspice, then the model's figures (model/fit.py)."""
 
 from __future__ import annotations
 

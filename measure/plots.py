@@ -1,11 +1,4 @@
-"""The datasheet's curves from a signoff run's folders and the yield record (make plots).
-
-    python3 -m measure.plots [RUN] [--record doc/yield_record.txt] [--out doc/img]
-
-RUN is a signoff run's folder (default build/signoff/partrim): its spec/tempco, spec/model and
-spec/startup runs at every corner. Writes vref_temp.png, vref_code.png, trim_error.png and
-startup.png; each names this script and RUN in its PNG metadata.
-"""
+"""The datasheet's curves, from a signoff run's folders and the yield record (make plots)."""
 
 from __future__ import annotations
 

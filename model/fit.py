@@ -1,18 +1,4 @@
-"""The model's parameters fitted to the model bench's block runs, and its figures.
-
-Block runs (benches/model.py, blockruns.json): operating points of the core at 0, 27 and 70 C at
-codes 0, 11, 16, 21, 31; all 32 codes at the corner's temperature; TSRCH high at 0, 16, 31;
-.noise of VREF at code 16; 20 local-mismatch samples at 27 C.
-
-    CTAT       VD(T) = V0_D + s_D*T - gamma*(k/q)*T*ln(T/Tr) (the diode law in temperature),
-               VCTAT = VD/2
-    stage i    dV_i(code, T) = v0_i + m_i(T)*VT*ln(1 + rho_i(code)), m_i(T) = m_i*(1 + kappa_i*(T - Tr))
-               1 + rho_i(code) = (1 + rho_i0) * f_i**n_i(code)   (n_i: the stage's slices on)
-               the PTAT slopes at the stage's codes with all slices off and all on give
-               m_i*ln(1 + rho_i0) and m_i*ln f_i; m_i from the cell's sizes at slices off;
-               v0_i and kappa_i between those two codes in proportion to n_i
-    VREF       VD/2 + dV_1 + dV_2 + dV_3
-"""
+"""The model's parameters, fitted to the model bench's block runs, and its figures."""
 
 from __future__ import annotations
 
@@ -83,7 +69,12 @@ def geometric_ln1p_rho(path=PTAT_CELL):
 
 
 class Model:
-    """VREF(code, T) of one process corner, fitted to its block runs."""
+    """VREF(code, T) = VD(T)/2 + dV_1 + dV_2 + dV_3 of one process corner, where
+    VD(T) = V0_D + s_D*T - gamma*(k/q)*T*ln(T/Tr) (the diode law in temperature) and
+    dV_i(code, T) = v0_i + m_i(T)*VT*ln(1 + rho_i(code)), m_i(T) = m_i*(1 + kappa_i*(T - Tr)),
+    1 + rho_i(code) = (1 + rho_i0)*f_i**n_i(code), n_i the stage's slices on: fitted at each
+    stage's codes with all slices off and all on (v0_i and kappa_i in proportion to n_i between
+    them), m_i from the cell's sizes at slices off."""
 
     def __init__(self, runs):
         try:

@@ -1,19 +1,4 @@
-"""Trim-yield record: 1000 draws of process and mismatch through the model, the on-chip search.
-
-    python3 -m model.trim_yield RUNS_DIR [--draws 1000] [--seed 1]     (make yield)
-
-RUNS_DIR holds the model bench's block runs at tt, ss and ff (model.CORNER/.../blockruns.json)
-and the comp bench's 30 mismatch samples at tt (comp/spec/values.csv). Each draw:
-
-    process    p ~ N(0, 1); tt at p = 0, ss at p = -3, ff at p = +3: every figure of the model
-               moves along the straight line between tt and the corner on p's side
-    mismatch   the deviations of VREF at codes 0, 11, 16, 21, 31, drawn from the covariance of
-               the model bench's 20 samples at the nearest corner, straight between those codes
-    search     VREF(code) - h against VTGT + the comparator's offset (N(0, sigma) of the 30
-               samples), VTGT = 0.648 V + a tester error; each trial settles with tau through its
-               wait at 20 kHz from the VREF of the trial before (code 0 from the pins at the start)
-    trimmed    VREF at the code found, in normal mode, 27 C, against 0.648 V +- 1 %
-"""
+"""Trim-yield record: draws of process and mismatch through the model and the on-chip search."""
 
 from __future__ import annotations
 
@@ -127,6 +112,13 @@ def record(models, sigma_cmp, ncmp, draws, seed, runs_dir):
         f"# command: python3 -m model.trim_yield {runs_dir} --draws {len(draws)} --seed {seed}",
         "# inputs: the model bench's block runs (extracted core) at tt_27C_1v80, ss_0C_1v40,",
         "# ff_70C_1v95 (20 mismatch samples each, 27 C); the comp bench's comp_offset samples at tt",
+        "# process: p ~ N(0, 1); tt at p = 0, ss at -3, ff at +3 (taken as 3-sigma points of one global",
+        "#   variable); every figure of the model on the straight line between tt and the corner on p's side",
+        "# mismatch: VREF's deviations at codes 0, 11, 16, 21, 31 drawn from the covariance of the 20",
+        "#   samples at the nearest corner (|p| < 1.5: tt), straight between those codes",
+        "# search: partrim_sar's trials b4 to b0 (code 0 from the pins before), each settling with tau",
+        "#   through its wait from the trial before; VREF(code) - h against VTGT + the comparator's offset",
+        "# trimmed: VREF at the code found, normal mode, 27 C, against 0.648 V +- 1 %",
         "",
         "## model at 27 C, code 16 (V), h (mV), mismatch sigma at code 16 (mV)",
     ]

@@ -69,6 +69,13 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
   ss (clean-clone CI runs of 14:38 and 15:15 UTC, the latter run C of the README). Fix: b4 waits 62 clocks (3.1 ms). The search takes 145 clocks
   (build/logic/sequence.spice, written by an Icarus run of the search), 7.25 ms at 20 kHz.
 
+- Logic bench (benches/logic_tb.sv, logic_reset_tb.sv), both traps of the simulator, not of the
+  logic: a reset flop of the search answers only an edge of TEST, so a bench that gives TEST a
+  declaration initializer (no x-to-0 event) and no CLK edge leaves every output unknown; the reset
+  test drives TEST low from an `initial` assignment, an x-to-0 edge, as a tester's pin does. And
+  Icarus's `$isunknown` on a concatenation returned 1 for known values: the benches test each
+  output with `===` against x and z instead.
+
 ## PTAT stages
 
 - Stage bench, temperature: `option temp=T` followed by `reset` ran at the netlist's 27 C again
@@ -261,6 +268,30 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
   sample. The mean step itself spreads 0.8 % over the corners (2.989 mV at ss, 3.013 at ff, m*VT
   of the ln law), so even equal steps within each corner can't give 8 % at ss with 0.5 % at ff.
   Best figure with the step rows met: 7.382 % at ss (attempt 2); the row stays unmet (R5).
+
+## Model
+
+- First cut of the model's temperature law: VD and each stage's voltage at its codes with all
+  slices off and all on as straight lines in T (least squares over 0, 27 and 70 C). Row
+  model_agreement 1.59 mV at tt (code 28; mean 1.05 mV over the 32 codes) against the design
+  target of 1 mV (signoff sim model, tt_27C_1v80, extracted core). Cause: at 27 C each line's
+  chord misses the curved law: VD 0.65 mV below the diode (the T ln T term of IS(T)), stage 1 with
+  its slices on 0.28 mV below (m falls with T, 1.08 at 0 C to 1.04 at 70 C in the stage bench), on
+  top of the halving's own error (VCTAT 0.32 mV above VD/2). Fix: the diode law with its T ln T
+  term (gamma = njs(XTI - alpha), 6.0 at tt) and m_i(T) = m_i(1 + kappa_i(T - Tr)): 0.74, 0.45 and
+  0.56 mV at tt, ss and ff (signoff sim model at each corner).
+- What is left of that error is the transistors' own: the halving (0.32 mV at tt) and uneven steps
+  inside stages 2 and 3 where a slice's width crosses from one of the kit's W bins into the next
+  (2.84, 2.69 and 3.59 mV into codes 25, 26 and 27 at tt, slices 14.4, 16.02 and 17.81 um wide;
+  2.86, 2.70, 3.46 mV into codes 17 to 19), which the model's equal-factor law does not follow.
+  The steps stay within trim_step's limit.
+- The model bench's operating points first found VDD at 0 V: the supply was a ramp (PWL) alone,
+  whose value at t = 0 an operating point takes. The bench's check of VREF (0.55 to 0.75 V) voided
+  the run. Fix: the supply carries a DC level for the operating points and the ramp for the
+  transients. Every operating point starts from .nodeset values of a settled 4 ms transient at
+  its temperature (the loop has a zero-current state) and is checked against it at code 16.
+- `setplot noise1` after .noise failed: ngspice numbers its plots over all analyses of a run
+  (noise36 after 35 operating points). Fix: `setplot previous`.
 
 ## Layout
 
