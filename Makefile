@@ -14,6 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: kit logic
 
 include mk/logic.mk
+include mk/flow.mk
 
 # every kit cell named by a circuit or by the mapped logic
 build/kit/hd_cells.spice: mk/kitcells.py $(wildcard cells/*.spice) $(LOGIC_HD)
