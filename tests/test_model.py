@@ -168,3 +168,13 @@ def test_search_finds_the_nearest_code():
 def test_yield_inputs_missing_fail(tmp_path):
     from model import trim_yield as ty
     assert ty.main([str(tmp_path)]) == 1
+
+
+def test_yield_interval_known_answers():
+    from model import trim_yield as ty
+    lo, hi = ty.yield_bounds(1000, 1000)
+    assert hi == 1.0 and lo == pytest.approx(0.025 ** (1 / 1000), rel=1e-9)   # (alpha/2)**(1/n)
+    lo, hi = ty.yield_bounds(0, 10)
+    assert lo == 0.0 and hi == pytest.approx(1 - 0.025 ** (1 / 10), rel=1e-9)
+    lo, hi = ty.yield_bounds(500, 1000)
+    assert lo < 0.5 < hi and hi - 0.5 == pytest.approx(0.5 - lo, rel=1e-6)
