@@ -50,7 +50,9 @@ a row still missed is in signoff/pending with its attempts.
      - b4 decided before VREF settles on entering test mode
      - high
      - TEST low during the ramp; two-flop reset release; a wait for every trial
-     - codes bench: decision_settling, search_error; comp bench: comp_decision
+     - codes bench: decision_settling, search_error; comp bench: comp_decision; logic bench:
+       logic_bench (TEST edges 1 and 5 ns from CLK edges, TEST dropped and raised, CLK stopped),
+       logic_reset
    * - R8
      - a loop stuck at zero passes its own benches
      - high
@@ -60,7 +62,8 @@ a row still missed is in signoff/pending with its attempts.
      - stage law taken as η·VT (steps 0.8× nominal), diode slope −2 mV/K
      - medium
      - slices sized from the simulated stage law (model/ptat_sizing.py)
-     - stage bench: m per stage, step per code
+     - stage bench: m per stage, step per code; model bench: m and trim step per stage, the model
+       against the transistors' 32 codes (model_agreement)
    * - R10
      - 94 whole-circuit transients put CI at 25 to 40 min
      - low
@@ -88,7 +91,8 @@ a row still missed is in signoff/pending with its attempts.
      - longer waits outgrow the decks' windows and the CI budget
      - medium
      - sequence length from one Icarus run (build/logic/sequence.spice); decks' windows follow; 20 kHz
-     - codes, trim, tempco decks; README's bench times
+     - codes, trim, tempco decks; README's bench times; logic bench: the sequence's 145 clocks at
+       20 kHz (logic_bench)
    * - R15
      - a static re-arm pull-up fights the detector at ff or is too weak at ss
      - high
@@ -100,7 +104,9 @@ a row still missed is in signoff/pending with its attempts.
      - high
      - every trial's wait sized with τ at ss and 20 kHz; b4's also outwaits the start-up's tail
      - codes bench at 20 kHz: decision_settling, and with VTGT ±1.5 LSB: search_error_vtgt_above,
-       search_error_vtgt_below, decision_settling_vtgt_above, decision_settling_vtgt_below
+       search_error_vtgt_below, decision_settling_vtgt_above, decision_settling_vtgt_below;
+       logic bench: every target over the range at τ of ss and 20 kHz (logic_bench); the
+       trim-yield record's search with each trial's settling
    * - case 1
      - decisions two clocks after the trial at 20 kHz come before VREF settles
      - high

@@ -135,7 +135,7 @@ def main(argv=None):
         ax.axhline(y * 1e3, color="grey", lw=0.8, ls="--")
     ax.set_xlabel("trim code")
     ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF against code at each corner; dashed: 0.648 V +- 1 %", fontsize=9)
+    ax.set_title("VREF against code at each corner's temperature and supply; dashed: 0.648 V +- 1 %", fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=2)
     fig.tight_layout()

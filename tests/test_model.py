@@ -178,3 +178,17 @@ def test_yield_interval_known_answers():
     assert lo == 0.0 and hi == pytest.approx(1 - 0.025 ** (1 / 10), rel=1e-9)
     lo, hi = ty.yield_bounds(500, 1000)
     assert lo < 0.5 < hi and hi - 0.5 == pytest.approx(0.5 - lo, rel=1e-6)
+
+
+def test_plots_refuse_a_record_without_its_histogram(tmp_path):
+    from measure import plots
+    rec = tmp_path / "record.txt"
+    rec.write_text("## result\ntrim yield 100.0 % within +-1 %\n")
+    with pytest.raises(plots.PlotError):
+        plots.yield_histogram(str(rec))
+    rec.write_text("trim yield 99.0 % within\n## histogram of the trimmed error (% bin: count)\n"
+                   + "".join(f"{x / 10:+.1f} {(x + 1) / 10:+.1f}: {x % 3}\n" for x in range(-12, 12)))
+    hist, y = plots.yield_histogram(str(rec))
+    assert len(hist) == 24 and y == 99.0 and hist[0] == (-1.2, -1.1, 0)
+    with pytest.raises(plots.PlotError):
+        plots.yield_histogram(str(tmp_path / "missing.txt"))

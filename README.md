@@ -8,12 +8,14 @@ self-cascode nfet stages in weak inversion add a PTAT voltage. The upper devices
 are cut into 31 thermometer slices, so one 5-bit code sets level and slope together, and an
 on-chip successive-approximation search finds that code on the production tester to within 1 %.
 
-Built so far: every analog block as transistors, closed over corners and local mismatch; the
-search in d_cosim and the trim decoder as kit cells; the start-up re-armed after a brown-out; and
-the core's three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device
-generators, DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core.
-The model, the logic's own bench and flow, and the datasheet come next; what is not met or not
-built yet stands in [signoff/pending](signoff/pending).
+Built: every analog block as transistors, closed over corners and local mismatch; the search in
+d_cosim and the trim decoder as kit cells; the start-up re-armed after a brown-out; the core's
+three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device generators,
+DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core; the Python
+model of errors and noise with its 1000-draw trim-yield record; the logic's own Icarus bench and
+reset test; the search and decoder through the stock OpenROAD flow. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives pins, conditions, the trimming procedure, the
+electrical table and the curves. What is not met stands in [signoff/pending](signoff/pending).
 
 ```
  VDD ──┬──────────────┬─────────────────┬───────────────────────────┐
@@ -31,19 +33,20 @@ built yet stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-Every figure is from transistors: the core's three leaves (bias loop, ctat, ptat) as drawn and
-extracted (capacitance only), the comparator, the decoder and the CLK pull-down as schematics
-with their estimated wire loads, the search in d_cosim; none comes from the model, which is not
-built yet. View: **extracted core** where the row runs the whole reference or the drawn leaf
-(the rest schematic), **schematic** where the bench holds no drawn leaf. Run **C**: `.ci/run` on a
-clean clone of main (CI=true, empty HOME), that is `make check` with `signoff run` of
-signoff/partrim.toml and signoff/partrim_core.toml, of commit f56d0e2, 2026-12-25 from 15:15
-UTC, 30.8 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). An
-earlier clean-clone run of the same circuits with ngspice's Sparse solver (13:52 UTC, 39.5 min)
-gave the same figures to three digits. Corners: tt_27C_1v80,
-ss_0C_1v40, ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row
-has samples. Rows marked *own* are the project's own; the others are the specification's locked
-rows.
+Every figure is from transistors except those marked **model**: the core's three leaves (bias
+loop, ctat, ptat) as drawn and extracted (capacitance only), the comparator, the decoder and the
+CLK pull-down as schematics with their estimated wire loads, the search in d_cosim. **model** is
+the Python model fitted to the model bench's own block runs of the extracted core; the logic's
+rows come from Icarus (RTL) and from the stock OpenROAD flow (routed). View: **extracted core**
+where the row runs the whole reference or the drawn leaf (the rest schematic), **schematic** where
+the bench holds no drawn leaf. Run **C**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
+that is `make check` with `signoff run` of signoff/partrim.toml and signoff/partrim_core.toml, of
+commit 07cdea2, 2026-12-25 from 17:01 UTC, 29.6 min on 8 cores; verdicts SIGNOFF OPEN (partrim)
+and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
+the three, or over every mismatch sample where a row has samples. Rows marked *own* are the
+project's own; the others are the specification's locked rows. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the
+curves and the trim-yield record.
 
 | row | limit | view | typical | worst | status |
 |---|---|---|---|---|---|
@@ -58,10 +61,13 @@ rows.
 | psrr_100hz, loaded | ≥ 25 dB | extracted core | 44.5 | 42.3 (ss) | met |
 | startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 1.43 ms | 1.73 ms (ss, 1 ms, 0 C) | met |
 | bias_loop_gain | ≤ 0.9 | extracted core | 0.705 | 0.717 (ss) | met |
-| untrimmed_spread (stretch, model) | ≤ 3 % | | | | not built |
-| model_agreement | ≤ 2 mV | | | | not built, listed |
-| logic_bench, logic_reset | 0 failures | | | | not built, listed |
-| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | | | | not built, listed |
+| untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.27 % | 1.65 % (ff) | met |
+| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.74 mV | 0.74 mV (tt); 0.45 ss, 0.56 ff | met |
+| logic_bench, 242 cases, 4,428 checks | 0 failures | RTL | 0 | (no corner) | met |
+| logic_reset, 35 cases | 0 unknowns | RTL | 0 | (no corner) | met |
+| flow_setup_slack, slow Liberty, 5 % derate, 20 kHz | ≥ 0 ns | routed | 9992 ns | (slow) | met |
+| flow_hold_slack, fast Liberty, 5 % derate | ≥ 0 ns | routed | 0.235 ns | (fast) | met |
+| flow_violations, routing, DRC, antenna, electrical | 0 | routed | 0 | | met |
 | *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0008 | 0.0024 (ss) | met |
 | *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 126 | 72 (ss) | met |
 | *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6438 V | 0.6430 V (ff) | met |
@@ -87,10 +93,18 @@ The trimmed code at typical is 16; VREF's steps are 2.95 to 3.05 mV at tt (codes
 The search takes 145 clocks (7.25 ms at 20 kHz); b4's decision, the slowest, settles within
 0.20 mV at ss (codes bench, run C).
 
+The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff): the .noise density of
+VREF at code 16 integrated over the band, an estimate, since ngspice has no periodic noise
+analysis and its devices are silent in transient. The trim-yield record (`make yield`,
+doc/yield_record.txt, on the circuits of run C) draws 1000 dies through the model and the search:
+1000 within ±1 % (95 % interval 99.63 to 100 %), trimmed error −0.53 to +0.45 %, sigma 0.18 %.
+
 Run C ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
-failed (the rows marked listed and the parts not built) is on the pending list. partrim_core
-ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows met, and its
-planted layout fault caught by LVS.
+failed (the rows marked listed) is on the pending list; its three planted faults were caught
+(a sink unit left out by pair_margin, 2.63 at ss; two trim slices swapped by model_agreement,
+3.12 to 3.81 mV; the synchroniser's second flop dropped by logic_bench, 1,003 failed checks).
+partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows
+met, and its planted layout fault caught by LVS.
 
 ## The drawn core
 
@@ -137,14 +151,21 @@ CLK runs at 20 kHz at most (10 kHz nominal, 14.5 ms for the search).
     make layout   the core's three leaves from layout/partrim_core.tcl into build/layout/ (GDS,
                   and the ctat netlist with the diode's drawn junctions)
     make check    everything from source (kit cells, the logic's views, the layout), pytest of
-                  measure/, then `signoff run` on each configuration (signoff/partrim.toml, every
+                  measure/, model/ and the benches' runners, then `signoff run` on each configuration (signoff/partrim.toml, every
                   row on the extracted core; signoff/partrim_core.toml, DRC, LVS and one row on
                   each drawn leaf alone), then signoff/pending
+    make yield    the model bench at each corner and the comparator's 30 offset samples, then
+                  1000 draws through the model and the search: doc/yield_record.txt
+    make plots    the datasheet's curves in doc/img/ from a signoff run's folders (RUN=...)
+    make flow     the search and decoder through the stock OpenROAD flow into build/flow/, and
+                  its picture doc/img/partrim_logic_routed.png ($PYTHON_EXE, with klayout)
+    make logic-bench   the logic's Icarus bench and reset test into build/logic/bench/
     $PYTHON_EXE layout/png.py   after `make layout`: the layout pictures in doc/img/
 
 `.ci/run` installs what the project uses (numpy, scipy, pytest, matplotlib from PyPI) and calls
 `make check`. Needed on the machine: ngspice with its Icarus bridge (ivlng), Icarus Verilog, Yosys,
-Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT, and `signoff`.
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout, the SKY130 kit under
+$PDK_ROOT, and `signoff`.
 
 **`signoff` is a tool this project needs**: it runs the benches at every corner and mismatch
 sample and holds each figure to the specification. Its last line is the verdict, and only
@@ -158,22 +179,25 @@ where up to eight runs shared the 8 cores (so more than a run alone); budgets fr
 
 | bench | runs in C | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 97 | 141 | 60 |
-| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 212 | 242 | 90 |
-| tempco (9 transients in one command) | 3 | 257 | 265 | 240 |
-| supply (logic as kit cells) | 1 | 61 | 61 | 120 |
-| line (2 transients in one command) | 3 | 30 | 49 | 60 |
-| psrr | 3 | 22 | 27 | 120 |
-| startup | 12 | 93 | 470 | 60 |
-| brownout | 6 | 15 | 23 | 60 |
-| loop | 3 | 8 | 13 | 30 |
-| ctat (block) | 3 | 16 | 17 | |
-| stage (block, 10 samples at tt) | 10 | 58 | 64 | |
+| trim | 93 | 87 | 116 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 181 | 213 | 90 |
+| tempco (9 transients in one command) | 3 | 260 | 281 | 240 |
+| supply (logic as kit cells) | 1 | 51 | 51 | 120 |
+| line (2 transients in one command) | 3 | 26 | 39 | 60 |
+| psrr | 3 | 23 | 27 | 120 |
+| startup | 12 | 97 | 472 | 60 |
+| brownout | 6 | 16 | 25 | 60 |
+| loop | 3 | 7 | 13 | 30 |
+| model (3 transients, 25 runs of operating points, .noise) | 3 | 37 | 39 | 180 |
+| logic (Icarus bench and reset test) | 1 | 1 | 1 | 30 |
+| flow (ORFS, then sta at slow and fast) | 1 | 84 | 84 | 360 |
+| ctat (block) | 3 | 14 | 16 | |
+| stage (block, 10 samples at tt) | 10 | 58 | 66 | |
 | comp (block) | 33 | 3 | 4 | |
-| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 33 | | |
+| planted faults (three, each its row at every corner) | 1 | 76 | | |
+| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 37 | | |
 
-The whole CI run took 30.8 min in run C, within the 40 minutes allowed and over the 25 planned
-(listed as plan_ci_time). The search's 145 clocks at 20 kHz make every trim run 10.4 ms long;
+The whole CI run took 29.6 min in run C, over the 25 planned (R10; listed as plan_ci_time). The search's 145 clocks at 20 kHz make every trim run 10.4 ms long;
 the startup bench's 1 ms ramp at 70 C takes 6 to 8 min a run, most of it in the ramp's first
 millisecond, where ngspice takes 5,500 steps.
 
@@ -184,6 +208,10 @@ partrim_comp) and the levels partrim_bias, partrim_core and partrim · `rtl/` th
 trim decoder in SystemVerilog · `mk/` the logic's views (d_cosim with Icarus; Yosys-mapped
 sky130_fd_sc_hd cells; the search's length) and the kit cells · `layout/` the core's Magic
 script and its pictures' script · `benches/` ngspice decks (and steps.py, which runs a deck once
-per supply or temperature) · `measure/` raw reader and figures · `model/` the PTAT stage sizing ·
+per supply or temperature; model_runs.py, the model bench's block runs; logic.py and the Icarus
+benches) · `measure/` raw reader, figures and the datasheet's plots · `model/` the model's
+equations, its fit to block runs, the trim-yield record, and the PTAT stage sizing · `flow/` the
+ORFS configuration, SDC and script of the search and decoder ·
 `tests/` pytest, and tests/faults/ the planted faults · `signoff/` configurations, the locked
-limits copy, pending · `doc/` design notes, the review table (design_review.rst), pictures.
+limits copy, pending · `doc/` the datasheet, the trim-yield record, design notes, the review
+table (design_review.rst), pictures.

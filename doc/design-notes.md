@@ -30,6 +30,12 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
 - Codes held too briefly on the codes bench bias every step with no sign of it. Fix: the bench
   prints code_unsettled_max_mv, the largest difference between the last two tenths of a code's
   hold.
+- CI time (R10, plan 25 min): the whole clean-clone run took 39.5 min with ngspice's Sparse
+  solver (13:52 UTC), 31.5 min with KLU in the transient benches (14:38 UTC, commit a12ba88) and
+  30.8 min (15:15 UTC, f56d0e2); with the model, logic and flow benches and two more planted
+  faults, 29.6 min (run C of the README, 17:01 UTC). Five benches' runs alone take 204
+  core-minutes (trim, codes, tempco, startup, stage), 25.5 min of all 8 cores packed without a
+  gap, so the plan's 25 min is not met.
 
 ## Comparator and logic
 
@@ -375,6 +381,24 @@ Failures met:
 - The start-up branch's current was read by device name in eight decks; once the bias leaf was
   extracted the name was gone. Fix: one include, benches/startup_probe.spice, a replica of XMS1
   at its terminal voltages; the startup bench's residue was unchanged (7.35e-5 nA at tt, 70 C).
+
+## Logic flow
+
+Each met on the way to flow/run.py (`signoff sim signoff/partrim.toml flow --corner tt_27C_1v80`).
+
+- Synthesis timed the search for 50 ns, not 50 us. Cause: ORFS takes the SDC's first `-period`
+  number as picoseconds for abc. Fix: ABC_CLOCK_PERIOD_IN_PS = 50000000 in flow/config.mk.
+- OpenSTA refused `set_timing_derate -early 0.95 -late 1.05` in one command (STA-0110). Fix: two
+  commands, one a side.
+- Port budgets of 50 % in and 50 % out left the direct path from TRIM_PIN to T no time: the
+  repair after the tree ran 362 passes at -5 ns and never met. Fix: 40 % a side.
+- Removal at the synchroniser: TEST's release missed removal by 0.92 ns at the fast corner with a
+  0 ns least input delay. The flow's hold repair put one delay cell on TEST; TEST keeps its
+  checks (no exception).
+- npc.2 beside the tie cell (conb_1) of the first synchroniser flop. Fix: one site of padding a
+  side at each legalisation (flow/conb_pad.tcl), which leaves a fill cell on each side.
+- The first run's clock-tree step took 685 s, almost all of it system time; six later runs took
+  7 s each. Probably load on the shared machine; not proven.
 
 ## Crossings
 
