@@ -30,20 +30,13 @@ class BenchError(Exception):
     """A block run that failed or gave no usable value."""
 
 
-def _vdd():
-    v = os.environ.get("SIGNOFF_VDD", "")
+def _env_number(name):
+    """A number that signoff sets for the run, such as SIGNOFF_VDD."""
+    v = os.environ.get(name, "")
     try:
         return float(v)
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {v!r}: run as a signoff command bench") from None
-
-
-def _temp():
-    v = os.environ.get("SIGNOFF_TEMP", "")
-    try:
-        return float(v)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP is {v!r}: run as a signoff command bench") from None
+        raise BenchError(f"{name} is {v!r}: run as a signoff command bench") from None
 
 
 def deck(name, temp_c, body_extra, control, mismatch_seed=None):
@@ -153,7 +146,7 @@ def nodesets(nodes):
 
 
 def op_run(temp_c, nodes, codes, tsrch_codes=(), noise=False, seed=None, name=None):
-    vdd = _vdd()
+    vdd = _env_number("SIGNOFF_VDD")
     ctl = op_rows(codes, vdd, tsrch_codes)
     if noise:
         ctl += ["op", "noise v(vref) vdd dec 10 0.1 1k", "setplot previous",
@@ -179,11 +172,11 @@ def read_noise(folder):
 
 def main():
     folder = steps._env("SIGNOFF_DIR")
-    tc = _temp()
+    tc = _env_number("SIGNOFF_TEMP")
     if int(round(tc)) not in TEMPS_C:
         raise BenchError(f"corner temperature {tc} C is not one of the block runs' {TEMPS_C}")
     tc = int(round(tc))
-    runs = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": _vdd(), "temp_c": tc,
+    runs = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": _env_number("SIGNOFF_VDD"), "temp_c": tc,
             "law_codes": list(LAW_CODES), "tsrch_codes": list(TSRCH_CODES), "temps_c": list(TEMPS_C),
             "op": {}, "tran": {}, "samples": []}
     nodes27 = None

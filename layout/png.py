@@ -10,18 +10,19 @@ LAYERS = {(64, 18): 0x9090ff, (64, 20): 0xc0c0c0, (65, 20): 0x00b000, (65, 44): 
           (70, 20): 0x00c0c0, (89, 44): 0xff60ff, (71, 20): 0x606060}
 
 
-def draw(name, src, dst):
+def draw(src, dst, layers=LAYERS, dither=lambda layer: 5):
+    """src's top cell drawn with `layers` (layer: colour), fitted into a 700 x 700 PNG at dst."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(src)
     view.clear_layers()
-    for (ln, dt), col in LAYERS.items():
+    for (ln, dt), col in layers.items():
         p = lay.LayerPropertiesNode()
         p.source = f"{ln}/{dt}@1"
         p.fill_color = col
         p.frame_color = col
-        p.dither_pattern = 5
+        p.dither_pattern = dither(ln)
         p.transparent = False
         view.insert_layer(view.end_layers(), p)
     view.max_hier()
@@ -32,4 +33,4 @@ def draw(name, src, dst):
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "doc/img"
     for leaf in LEAVES:
-        draw(leaf, f"build/layout/{leaf}.gds", f"{out}/{leaf}_layout.png")
+        draw(f"build/layout/{leaf}.gds", f"{out}/{leaf}_layout.png")

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+from model import fit
+
 from . import post
 from .raw import RawError, read_plot
 
@@ -48,8 +50,6 @@ def tempco_curves(run):
 
 
 def model_codes(run):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    from model import fit
     out = {}
     for c in CORNERS:
         path = os.path.join(run, "spec", "model", c, "blockruns.json")
@@ -108,7 +108,7 @@ def main(argv=None):
         su = startup_curves(a.run)
         hist, yld = yield_histogram(a.record)
     except (PlotError, post.PostError, post.fg.RefusedRun, post.fg.MeasureError, RawError,
-            KeyError, ValueError) as exc:
+            fit.FitError, KeyError, ValueError) as exc:
         print(f"plots: ERROR: {exc}", file=sys.stderr)
         return 1
     plt = _plt()

@@ -56,7 +56,7 @@ def geometric_ln1p_rho(path=PTAT_CELL):
     except OSError as exc:
         raise FitError(f"{path}: {exc}") from None
     dev = re.compile(r"^X(MU(\d)F\d+|ML(\d)_\d+)\s.*?\bW=([\d.]+)\s+L=([\d.]+)", re.M)
-    up, low = {}, {}
+    up, low = {}, {}          # Wu/Lu of the fixed parts; L/W of the lower stack's devices
     for m in dev.finditer(text):
         w, l = float(m.group(4)), float(m.group(5))
         if m.group(2):
@@ -65,7 +65,7 @@ def geometric_ln1p_rho(path=PTAT_CELL):
             low.setdefault(int(m.group(3)), []).append(l / w)
     if sorted(up) != [1, 2, 3] or sorted(low) != [1, 2, 3]:
         raise FitError(f"{path}: fixed parts or lower stacks of three stages not found")
-    return [math.log1p(sum(up[i]) / (1.0 / sum(low[i])) * IRATIO[i - 1]) for i in (1, 2, 3)]
+    return [math.log1p(sum(up[i]) * sum(low[i]) * IRATIO[i - 1]) for i in (1, 2, 3)]
 
 
 class Model:

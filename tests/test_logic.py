@@ -5,6 +5,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from conftest import CASES, ROOT
 
 RUNNER = ROOT / "benches" / "logic.py"
@@ -25,56 +27,22 @@ def test_figure_passed_through(tmp_path):
     assert "FAIL case: a failed check" in res.stderr
 
 
-def test_missing_figure_line_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_nofigure.sv", "failures"))
+@pytest.mark.parametrize("case, figure, says, timeout", [
+    ("logic_case_nofigure.sv", "failures", "0 lines 'failures = ...'", 60),   # no figure line
+    ("logic_case_ok.sv", "reset_unknowns", None, 60),                        # another figure's name
+    ("logic_case_garbled.sv", "failures", "not a count", 60),
+    ("logic_case_twice.sv", "failures", None, 60),
+    ("logic_case_syntax.sv", "failures", "iverilog failed", 60),
+    ("logic_case_none.sv", "failures", None, 60),                            # no bench file
+    ("logic_case_fatal.sv", "failures", "vvp failed", 60),
+    ("logic_case_hang.sv", "failures", None, 2),                             # time-out
+])
+def test_a_bench_that_gives_no_figure_fails(tmp_path, case, figure, says, timeout):
+    res = run(tmp_path, (case, figure), timeout=timeout)
     assert res.returncode != 0
     assert res.stdout == ""
-    assert "0 lines 'failures = ...'" in res.stderr
-
-
-def test_other_figure_name_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_ok.sv", "reset_unknowns"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-
-
-def test_unparsable_figure_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_garbled.sv", "failures"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-    assert "not a count" in res.stderr
-
-
-def test_figure_twice_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_twice.sv", "failures"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-
-
-def test_failing_compile_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_syntax.sv", "failures"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-    assert "iverilog failed" in res.stderr
-
-
-def test_missing_bench_file_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_none.sv", "failures"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-
-
-def test_fatal_run_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_fatal.sv", "failures"))
-    assert res.returncode != 0
-    assert res.stdout == ""
-    assert "vvp failed" in res.stderr
-
-
-def test_time_out_fails(tmp_path):
-    res = run(tmp_path, ("logic_case_hang.sv", "failures"), timeout=2)
-    assert res.returncode != 0
-    assert res.stdout == ""
+    if says:
+        assert says in res.stderr
 
 
 def test_one_bench_failing_fails_the_run(tmp_path):

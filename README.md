@@ -94,7 +94,7 @@ The trimmed code at typical is 16; VREF's steps are 2.95 to 3.05 mV at tt (codes
 The search takes 145 clocks (7.25 ms at 20 kHz); b4's decision, the slowest, settles within
 0.20 mV at ss (codes bench, run C).
 
-The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff): the .noise density of
+The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff; model bench, run C): the .noise density of
 VREF at code 16 integrated over the band, an estimate, since ngspice has no periodic noise
 analysis and its devices are silent in transient. The trim-yield record (`make yield`,
 doc/yield_record.txt, on the circuits of run C) draws 1000 dies through the model and the search:

@@ -5,7 +5,7 @@ power-management chip.
 
 ## 1. What it is
 
-partrim gives 0.648 V from 11.4 nA at 1.8 V and 27 C, for the sleep regulator's error amplifier
+partrim gives 0.648 V from 11.4 nA at 1.8 V and 27 C (typical, run C of section 5), for the sleep regulator's error amplifier
 and the brown-out monitor. It holds no resistor and no bipolar device: a pfet junction diode
 halved by a stacked nfet pair gives a CTAT voltage, and three stacked self-cascode nfet stages in
 weak inversion add a PTAT voltage. The upper devices of those stages are cut into 31 thermometer
@@ -63,8 +63,9 @@ in `make logic`, and every search bench's windows follow it.
 
 While TEST is high, VREF is lowered by h, half a step (the TSRCH slice), so comparing VREF − h
 with VTGT rounds: the search keeps the code whose normal-mode VREF is nearest 0.648 V. Each
-trial's wait is sized for VREF's time constant at the slow corner (0.26 ms at ss, 0 C, 1.4 V) at
-20 kHz; a slower clock only adds settling. The search takes 145 clocks, 7.25 ms at 20 kHz.
+trial's wait is sized for VREF's time constant at the slow corner, taken as 0.26 ms (ss, 0 C,
+1.4 V), at 20 kHz; a slower clock only adds settling. Each decision saw VREF within 0.12 mV of its
+settled value at ss, and within 0.21 mV with VTGT 1.5 steps away (codes bench, run C). The search takes 145 clocks, 7.25 ms at 20 kHz.
 
 ## 5. Electrical characteristics
 
@@ -125,7 +126,7 @@ codes 0, 16 and 31 (h); .noise of VREF at code 16; 20 local-mismatch samples at 
     VREF      = VCTAT + ΔV_1 + ΔV_2 + ΔV_3
     TC_box    = (max VREF − min VREF) / (mean VREF · 70 K)
 
-| figure (model bench) | tt_27C_1v80 | ss_0C_1v40 | ff_70C_1v95 |
+| figure (model bench, run C) | tt_27C_1v80 | ss_0C_1v40 | ff_70C_1v95 |
 |---|---|---|---|
 | model against transistors, largest over 32 codes (row model_agreement, ≤ 2 mV) | 0.74 mV | 0.45 mV | 0.56 mV |
 | VCTAT slope, V0 (straight line, 0 to 70 C) | −1329 uV/K, 0.6461 V | −1334 uV/K, 0.6456 V | −1325 uV/K, 0.6465 V |
@@ -147,7 +148,7 @@ variable p ~ N(0, 1) with ss and ff taken as its 3-sigma points and every model 
 line between tt and that corner; VREF's deviations at codes 0, 11, 16, 21 and 31 from the
 covariance of the nearest corner's 20 mismatch samples; the comparator's offset from its 30
 mismatch samples (sigma 0.716 mV); VTGT with an assumed tester error of 0.1 mV; each trial of the
-search settling with τ = 0.26 ms through its wait at 20 kHz. Result: 1000 of 1000 within ±1 %;
+search settling with τ = 0.26 ms through its wait at 20 kHz. Result (Y): 1000 of 1000 within ±1 %;
 trimmed error mean −0.001 %, sigma 0.176 %, −0.53 to +0.45 %; codes found 13 to 18. Not drawn:
 the shift between test and normal mode (budget 0.5 mV), slice-to-slice mismatch inside a stage,
 the supply's effect.
@@ -166,8 +167,8 @@ the supply's effect.
 
 ## 8. Curves
 
-Made by measure/plots.py (`make plots`) from run C's folders and the yield record; the layout
-pictures by layout/png.py and flow/png.py.
+Made by measure/plots.py (`make plots`) from run C's folders and the yield record (Y); the
+layout pictures by layout/png.py and flow/png.py, the areas from run C.
 
 ![VREF against temperature](img/vref_temp.png)
 
@@ -188,6 +189,6 @@ pictures by layout/png.py and flow/png.py.
 
 `signoff run signoff/partrim.toml` (every row of the specification and the project's own rows,
 at the three corners and their mismatch samples, on the extracted core; the model, logic and flow
-benches; four planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction
-and one row on each drawn leaf alone), both in run C. Only SIGNOFF PASS is signed off; what is
+benches; three planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
+one row on each drawn leaf alone and a planted layout fault), both in run C. Only SIGNOFF PASS is signed off; what is
 not met stands in signoff/pending with its reason and best figure.

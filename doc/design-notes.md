@@ -296,6 +296,10 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
   the run. Fix: the supply carries a DC level for the operating points and the ramp for the
   transients. Every operating point starts from .nodeset values of a settled 4 ms transient at
   its temperature (the loop has a zero-current state) and is checked against it at code 16.
+- The model bench's runner was first benches/model.py, beside the model package model/: `from
+  model import fit` found the package only because another import had put the project's root ahead
+  of benches/ on the path; in the other order it would import the runner itself. Fix: the runner is
+  benches/model_runs.py.
 - `setplot noise1` after .noise failed: ngspice numbers its plots over all analyses of a run
   (noise36 after 35 operating points). Fix: `setplot previous`.
 
