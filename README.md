@@ -42,8 +42,10 @@ where the row runs the whole reference or the drawn leaf (the rest schematic), *
 the bench holds no drawn leaf. Run **C**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
 that is `make check` with `signoff run` of signoff/partrim.toml and signoff/partrim_core.toml, of
 commit 07cdea2, 2026-12-25 from 17:01 UTC, 29.6 min on 8 cores; verdicts SIGNOFF OPEN (partrim)
-and SIGNOFF PASS (partrim_core); the next commit, 4fd3dde (the datasheet, a plot's title, one
-test), ran the same way from 17:35 UTC in 29.9 min with the same figures and verdicts. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
+and SIGNOFF PASS (partrim_core); the later commits 4fd3dde (the datasheet) and 598b690
+(the review's clean-ups: one picture routine, one parametrised test, no bench's figures changed)
+ran the same way from 17:35 UTC (29.9 min) and 18:07 UTC (26.7 min) with the same figures and
+verdicts. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
 the three, or over every mismatch sample where a row has samples. Rows marked *own* are the
 project's own; the others are the specification's locked rows. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the
