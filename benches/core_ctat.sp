@@ -4,7 +4,7 @@
 * Figures: vd_v, vctat_v, ratio (VCTAT/VD), ratio_err (|ratio - 0.5|).
 .include $ROOT/cells/partrim_bias.spice
 VDD VDD 0 PWL(0 0 10u {vdd})
-XBIAS VDD 0 PB NB partrim_bias
+XBIAS VDD 0 PB NB SU partrim_bias
 * stage sources: 1, 1 and 2 units
 XS1  QS1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1C VCTAT PB QS1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -19,8 +19,8 @@ XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * VTGT open: only 1 TOhm of board leakage
 RTG VTGT 0 1T
 * TRIM_PIN at a fixed code {code} (0..31) from the board, whose own supply is up before VDD
-* ramps (no pin crosses the logic's threshold on a slow ramp), through 1 kOhm; TEST low; the tester's
-* clock is gone, so CLK is held by its on-chip pull-down (1 TOhm of board leakage keeps it a node)
+* ramps (no pin crosses the logic's threshold on a slow ramp), through 1 kOhm; the tester is gone, so
+* TEST and CLK are held by their on-chip pull-downs (1 TOhm of board leakage keeps each a node)
 VP4 P4 0 {(floor(code/16)-2*floor(code/32))*vdd}
 VP3 P3 0 {(floor(code/8)-2*floor(code/16))*vdd}
 VP2 P2 0 {(floor(code/4)-2*floor(code/8))*vdd}
@@ -31,7 +31,7 @@ RP3 P3 TP3 1k
 RP2 P2 TP2 1k
 RP1 P1 TP1 1k
 RP0 P0 TP0 1k
-RTE TEST 0 1k
+RTE TEST 0 1T
 RCK CLK 0 1T
 * CODE and DONE each drive a kit inverter
 XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
@@ -55,5 +55,6 @@ write supply.raw vref vdd idd istart
 meas tran cmpo_v find v(xdut.cmpo) at=5.9m
 meas tran cmp_v find v(xdut.cmp) at=5.9m
 meas tran clk_v find v(clk) at=5.9m
+meas tran test_v find v(test) at=5.9m
 .endc
 .end

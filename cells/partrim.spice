@@ -6,7 +6,7 @@
 + CODE4 CODE3 CODE2 CODE1 CODE0 DONE
 XCORE VDD VSS
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF PB partrim_core
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF PB SU partrim_core
 * trim decoder: kit cells mapped from its RTL
 XDEC VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
@@ -24,6 +24,12 @@ XCPD1 CLK VDD CP1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 
 XCPD2 CP1 VDD CP2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCPD3 CP2 VDD CP3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCPD4 CP3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* TEST pull-down: holds TEST low (normal mode) when no tester drives it; as CLK's, 0.37 to 1.43 uA
+* (ss 1.4 V to ff 1.95 V) while the tester's 1 kOhm drives it high (1.4 mV lost of 10), none when low.
+XTPD1 TEST VDD TN1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTPD2 TN1 VDD TN2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTPD3 TN2 VDD TN3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTPD4 TN3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * estimated wire loads: VREF runs to the comparator and the pin; the logic nets are short
 CWVREF VREF VSS 20f
 CWCMP CMPO VSS 2f

@@ -1,6 +1,7 @@
 * partrim_bias_loop: resistor-free self-biased subthreshold current source, loop opened at the mirror.
 * PB: reference gate and drain; PBM: gate of every copy (joined in partrim_bias, opened on the loop bench).
-.subckt partrim_bias_loop VDD VSS PB PBM NB
+* SU: high while the start-up injects or re-arms.
+.subckt partrim_bias_loop VDD VSS PB PBM NB SU
 
 * pfet mirror, self-cascode composites (upper W=1 L=20 sets the unit; lower W=2 L=1 takes the VDS)
 XP1  Q1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; long: sets the ratio, low DIBL
@@ -71,14 +72,29 @@ XNG21 g20 G g21 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd
 XNG22 g21 G g22 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNG23 g22 G g23 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNG24 g23 G R VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* start-up
-XMS1 PB T MS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; pulls PB down while T is high: ~0.3 uA
+* start-up: T lifted through CT when DB rises (the supply's ramp, or the return above the loop's
+* headroom after a re-arm) or K rises; MS pulls PB down while T is high; KB or a high G empties T
+XMS1 PB T MS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; injection: T's charge, no static pull-up to fight
 XMS2 MS T VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; stacked: off at VGS=0 with fA-level leakage
-XCT T VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7                          ; 0.1 pF to VDD: T rises with the supply ramp
-* detector: a copy of NR (19 x W=0.5 L=20, gate G) discharges T only once G is near its final
-* value, so the injection holds until the 3.6 pF of stack gates on G is charged, instead of leaving
-* the loop to creep up from weak inversion (an NB mirror on T let go after 50 us: 5 ms start-up).
-XMD1 T G d1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCT T DB sky130_fd_pr__cap_mim_m3_1 W=7 L=7                           ; 0.1 pF: T follows DB to about half its swing
+XCTK T K sky130_fd_pr__cap_mim_m3_1 W=4 L=4                           ; and K: a return that did not re-arm injects too
+XTK T KB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; ends the injection once K decides running
+XTD T D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; no injection while re-armed (VDD below headroom)
+XTG1 T G tg1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; G near its final value empties T: 6 x L=20
+XTG2 tg1 G tg2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; (4 let go early at ss, 0 C; 12 late at ss, 70 C)
+XTG3 tg2 G tg3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTG4 tg3 G tg4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTG5 tg4 G tg5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTG6 tg5 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* decision K: two PB units up against MD, a G-driven copy of NR, down. Once running MD carries
+* ~3.2 units, so K falls where G's drive reaches 2/3.2 of the PB current's: a fixed fraction of
+* IB at every corner (a fixed pull-up would not scale with IB, R15)
+XKP1 KQ1 PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit as XP1
+XKP1C K PBM KQ1 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP2 KQ2 PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; second unit: k = 2
+XKP2C K PBM KQ2 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK K VDD sky130_fd_pr__cap_mim_m3_1 W=8 L=8                          ; K follows VDD up: not running until decided
+XMD1 K G d1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD2 d1 G d2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD3 d2 G d3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD4 d3 G d4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -97,19 +113,41 @@ XMD16 d15 G d16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd
 XMD17 d16 G d17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD18 d17 G d18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD19 d18 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* re-arm: H keeps the supply's level; when VDD dips below it, D rises and empties G and NB
-* (every return is then a cold start, with MD off) and XDT lifts T from H, so the injection runs
-* again on the return however slowly VDD comes back.
+* KB = not K: one PB unit up, a short nfet down
+XKBP KBQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKBPC KB PBM KBQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; beats the unit at K ~ Vt
+* re-arm D: H keeps the supply's level; XDP lifts D from H once VDD falls a threshold under it,
+* and XHO holds D low while Y2, one nfet VGS under VDD, is over its own VGS. A fast fall fires at
+* once; on a slow one H follows VDD down through XDP into XHO until VDD < VSD + 2 VGS (~1.0 V tt,
+* 1.1 V ss, 0.8 V ff: the loop's headroom), then D rises. D empties G and NB, so every return is
+* a cold start; CY lifts Y2 on the return and clears D once VDD is back over that level.
 XDH H H VDD H sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt diode: H within ~0.1 V of VDD
-XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: lifts T and holds D for the dip
-XDP D VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; on once VDD < H - 0.2 V; long: ~1 nA leak at ff, 70 C
-XDT T VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lifts T from H in the dip; its leak MD sinks at mV on T
-XDN1 D VDD dn1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; holds D low while VDD is up
-XDN2 dn1 VDD dn2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack of 4: ~2 nA at 0.6 V, ss, 0 C
-XDN3 dn2 VDD dn3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; (XDP gives far more)
-XDN4 dn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: holds D up through the dip
+XDP D VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; on once VDD < H - |Vt|; long: ~1 nA leak at ff, 70 C
+XHP HQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHPC Y1 PBM HQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHD Y1 Y1 Y2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; level shift: one VGS
+XHS Y2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half a unit: Y2 follows VDD down
+XCY Y2 VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7                          ; Y2 rides supply steps (no re-arm in range)
+XHO D Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 0.4 uA at Y2 ~0.9 V (steps in range), off under its Vt
+XDU1 DQ1 PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; a quarter PB unit lifts D on a slow fall,
+XDU2 DQ2 PBM DQ1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; while the loop still runs (H follows it);
+XDU3 DQ3 PBM DQ2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; weak, so the injection's currents do not
+XDU4 DQ4 PBM DQ3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; fire it on a slow ramp
+XDUC D PBM DQ4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCD D VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7                           ; holds D through the dip
+XDBP DB D VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; DB = not D; long: D moves slowly
+XDBN DB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRG G D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; empties G's 5 pF within the dip; L=2: pA off
 XRN NB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; empties NB
+* SU = K or D: SUB pulled up by a PB unit, down by K or D; SU from SUB
+XSBP SBQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBPC SUB PBM SBQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBK SUB K VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBD SUB D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUP SU SUB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; SU high while SUB low
+XSUN SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; half a unit pulls SU low once SUB is high
 * PB and NB hold the gate voltage of every copy: kit MIM capacitors to their own rails keep the
 * comparator's switching and supply steps off them (PB to VDD holds VSG; NB to VSS holds VGS),
 * so a kick does not reach the slow G node (5 pF of stack gates) and take milliseconds to die.

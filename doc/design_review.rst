@@ -1,8 +1,8 @@
 Review table
 ============
 
-Findings R1 to R16 of the design review of the plan and of its first landing ("Design review of
-the plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
+Findings R1 to R26 of the design review of the plan, of its first landing and of the landing of
+the drawn core ("Design review of the plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
 the trimmed accuracy fails), medium (a project row or a budget fails), low (time or upkeep). The
 figures of each row named here are in the README's results table, with the run that made them;
 a row still missed is in signoff/pending with its attempts.
@@ -79,9 +79,12 @@ a row still missed is in signoff/pending with its attempts.
    * - R12
      - VREF peaks at +80 % (ff, 0 C, 10 us ramp); the sleep regulator follows
      - medium
-     - none met: five attempts at bounding the injection (design notes) kept 17 to 25 % at ff and
-       broke the ss start-up; PTAT stage 1's gate lags, so the stages' own start needs a change too
-     - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner), listed
+     - not met: the start-up now ends its injection once G has caught up with PB (K) or is high
+       (XTG), which brings the 1 ms ramps to 2 to 26 %; on a 10 us ramp T reaches half of VDD and
+       MS, unbounded without a reference, still pulls microamps at ff (three attempts, design
+       notes, "Start-up that acts on the loop")
+     - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner); brownout bench:
+       brownout_overshoot, brownout_overshoot_slow_return; listed
    * - R13
      - pair at 0.90 nA (ss): ratio 0.4921 at 70 C, VREF bends 3.6 mV down above 50 C
      - medium
@@ -107,6 +110,52 @@ a row still missed is in signoff/pending with its attempts.
        search_error_vtgt_below, decision_settling_vtgt_above, decision_settling_vtgt_below;
        logic bench: every target over the range at τ of ss and 20 kHz (logic_bench); the
        trim-yield record's search with each trial's settling
+   * - R17
+     - slow sag (ss, 0 C, 1.4 V, 1 ms fall to 0.6 V): VREF −16.5 % 6 ms after the return; the dip
+       detector saw only fast falls
+     - high
+     - re-arm on the supply's absolute level: D rises once VDD < VSD + 2 VGS (the loop's
+       headroom), at any rate of fall, empties G and NB, holds T low; on the return D clears and
+       DB lifts T, so every return is a cold start
+     - brownout bench: brownout_recovery (falls over 10 us, 1 ms and 10 ms, 10 us return) and
+       brownout_recovery_slow_return (10 us fall, 1 ms return), every corner
+   * - R18
+     - 1.95 to 1.4 V in 1 us moved VREF by −4.5 %; no bench stepped the supply inside its range
+     - medium
+     - the re-arm's Y2 rides supply steps through CY, so it does not fire in range; the peak is
+       recorded with its likely path (design notes)
+     - step bench: step_no_restart and step_recovery (1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us
+       edges, every corner); step_peak_pct printed
+   * - R19
+     - supply current known at 27 C only, and without the routed logic
+     - medium
+     - next phase
+     - next phase
+   * - R20
+     - TEST undriven: the comparator turns on and TRIM can hold a stale word
+     - medium
+     - a weak on-chip pull-down on TEST (four W=0.5 L=20 nfets in series, gates on VDD), as CLK
+       has: at most 1.4 µA, 1.4 mV across the tester's 1 kΩ
+     - supply bench with TEST undriven (1 TΩ of board leakage): supply_current, and the deck's
+       test_v (TEST's level)
+   * - R21
+     - nothing tells the consumers when VREF is valid
+     - medium
+     - next phase
+     - next phase
+   * - R22
+     - a start-up that injects whenever the loop's current is low brings back R15, and injects
+       through a whole sag
+     - high
+     - the injection has no static pull-up; K (two PB units against MD, a G-driven copy of NR)
+       ends it at a fixed fraction of IB; no injection while D holds VDD below the headroom
+     - loop bench: su_threshold (K's threshold as a fraction of IB, every corner); the planted
+       fault startup_decision_unit (one of K's units left out) caught by su_threshold
+   * - R23 to R26
+     - READY's meaning, its timer, the routed logic's buffers, the macro's LVS and wiring
+     - medium
+     - next phase
+     - next phase
    * - case 1
      - decisions two clocks after the trial at 20 kHz come before VREF settles
      - high

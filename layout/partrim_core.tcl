@@ -5,6 +5,10 @@
 set devtab {
   bias.P     pfet_01v8 1    20  3
   bias.PC    pfet_01v8 2    1   3
+  bias.KP    pfet_01v8 1    20  2
+  bias.KPC   pfet_01v8 2    1   2
+  bias.U     pfet_01v8 1    20  7
+  bias.UC    pfet_01v8 2    1   4
   bias.NA    nfet_01v8 1    16  2
   bias.NK    nfet_01v8 1    16  12
   bias.NKD   nfet_01v8 1    16  2
@@ -15,12 +19,22 @@ set devtab {
   bias.CNB   cap_mim_m3_1 10 10 1
   bias.MS    nfet_01v8 0.5  20  2
   bias.MD    nfet_01v8 0.5  20  19
+  bias.TG    nfet_01v8 0.5  20  6
+  bias.TK    nfet_01v8 0.5  2   2
   bias.CT    cap_mim_m3_1 7  7  1
+  bias.CTK   cap_mim_m3_1 4  4  1
+  bias.CK    cap_mim_m3_1 8  8  1
+  bias.KBN   nfet_01v8 1    2   3
   bias.DH    pfet_01v8_lvt 2 0.5 1
-  bias.DP    pfet_01v8_lvt 0.5 2 2
-  bias.DN    nfet_01v8 0.5  20  4
+  bias.DP    pfet_01v8_lvt 0.5 2 1
+  bias.HS    nfet_01v8 1    16  3
+  bias.HO    nfet_01v8 0.5  20  2
+  bias.DBP   pfet_01v8 0.5  20  1
+  bias.SUP   pfet_01v8 0.5  2   1
   bias.RG    nfet_01v8 0.5  2   2
   bias.CH    cap_mim_m3_1 22 22 1
+  bias.CY    cap_mim_m3_1 7  7  1
+  bias.CD    cap_mim_m3_1 7  7  1
   ctat.H     nfet_01v8 23x3 1   2
   ctat.HC    nfet_01v8 23x5 1   6
   ctat.F     pfet_01v8 1    20  2
@@ -279,50 +293,99 @@ proc save {name ports} {
 newcell partrim_bias_loop
 # spines left of the rows (m3)
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T H D} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T H D K KB DB Y1 Y2 SUB SU} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
-# -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom)
-row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC} {VDD PB NB G} 0
-set yp [dv P1 1]
-p nwell -1.6 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {$yp+0.6}]
+# -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom);
+#    the decision's units KP1, KP2 beside P3, same orientation (compared against IB)
+row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC
+     KP1 bias.KP KP1C bias.KPC KP2 bias.KP KP2C bias.KPC} {VDD PB NB G K} 0
+set yw0 [expr {$ybot-1.15}]; set xw1 $xend
 tap n VDD
-joint P2C r P2 l; joint P1 r P1C l; joint P3 r P3C l
+joint P2C r P2 l; joint P1 r P1C l; joint P3 r P3C l; joint KP1 r KP1C l; joint KP2 r KP2C l
 drop P2C l NB; drop P2 r VDD; drop P1 l VDD; drop P1C r PB; drop P3 l VDD; drop P3C r G
-bar P2C P2 PBM; bar P1 P1C; bar P3 P3C
-row {} {PB PBM} 0
+drop KP1 l VDD; drop KP1C r K; drop KP2 l VDD; drop KP2C r K
+bar P2C P2 PBM; bar P1 P1C; bar P3 KP2C
+# -- PB units of KB, Y1 and SUB; DB and SU pfets; all in the mirror's n-well
+row {KBP bias.U KBPC bias.UC HP bias.U HPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP SUP bias.SUP} \
+    {VDD KB Y1 SUB DB SU PB PBM} 0
 gup P1 PB $row; gup P3 PBM $row
+p nwell -1.6 $yw0 [expr {max($xend,$xw1)+0.4}] [expr {[dv KBP 1]+0.6}]
+tap n VDD
+joint KBP r KBPC l; joint HP r HPC l; joint SBP r SBPC l
+drop KBP l VDD; drop KBPC r KB; drop HP l VDD; drop HPC r Y1; drop SBP l VDD; drop SBPC r SUB
+drop DBP l DB; drop DBP r VDD; drop SUP l SU; drop SUP r VDD
+bar KBP SBPC PBM
 
-# -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners
+# -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners;
+#    start-up and re-arm nfets beside the grid, their gates up to the next row's channel
 set rows {
   {NKD1 bias.NKD NK1 bias.NK NK2 bias.NK NK3 bias.NK}
   {NK4 bias.NK NA1 bias.NA NK5 bias.NK NK6 bias.NK}
   {NK7 bias.NK NK8 bias.NK NA2 bias.NA NK9 bias.NK}
   {NK10 bias.NK NK11 bias.NK NK12 bias.NK NKD2 bias.NKD}
 }
-set prev ""
-foreach r $rows {
-  row $r {VSS NB CB R} 0
+set extra {
+  {MS1 bias.MS MS2 bias.MS}
+  {HO bias.HO DBN bias.HO}
+  {HS bias.HS SUN bias.HS}
+  {HD bias.HS KBN bias.KBN SBK bias.KBN TK bias.TK TD bias.TK SBD bias.KBN}
+}
+set chans {
+  {VSS NB CB R PB SUB D}
+  {VSS NB CB R D DB T}
+  {VSS NB CB R SU Y2 D}
+  {VSS NB CB R Y1 Y2 KB SUB T}
+}
+for {set k 0} {$k < 4} {incr k} {
+  set r [lindex $rows $k]
+  row [concat $r - 1.5 [lindex $extra $k]] [lindex $chans $k] 0
   tap p VSS
-  set names {}; foreach {n g} $r { lappend names $n }
-  foreach n $names {
+  foreach {n g} $r {
     switch -glob $n {
       NKD* { tie $n; drop $n l VSS; drop $n r VSS }
       NA*  { drop $n l VSS; drop $n r NB }
       NK*  { drop $n l R; drop $n r CB }
     }
   }
-  if {[string match NKD* [lindex $names 0]]} {
-    bar [lindex $names 1] [lindex $names 3]; set prev [lindex $names 2]
-  } elseif {[string match NKD* [lindex $names 3]]} {
-    bar [lindex $names 0] [lindex $names 2] NB
-  } else { bar [lindex $names 0] [lindex $names 3] NB }
-  if {$prev ne "" && $r ne [lindex $rows 0]} { gup $prev NB $row; set prev "" }
+  switch $k {
+    0 {
+      bar NK1 NK3; gup DBP D $row; gup SUP SUB $row
+      drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS; bar MS1 MS2
+    }
+    1 {
+      bar NK4 NK6 NB; gup NK2 NB $row; gup MS1 T $row
+      drop HO l D; drop HO r VSS; drop DBN l DB; drop DBN r VSS
+    }
+    2 {
+      bar NK7 SUN NB; gup HO Y2 $row; gup DBN D $row
+      drop HS l Y2; drop HS r VSS; drop SUN l SU; drop SUN r VSS
+    }
+    3 {
+      bar NK10 NK12 NB
+      tie HD; drop HD l Y1; drop HD r Y2
+      drop KBN l KB; drop KBN r VSS; drop SBK l SUB; drop SBK r VSS; bar KBN SBK
+      drop TK l T; drop TK r VSS; drop TD l T; drop TD r VSS; drop SBD l SUB; drop SBD r VSS; bar TD SBD
+    }
+  }
 }
 
-# -- cascode NC
-row {NC bias.NC} {CB PB VSS} 0
-tap p VSS
+# -- cascode NC; re-arm XRG, XRN (empty G and NB while D is high); D's PB quarter unit DU1-4 in
+#    an n-well at VDD; XDP and the H diode XDH in their own n-well at H
+row {NC bias.NC XRG bias.RG XRN bias.RG - 3.0 DU1 bias.U DU2 bias.U DU3 bias.U DU4 bias.U DUC bias.UC
+     - 3.0 XDP bias.DP XDH bias.DH} {CB PB G NB VSS VDD H D K KB} 0
+gup KBN K $row; gup TK KB $row; gup SBD D $row
+tap p VSS -0.8 [expr {[sx XRN r]+0.5}]
+set xv [expr {[sx DU1 l]-0.6}]; set xv1 [expr {[sx DUC r]+0.5}]
+set xh [expr {[sx XDP l]-0.6}]; set xh1 [expr {[sx XDH r]+0.5}]
+p nwell [expr {$xv-0.9}] [expr {$ybot-1.15}] [expr {$xv1+0.3}] [expr {$ytop+0.6}]
+p nwell [expr {$xh-0.9}] [expr {$ybot-1.15}] [expr {$xh1+0.3}] [expr {$ytop+0.6}]
+tap n VDD $xv $xv1
+tap n H $xh $xh1
 drop NC l CB; drop NC r PB; bar NC NC G
+drop XRG l G; drop XRG r VSS; drop XRN l NB; drop XRN r VSS; bar XRG XRN
+drop DU1 l VDD; joint DU1 r DU2 l; joint DU2 r DU3 l; joint DU3 r DU4 l; joint DU4 r DUC l
+drop DUC r D; bar DU1 DUC
+drop XDP l H; drop XDP r D; drop XDH l H; drop XDH r VDD; tie XDH
 
 # -- NR (R to VSS) and NG (G to R) chains: one band of devices turned upright (gate length
 #    vertical), NR and NG interleaved, series joints alternately over and under the band (NR in
@@ -393,14 +456,16 @@ proc rtap {x0 x1 y r} {
   p metal1 [expr {$x0-0.115}] [expr {min($y,$yt)-0.16}] [expr {$x0+0.115}] [expr {max($y,$yt)+0.16}]
   v1 $x0 $yt; lappend ::TX($r,VSS) $x0
 }
-# band geometry
+# band geometry: gate tracks of the row below, then VSS, under the band
 set L20 [lindex [sz bias.NR] 2]
-set T(bb,VSS) [expr {$ycur + 0.6}]
+set T(bb,VDD) [expr {$ycur + 0.6}]; set T(bb,PBM) [expr {$ycur + 1.2}]; set T(bb,D) [expr {$ycur + 1.8}]
+set T(bb,VSS) [expr {$ycur + 2.4}]
 set ybt [expr {$T(bb,VSS) + 1.0}]
 set ycb [expr {$ybt + 0.6 + 1.3 + $L20/2.0}]
 set ytt [expr {$ycb + $L20/2.0 + 1.9}]
 set T(bt,VSS) [expr {$ytt + 0.6}]; set T(bt,R) [expr {$ytt + 1.2}]; set T(bt,T) [expr {$ytt + 1.8}]
-set ycur [expr {$T(bt,T) + 0.3}]
+set T(bt,K) [expr {$ytt + 2.4}]
+set ycur [expr {$T(bt,K) + 0.3}]
 # NG's share spread over 43 slots
 set seq {}; set ng 0; set nr 0
 for {set s 0} {$s < 43} {incr s} {
@@ -422,40 +487,33 @@ p metal1 [expr {$x1-0.1}] [expr {[rsy NG1 t]-0.4}] [expr {$x1+0.4}] [expr {[rsy 
 p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {$xband}] [expr {$ycb+0.16}]
 v2 $SP(G) $ycb; lappend SY(G) $ycb
 
-# -- hold capacitors: one column over the rows (m3/m4 only)
-set capx 62; set capy 1.0
-mim CPB bias.CPB $capx "" PB VDD
-mim CNB bias.CNB $capx "" NB VSS
-
-# ---- start-up: MS1/MS2 pull PB down while T is high; MD chain (copy of NR, in the band beside
-#      NR and NG) discharges T once G is near its final value; CT holds T to VDD
+# ---- decision and start-up chains beside NR and NG: MD (K to VSS, a copy of NR) and TG (T to VSS)
+proc cnt {grp} { foreach {g m w l n} $::devtab { if {$g eq $grp} { return $n } }; error "no group $grp" }
 set mds {}
-for {set i 1} {$i <= 19} {incr i} { rdev MD$i bias.MD $x $ycb; lappend mds MD$i; set x [expr {$x + $RP}] }
-rchain $mds 1 T VSS
+for {set i 1} {$i <= [cnt bias.MD]} {incr i} { rdev MD$i bias.MD $x $ycb; lappend mds MD$i; set x [expr {$x + $RP}] }
+rchain $mds 1 K VSS
+set tgs {}
+for {set i 1} {$i <= [cnt bias.TG]} {incr i} { rdev TG$i bias.TG $x $ycb; lappend tgs TG$i; set x [expr {$x + $RP}] }
+rchain $tgs 1 T VSS
 p metal2 $xband [expr {$ycb-0.16}] [expr {$x - $RP + 0.7}] [expr {$ycb+0.16}]
 rtap -0.6 $x $ybt bb
 rtap -0.6 $x $ytt bt
-row {MS1 bias.MS MS2 bias.MS} {PB VSS} 0
-tap p VSS
-drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS
-bar MS1 MS2 T
-mim CT bias.CT $capx "" T VDD
-# -- re-arm: XRG, XRN empty G and NB while D is high; XDN stack holds D low while VDD is up
-row {XRG bias.RG XRN bias.RG XDN1 bias.DN XDN2 bias.DN XDN3 bias.DN XDN4 bias.DN} {G NB VSS D} 0
-tap p VSS
-drop XRG l G; drop XRG r VSS; drop XRN l NB; drop XRN r VSS
-drop XDN1 l D; joint XDN1 r XDN2 l; joint XDN2 r XDN3 l; joint XDN3 r XDN4 l; drop XDN4 r VSS
-bar XRG XRN D; bar XDN1 XDN4
-# -- XDP, XDT (gates VDD) and the H diode XDH in one n-well at H
-row {XDP bias.DP XDT bias.DP XDH bias.DH} {VDD H D T} 0
-gup XDN2 VDD $row
-p nwell -1.6 [expr {$ybot-1.15}] [expr {$xend+0.4}] [expr {[dv XDH 1]+0.6}]
-tap n H
-drop XDP l H; drop XDP r D; drop XDT l T; drop XDT r H; drop XDH l H; drop XDH r VDD
-bar XDP XDT VDD; tie XDH
-mim XCH bias.CH $capx "" H VSS
+# the NC row's gates up to the band's tracks
+gup XRG D bb; gup DU1 PBM bb; gup XDP VDD bb
 
-save partrim_bias_loop {VDD VSS PB PBM NB}
+# -- capacitors: one column over the rows (m3/m4 only); CK and CT beside XCH, between its lines
+set capx 105; set capy 1.0
+mim CPB bias.CPB $capx "" PB VDD
+mim CNB bias.CNB $capx "" NB VSS
+set c0 $capy
+mim XCH bias.CH $capx "" H VSS
+mim XCK bias.CK 86 [expr {$c0 + 4.7}] K VDD
+mim XCT bias.CT 86 [expr {$c0 + 16.75}] T DB
+mim XCD bias.CD $capx "" D VSS
+mim XCY bias.CY $capx "" Y2 VDD
+mim XCTK bias.CTK $capx "" T K
+
+save partrim_bias_loop {VDD VSS PB PBM NB SU}
 
 # ================================================================ partrim_ctat
 newcell partrim_ctat

@@ -248,29 +248,42 @@ def bench_startup(d):
 
 DIP_V = 0.65          # VDD below this is the dip
 BACK_FRAC = 0.999     # VDD back at its level: within 0.1 % of the final VDD
+LEVEL_S = 0.3e-3      # VDD at its level for this long before the dip or the first step
+
+
+def _at_level(t, vdd, level):
+    """Samples where vdd lies within 0.1 % of `level`."""
+    return np.abs(vdd - level) <= (1 - BACK_FRAC) * abs(level)
 
 
 def bench_brownout(d):
     """recover_ms: from the return's end (VDD back within 0.1 % of its final level after the dip)
-    to VREF's last entry into 1 % of its final value; dip_ms: where VDD leaves that level; the R8
-    guard on the final window, and the reference must have started before the dip (VREF over the
-    0.2 ms before dip_ms in the guard's band)."""
+    to VREF's last entry into 1 % of its final value; overshoot_pct: the highest VREF from the
+    return's start (VDD's last sample under 0.65 V) on, above the final value, in % of it (0 if
+    none); dip_ms: where VDD leaves that level, whatever the fall's length; the R8 guard on the
+    final window, and the reference must have started before the dip (VREF over the 0.2 ms before
+    dip_ms in the guard's band)."""
     p = _load(d, "brownout.raw")
     t, v, vdd = p["time"], p["vref"], p["vdd"]
-    low = np.nonzero(vdd < DIP_V)[0]
-    low = low[t[low] > 20e-6]
-    if low.size == 0:
-        raise PostError(f"{p.path}: VDD never dips below {DIP_V:g} V after the ramp")
-    i_dip = int(low[0])
     vdd_top = float(vdd[-1])
-    back = np.nonzero((t > t[low[-1]]) & (vdd >= BACK_FRAC * vdd_top))[0]
+    top = vdd >= BACK_FRAC * vdd_top
+    if not np.any(top):
+        raise PostError(f"{p.path}: VDD never reaches its final {vdd_top:g} V")
+    i_up = int(np.argmax(top))
+    left = np.nonzero(~top[i_up:])[0]
+    low = np.nonzero((t > t[i_up]) & (vdd < DIP_V))[0]
+    if left.size == 0 or low.size == 0:
+        raise PostError(f"{p.path}: VDD never dips below {DIP_V:g} V after the ramp")
+    i_pre = i_up + int(left[0]) - 1
+    t_pre = float(t[i_pre])
+    if t_pre - t[i_up] < LEVEL_S:
+        raise PostError(f"{p.path}: VDD is not at {vdd_top:g} V for {LEVEL_S * 1e3:g} ms before "
+                        f"the dip")
+    i_ret = int(low[-1])
+    back = np.nonzero((t > t[i_ret]) & top)[0]
     if back.size == 0:
         raise PostError(f"{p.path}: VDD does not return to {vdd_top:g} V after the dip")
     t_back = float(t[back[0]])
-    up = np.nonzero((t < t[i_dip]) & (vdd >= BACK_FRAC * vdd_top))[0]
-    if up.size == 0 or t[up[-1]] < 0.3e-3:
-        raise PostError(f"{p.path}: VDD is not at {vdd_top:g} V for 0.3 ms before the dip")
-    t_pre = float(t[up[-1]])
     v_pre = fg.window_mean(t, v, t_pre - 0.2e-3, t_pre)
     if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
         raise fg.RefusedRun(f"{p.path}: VREF before the dip ({v_pre:.4f} V) lies outside "
@@ -283,13 +296,110 @@ def bench_brownout(d):
     tr = fg.settle_time(t, v, final, 0.01, t0=t_back)
     if not math.isfinite(tr):
         raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
-    return [("recover_ms", tr * 1e3), ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3),
-            ("back_ms", t_back * 1e3)] + trio
+    peak = float(np.max(v[i_ret:]))
+    over = max(peak - final, 0.0) / final * 100
+    return [("recover_ms", tr * 1e3), ("overshoot_pct", over), ("vref_peak_v", peak),
+            ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3), ("back_ms", t_back * 1e3)] + trio
+
+
+HOLD_S = 0.2e-3       # a level's settled VREF: the mean over the last 0.2 ms before the next edge
+
+
+def _vdd_step(p):
+    """The step sequence on vdd: after the ramp VDD leaves its final level once, holds one other
+    level, and comes back. Returns the first edge's start and end, the second edge's start and
+    end (each end the first sample within 0.1 % of the new level), and the two levels."""
+    t, vdd = p["time"], p["vdd"]
+    top = float(vdd[-1])
+    at_top = _at_level(t, vdd, top)
+    if not np.any(at_top):
+        raise PostError(f"{p.path}: VDD never reaches its final {top:g} V")
+    i_up = int(np.argmax(at_top))
+    off = np.nonzero(~at_top[i_up:])[0] + i_up
+    if off.size == 0:
+        raise PostError(f"{p.path}: VDD never leaves its final {top:g} V after the ramp: no step")
+    a, b = int(off[0]), int(off[-1])
+    if off.size != b - a + 1:
+        raise PostError(f"{p.path}: VDD leaves its final {top:g} V more than once: one step and "
+                        f"its return expected")
+    if b == len(t) - 1:
+        raise PostError(f"{p.path}: VDD does not return to {top:g} V")
+    mid = float(np.interp((t[a] + t[b]) / 2, t, vdd))
+    if abs(mid - top) < 0.02 * top:
+        raise PostError(f"{p.path}: VDD steps by {abs(mid - top) * 1e3:.3g} mV only: no step")
+    at_mid = np.nonzero(_at_level(t[a:b + 1], vdd[a:b + 1], mid))[0] + a
+    c, e = int(at_mid[0]), int(at_mid[-1])
+    if at_mid.size != e - c + 1:
+        raise PostError(f"{p.path}: VDD does not hold one level between its edges")
+    if t[a - 1] - t[i_up] < LEVEL_S:
+        raise PostError(f"{p.path}: VDD is not at {top:g} V for {LEVEL_S * 1e3:g} ms before "
+                        f"the first step")
+    return float(t[a - 1]), float(t[c]), float(t[e]), float(t[b + 1]), top, mid
+
+
+def _level(p, t0, t1, what):
+    """Settled VREF of one level: its mean over the last HOLD_S before t1, refused when VREF
+    lies outside the guard's band there or moves by more than the guard's drift over it."""
+    t, v = p["time"], p["vref"]
+    if t1 - t0 < 2 * HOLD_S:
+        raise PostError(f"{p.path}: {what} lasts {(t1 - t0) * 1e3:g} ms: too short to settle")
+    vs = fg.window_mean(t, v, t1 - HOLD_S, t1)
+    if not fg.VREF_OK_V[0] <= vs <= fg.VREF_OK_V[1]:
+        raise fg.RefusedRun(f"{p.path}: VREF at {what} ({vs:.4f} V) lies outside "
+                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference stopped")
+    move = abs(fg.value_at(t, v, t1) - fg.value_at(t, v, t1 - HOLD_S))
+    if move > fg.DRIFT_MAX_V:
+        raise fg.RefusedRun(f"{p.path}: VREF still moves at the end of {what}: "
+                            f"{move * 1e3:.3f} mV over its last {HOLD_S * 1e3:g} ms")
+    return vs
+
+
+def _edge(p, t_edge, t_end, t_next, settled, what):
+    """One edge: the time from its end to VREF's last entry into 1 % of `settled` before
+    t_next, and the largest |VREF - settled| / settled from its start to t_next."""
+    t, v = p["time"], p["vref"]
+    sel = (t >= t_edge) & (t <= t_next)
+    tr = fg.settle_time(t[sel], v[sel], settled, 0.01, t0=t_end)
+    if not math.isfinite(tr):
+        raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its settled value at the end of "
+                            f"{what}")
+    return tr, float(np.max(np.abs(v[sel] - settled)) / settled)
+
+
+def bench_step(d):
+    """VDD steps from its final level to another and back. vref_min_pct: the lowest VREF from the
+    first edge on, in % of the final value; step_recover_ms: over the two edges, the largest
+    time from an edge's end (VDD within 0.1 % of its new level) to VREF's last entry into 1 % of
+    the value it settles to before the next edge (or the run's end); step_peak_pct: the largest
+    |VREF - settled| / settled over both edges; the reference must have started before the first
+    edge, and each level must settle (VREF in the guard's band, still within its drift over the
+    level's last 0.2 ms)."""
+    p = _load(d, "step.raw")
+    t, v = p["time"], p["vref"]
+    t_a, t_b, t_c, t_d, top, mid = _vdd_step(p)
+    v_pre = fg.window_mean(t, v, t_a - HOLD_S, t_a)
+    if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
+        raise fg.RefusedRun(f"{p.path}: VREF before the first step ({v_pre:.4f} V) lies outside "
+                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference did not start")
+    g, trio = _trio(p, "step")
+    if t[-1] - g["window"] < t_d:
+        raise PostError(f"{p.path}: the final window begins before VDD is back at "
+                        f"{t_d * 1e3:.4f} ms")
+    v_mid = _level(p, t_b, t_c, f"the {mid:.3g} V level")
+    v_top = _level(p, t_d, float(t[-1]), f"the run (back at {top:.3g} V)")
+    r1, k1 = _edge(p, t_a, t_b, t_c, v_mid, f"the {mid:.3g} V level")
+    r2, k2 = _edge(p, t_c, t_d, float(t[-1]), v_top, "the run")
+    vmin = float(np.min(v[t >= t_a]))
+    return [("vref_min_pct", vmin / g["vref_final"] * 100), ("step_recover_ms", max(r1, r2) * 1e3),
+            ("step_peak_pct", max(k1, k2) * 100), ("recover_edge1_ms", r1 * 1e3),
+            ("recover_edge2_ms", r2 * 1e3), ("vref_prestep_v", v_pre), ("vref_level2_v", v_mid),
+            ("vdd_level1_v", top), ("vdd_level2_v", mid), ("edge1_ms", t_a * 1e3),
+            ("edge2_ms", t_c * 1e3)] + trio
 
 
 BENCHES = {"trim": bench_trim, "codes": bench_codes, "tempco": bench_tempco,
            "supply": bench_supply, "line": bench_line, "psrr": bench_psrr,
-           "startup": bench_startup, "brownout": bench_brownout}
+           "startup": bench_startup, "brownout": bench_brownout, "step": bench_step}
 
 
 def measure(bench, folder):

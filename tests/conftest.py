@@ -216,3 +216,30 @@ def figures_of(stdout):
             k, v = line.split(" = ", 1)
             out[k.strip()] = float(v)
     return out
+
+
+def step_run(v1=1.95, v2=1.4, t1=2.5e-3, hold=1.5e-3, edge=1e-6, dt=1e-6, v_final=0.648,
+             dv2=-0.5e-3, d1=30e-3, tau1=0.1e-3, d2=20e-3, tau2=0.08e-3, idd=15e-9,
+             istart=0.05e-9):
+    """A supply-step run: VDD ramps to v1 in 10 us, steps to v2 at t1 and back at t1 + hold, each
+    edge `edge` long, the run ending hold after the second edge. VREF settles to v_final (50 us),
+    to v_final + dv2 at v2; at each edge's end it jumps by -d1 (first) and +d2 (second) from the
+    new level and comes back with tau1, tau2. Returns (vectors, info) with the edges' ends."""
+    t2 = t1 + hold
+    t_end = t2 + hold
+    n = int(round(t_end / dt)) + 1
+    t = np.arange(n) * dt
+    vdd = np.interp(t, [0, 10e-6, t1, t1 + edge, t2, t2 + edge, t_end],
+                    [0, v1, v1, v2, v2, v1, v1])
+    s2 = v_final + dv2
+    vref = v_final * (1 - np.exp(-t / 50e-6))
+    b1, b2 = t1 + edge, t2 + edge
+    on1 = (t >= b1 - 1e-12) & (t < b2 - 1e-12)
+    vref[on1] = s2 - d1 * np.exp(-(t[on1] - b1) / tau1)
+    gap = (t > t2 + 1e-12) & (t < b2 - 1e-12)
+    vref[gap] = s2
+    on2 = t >= b2 - 1e-12
+    vref[on2] = v_final + d2 * np.exp(-(t[on2] - b2) / tau2)
+    vecs = {"time": t, "vref": vref, "vdd": vdd, "idd": np.full(n, idd),
+            "istart": np.full(n, istart)}
+    return vecs, {"b1": b1, "b2": b2, "s2": s2, "t1": t1, "t2": t2}

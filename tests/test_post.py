@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from conftest import raw_case, figures_of, normal_run, run_post, sar_run, vcode_linear, write_raw
+from conftest import (raw_case, figures_of, normal_run, run_post, sar_run, step_run, vcode_linear,
+                      write_raw)
 
 TRIO = ("vref_final_v", "idd_na", "istart_na")
 
@@ -38,7 +39,8 @@ def test_signoff_dir_not_a_folder(tmp_path):
 @pytest.mark.parametrize("bench,fname", [("trim", "trim.raw"), ("codes", "codes.raw"),
                                          ("tempco", "tempco_search.raw"), ("supply", "supply.raw"),
                                          ("line", "line_1v40.raw"), ("psrr", "psrr.raw"),
-                                         ("startup", "startup.raw"), ("brownout", "brownout.raw")])
+                                         ("startup", "startup.raw"), ("brownout", "brownout.raw"),
+                                         ("step", "step.raw")])
 def test_missing_raw_file(tmp_path, bench, fname):
     _post_refused(bench, tmp_path, f"{fname}: missing")
 
@@ -340,17 +342,18 @@ def test_startup_drifting_refused(tmp_path):
 
 
 # ---------------------------------------------------------------------------------- brownout
-def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True):
-    """VDD 1.8 V in 10 us, dip to 0.6 V at 2.5 ms (10 us fall), 1 ms, back over `ramp`; VREF
-    settles (50 us), sags to 0.5 V in the dip and comes back with tau_r from the return's end."""
-    t_back = 2.5e-3 + 10e-6 + 1e-3 + ramp
+def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True, fall=10e-6):
+    """VDD 1.8 V in 10 us, down to 0.6 V from 2.5 ms over `fall`, 1 ms there, back over `ramp`;
+    VREF settles (50 us), sags to 0.5 V in the dip and comes back with tau_r from the return's end."""
+    t_low = 2.5e-3 + fall
+    t_back = t_low + 1e-3 + ramp
     t_end = t_back + 3.5e-3 if t_end is None else t_end
     t = np.arange(0, t_end + 1e-9, 2e-6)
-    vdd = np.interp(t, [0, 10e-6, 2.5e-3, 2.51e-3, 3.51e-3, t_back, t_end],
+    vdd = np.interp(t, [0, 10e-6, 2.5e-3, t_low, t_low + 1e-3, t_back, t_end],
                     [0, 1.8, 1.8, 0.6, 0.6, 1.8, 1.8])
     vref = vfinal * (1 - np.exp(-t / 50e-6))
     sag = (t > 2.5e-3) & (t <= t_back)
-    vref[sag] = vfinal - (vfinal - 0.5) * np.clip((t[sag] - 2.5e-3) / 1e-3, 0, 1)
+    vref[sag] = vfinal - (vfinal - 0.5) * np.clip((t[sag] - 2.5e-3) / (t_back - 2.5e-3), 0, 1)
     after = t > t_back
     vref[after] = vfinal - (vfinal - 0.5) * np.exp(-(t[after] - t_back) / tau_r)
     vref = vref + drift * t
@@ -373,7 +376,9 @@ def test_brownout_known_answer(tmp_path, ramp):
     assert f["dip_ms"] == pytest.approx(2.5, abs=0.003)
     assert f["vref_predip_v"] == pytest.approx(0.648, abs=1e-6)
     assert f["istart_na"] == pytest.approx(0.2, rel=1e-6)
-    assert set(f) == {"recover_ms", "vref_predip_v", "dip_ms", "back_ms"} | set(TRIO)
+    assert f["overshoot_pct"] == pytest.approx(0, abs=1e-3)           # back from below
+    assert set(f) == {"recover_ms", "overshoot_pct", "vref_peak_v", "vref_predip_v", "dip_ms",
+                      "back_ms"} | set(TRIO)
 
 
 def test_brownout_quick_recovery(tmp_path):
@@ -412,3 +417,151 @@ def test_brownout_not_recovered_refused(tmp_path):
     write_raw(tmp_path / "brownout.raw", v)
     out = _post_refused("brownout", tmp_path, "REFUSED")
     assert "still moves" in out or "outside 1 %" in out
+
+
+def test_brownout_overshoot(tmp_path):
+    # VREF leaps to 8 % over its final value as VDD returns, then decays with 0.2 ms
+    v, t_back = _brownout(10e-6)
+    t = v["time"]
+    after = t >= t_back - 1e-9
+    v["vref"][after] = 0.648 * (1 + 0.08 * np.exp(-(t[after] - t_back) / 0.2e-3))
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    assert f["overshoot_pct"] == pytest.approx(8.0, abs=1e-3)
+    assert f["vref_peak_v"] == pytest.approx(0.648 * 1.08, abs=1e-6)
+    assert f["recover_ms"] == pytest.approx(0.2 * math.log(8), abs=0.003)
+
+
+def test_brownout_overshoot_in_return(tmp_path):
+    # a 1 ms return: VREF peaks 5 % high while VDD is still coming back, before back_ms
+    v, t_back = _brownout(1e-3, tau_r=1e-9)
+    t = v["time"]
+    bump = (t > t_back - 0.6e-3) & (t < t_back - 0.2e-3)
+    v["vref"][bump] = 0.648 * 1.05
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    assert f["overshoot_pct"] == pytest.approx(5.0, abs=1e-3)
+    assert f["back_ms"] * 1e-3 > t_back - 0.2e-3
+
+
+def test_brownout_slow_fall_found(tmp_path):
+    # a 10 ms fall: VDD crosses 0.65 V some 9.6 ms after it leaves its level; the dip starts
+    # where it leaves (0.1 % below 1.8 V, 15 us into the fall, the last sample before is 14 us)
+    fall = 10e-3
+    v, t_back = _brownout(10e-6, fall=fall)
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    assert f["dip_ms"] == pytest.approx(2.514, abs=1e-6)
+    assert f["back_ms"] == pytest.approx(t_back * 1e3, abs=0.003)
+    assert f["recover_ms"] == pytest.approx(0.3 * math.log(0.148 / 0.00648), abs=0.003)
+    assert f["vref_predip_v"] == pytest.approx(0.648, abs=2e-5)      # 14 us of the slow sag
+    assert f["overshoot_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_brownout_slow_fall_not_recovered_refused(tmp_path):
+    v, _ = _brownout(10e-6, fall=10e-3, tau_r=2e-3)
+    write_raw(tmp_path / "brownout.raw", v)
+    _post_refused("brownout", tmp_path, "REFUSED")
+
+
+# -------------------------------------------------------------------------------------- step
+def _step_settled(level, d, tau, hold=1.5e-3, edge=1e-6, window=0.2e-3):
+    """The settled VREF that post takes at a level whose VREF is level + d*exp(-x/tau), x from the
+    edge's end: its mean over the level's last 0.2 ms, and the recovery into 1 % of that."""
+    x1 = hold - edge
+    s = level + d * tau / window * (math.exp(-(x1 - window) / tau) - math.exp(-x1 / tau))
+    return s, tau * math.log(abs(d) / (abs(s - level) + 0.01 * s))
+
+
+STEP = {"vref_min_pct", "step_recover_ms", "step_peak_pct", "recover_edge1_ms", "recover_edge2_ms",
+        "vref_prestep_v", "vref_level2_v", "vdd_level1_v", "vdd_level2_v", "edge1_ms", "edge2_ms"}
+
+
+@pytest.mark.parametrize("v1,v2", [(1.95, 1.4), (1.8, 1.55)])
+def test_step_known_answer(tmp_path, v1, v2):
+    v, info = step_run(v1=v1, v2=v2)
+    write_raw(tmp_path / "step.raw", v)
+    f = _post_ok("step", tmp_path)
+    s2 = info["s2"]
+    assert f["vref_min_pct"] == pytest.approx((s2 - 30e-3) / 0.648 * 100, abs=1e-4)
+    assert f["recover_edge1_ms"] == pytest.approx(0.1 * math.log(30e-3 / (0.01 * s2)), abs=1e-3)
+    assert f["recover_edge2_ms"] == pytest.approx(0.08 * math.log(20e-3 / 6.48e-3), abs=1e-3)
+    assert f["step_recover_ms"] == f["recover_edge1_ms"]
+    assert f["step_peak_pct"] == pytest.approx(30e-3 / s2 * 100, abs=1e-4)
+    assert f["vref_level2_v"] == pytest.approx(s2, abs=1e-7)
+    assert f["vref_prestep_v"] == pytest.approx(0.648, abs=1e-6)
+    assert f["vdd_level1_v"] == pytest.approx(v1) and f["vdd_level2_v"] == pytest.approx(v2)
+    assert f["edge1_ms"] == pytest.approx(2.5, abs=1e-6)
+    assert f["edge2_ms"] == pytest.approx(4.0, abs=1e-6)
+    assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-7)
+    assert set(f) == STEP | set(TRIO)
+
+
+def test_step_slow_second_edge(tmp_path):
+    # the return is the slower edge: it sets step_recover_ms
+    v, info = step_run(d2=40e-3, tau2=0.2e-3)
+    write_raw(tmp_path / "step.raw", v)
+    f = _post_ok("step", tmp_path)
+    settled, rec = _step_settled(0.648, 40e-3, 0.2e-3)
+    assert f["step_recover_ms"] == f["recover_edge2_ms"]
+    assert f["recover_edge2_ms"] == pytest.approx(rec * 1e3, abs=2e-5)
+    assert f["step_peak_pct"] == pytest.approx((0.688 - settled) / settled * 100, abs=1e-4)
+
+
+def test_step_restart_fails_its_rows(tmp_path):
+    # VREF falls to 0.1 V at the first edge and starts again (0.15 ms): printed, and failing
+    # both rows (VREF at least 90 %, recovery at most 0.5 ms)
+    v, info = step_run(d1=0.648 - 0.5e-3 - 0.1, tau1=0.15e-3)
+    write_raw(tmp_path / "step.raw", v)
+    f = _post_ok("step", tmp_path)
+    assert f["vref_min_pct"] == pytest.approx(0.1 / 0.648 * 100, abs=1e-3)
+    assert f["vref_min_pct"] < 90
+    _, rec = _step_settled(info["s2"], -(info["s2"] - 0.1), 0.15e-3)
+    assert f["step_recover_ms"] == pytest.approx(rec * 1e3, abs=2e-5)
+    assert f["step_recover_ms"] > 0.5
+
+
+def test_step_stopped_refused(tmp_path):
+    # VREF collapses at the first edge and stays down at the low level
+    v, info = step_run(d1=0.6, tau1=1.0)
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "the reference stopped")
+
+
+def test_step_never_back_refused(tmp_path):
+    v, info = step_run()
+    t = v["time"]
+    v["vref"] = np.where(t > info["t1"], 0.01, v["vref"])
+    v["idd"] = np.where(t > info["t1"], 0.2e-9, v["idd"])
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "did not start")
+
+
+def test_step_level_unsettled_refused(tmp_path):
+    # 1 ms time constant at the low level: still moving when VDD steps back
+    v, info = step_run(tau1=1e-3)
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "still moves at the end of the 1.4 V level")
+
+
+def test_step_not_started_refused(tmp_path):
+    v, info = step_run()
+    t = v["time"]
+    v["vref"] = np.where(t < info["t1"], 0.2, v["vref"])
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "before the first step")
+
+
+def test_step_no_step(tmp_path):
+    v, info = step_run()
+    v["vdd"] = np.minimum(v["time"] / 10e-6, 1) * 1.95
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "no step")
+
+
+def test_step_two_steps(tmp_path):
+    v, info = step_run()
+    t = v["time"]
+    v["vdd"] = np.where((t > 4.6e-3) & (t < 4.8e-3), 1.7, v["vdd"])
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "more than once")

@@ -76,7 +76,13 @@ curves and the trim-yield record.
 | *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6438 V | 0.6430 V (ff) | met |
 | *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.4e-5 nA | 1.3e-4 nA (ff, 70 C) | met |
 | *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 65.5 % | 80.4 % (ff, 10 us, 0 C) | missed, listed |
-| *own* brownout_recovery, dip to 0.6 V for 1 ms | ≤ 2 ms | extracted core | 0.20 ms | 0.75 ms (ss, 10 us return) | met |
+| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | schematic (S) | 0.71 ms | 0.85 ms (ss, 10 us fall) | met (S) |
+| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | schematic (S) | 0.06 ms | ff: still moving at the run's end | missed, listed |
+| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | schematic (S) | 53.9 % | 82.1 % (ff, 10 ms fall) | missed, listed |
+| *own* brownout_overshoot_slow_return | ≤ 10 % | schematic (S) | 10.7 % | 10.7 % (ss, tt) | missed, listed |
+| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | ≥ 90 % | schematic (S) | 97.4 % | 97.3 % (ss) | met (S) |
+| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | schematic (S) | 0.15 ms | 0.20 ms (ss) | met (S) |
+| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | schematic (S) | 0.620 | 0.621 (ss) | met (S) |
 | *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.471 % | 0.475 % (ss) | met |
 | *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted core | | 3.114 mV | met |
 | *own* trim_window | ≥ 8 % | extracted core | 7.412 % | 7.381 % (ss) | missed, listed (out of reach) |
@@ -112,14 +118,15 @@ met, and its planted layout fault caught by LVS.
 ## The drawn core
 
 layout/partrim_core.tcl draws the three leaves from the kit's device generators; the pictures
-in doc/img/ come from layout/png.py. Areas from run C (CELL.area_um2):
+in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml` (CELL.area_um2; the bias
+leaf redrawn for its new start-up, the others as in run C):
 
 | leaf | area | matching as drawn | picture |
 |---|---|---|---|
-| partrim_bias_loop | 7,831 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band | [bias](doc/img/partrim_bias_loop_layout.png) |
+| partrim_bias_loop | 11,197 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band, MD and the start-up's G-driven release beside them in the band; the decision's PB units in the mirror row beside P1 to P3 | [bias](doc/img/partrim_bias_loop_layout.png) |
 | partrim_ctat | 4,005 um2 | halving halves identical, side by side, one orientation, each in its own isolated p-well over deep n-well, body tapped at its source; diode in its own n-well tapped to VSS; sink at the edge toward the stage sources | [ctat](doc/img/partrim_ctat_layout.png) |
 | partrim_ptat | 15,696 um2 | each stage's lower stack in the middle, fixed parts and slices around it, dummies at the row ends; stage sources at the edge toward the ctat sink | [ptat](doc/img/partrim_ptat_layout.png) |
-| core | 0.0275 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
+| core | 0.0309 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
 
 ## Pins
 
@@ -128,7 +135,7 @@ in doc/img/ come from layout/png.py. Areas from run C (CELL.area_um2):
 | VDD, VSS | supply | 1.4 to 1.95 V, always on |
 | VREF | out | 0.648 V; for 1 pF and one nfet gate (the error amplifier's input); no DC load |
 | TRIM_PIN[4:0] | in | trim word in normal mode, VDD-level CMOS |
-| TEST | in | 1: test mode (comparator on, search, trim word from the search); low while VDD ramps up |
+| TEST | in | 1: test mode (comparator on, search, trim word from the search); low while VDD ramps up; an on-chip pull-down holds it low when undriven (at most 1.4 uA while the tester drives it high) |
 | CLK | in | tester clock, 10 kHz nominal, 20 kHz at most; an on-chip pull-down holds it low |
 | VTGT | in | tester-forced target, 0.648 V; reaches only the comparator's gate |
 | CODE[4:0], DONE | out | the code the search found and its done flag; valid while TEST is high |
@@ -189,7 +196,8 @@ where up to eight runs shared the 8 cores (so more than a run alone); budgets fr
 | line (2 transients in one command) | 3 | 26 | 39 | 60 |
 | psrr | 3 | 23 | 27 | 120 |
 | startup | 12 | 97 | 472 | 60 |
-| brownout | 6 | 16 | 25 | 60 |
+| brownout (12 runs since the fall parameter; times from S) | 12 | 25 | 40 | 90 |
+| step (S) | 6 | 17 | 24 | 60 |
 | loop | 3 | 7 | 13 | 30 |
 | model (3 transients, 25 runs of operating points, .noise) | 3 | 37 | 39 | 180 |
 | logic (Icarus bench and reset test) | 1 | 1 | 1 | 30 |

@@ -181,6 +181,73 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
   does not change this run. A larger CT (W=9 L=9, 0.16 pF) starts the loop earlier on the 1 ms ramp
   but settles no sooner: 1.67 ms (same run).
 
+## Start-up that acts on the loop (R12, R17, R18, R22)
+
+Figures here are from `signoff sim signoff/partrim.toml BENCH --corner NAME --schematic` (S,
+schematic, before the bias leaf was redrawn) or from a core-only deck (partrim_core with the VREF
+load, no logic) run the same way from a scratch configuration outside the project; each note names
+which. The design that landed is described in cells/partrim_bias_loop.spice; this is how it got
+there.
+
+- The dip detector re-armed only on a fast fall (R17): on a 10 ms fall H followed VDD down through
+  XDP into XDN, D never rose, and G sagged only to its equilibrium with the loop's few per cent, so
+  the return crept up (brownout bench, tt, fall 1 ms: VREF 0.546 V just after the return, 0.638 V
+  3.5 ms later). Fix: the re-arm acts on the supply's absolute level. Y2 sits one nfet VGS under
+  VDD (a PB unit into a diode over half a unit from NB); XHO, gate Y2, holds D low while Y2 is over
+  its own VGS, so D rises once VDD < VSD + 2 VGS, the loop's own headroom; XDP still lifts D from
+  H at once on a fast fall, and a quarter PB unit (XDU) lifts it on a slow one while the loop still
+  runs. CY lifts Y2 on the return and clears D; D's inverse DB lifts T through CT, so every
+  return above the headroom is a cold start with the injection. First cuts: D pulled up only by a
+  PB unit never fired on a fast dip (the loop dies first); XHO as W=2 L=1 held D on a slow fall at
+  tt (Y2 0.41 V at VDD 0.9 V still sank more than XDP gave); a regenerative nfet from Y2 (gate D)
+  latched the re-arm on after the return (D 1.16 V, G and NB held empty); half a PB unit on D fired
+  it during the injection on a slow ramp (ss, 70 C, 1 ms: start-up 2.12 ms); W=0.5 L=20 for XHO and
+  a quarter unit for XDU fire on every fall and not on the ramp.
+- The decision (R22). Measured first (open leaf, PBM swept, core-only scratch deck): a G-driven
+  copy of NR (MD, saturated) carries 3.5 PB units in weak inversion and 3.2 at the operating point,
+  so MD against PB units does not tell a creeping loop from a running one (the creep is a
+  quasi-equilibrium); it tells whether G has caught up with the PB current. That is what ends the
+  injection: K, two PB units against MD, falls once G's drive reaches 2/3.2 of what the PB current
+  would hold, 0.620 to 0.621 of IB at every corner (loop bench, su_threshold_frac, S). A PB-unit
+  pull-up on T itself latched the start-up on (tt, core-only deck: PB 0.19 V, 5.7 uA, G 1.7 V):
+  with PB pulled hard the units' square law outgrows MD, which saturates once G reaches VDD. So T
+  has no static pull-up at all: CT lifts it, and K (through KB) or a high G (XTG) empties it.
+- XTG, the G-driven path that empties T, sets how long the injection lasts on a slow ramp: with
+  4 devices in series the 1 ms ramp at ss settled in 1.97 ms at 0 C (1.08 ms at 70 C), with 12 in
+  1.32 ms at 0 C but 2.18 ms at 70 C, with 8 in 1.25 and 1.94 ms, with 6 in 1.40 and 1.71 ms
+  (startup, ss_0C_1v40, S). 6 landed.
+- Three attempts at a bounded injection, counted afresh for this start-up (row startup_overshoot,
+  and brownout_overshoot with the 10 us return): (1) T clamped by a diode-connected nfet with MS
+  its mirror, so the injection is a multiple of T's surplus current: T's charge went into MS's
+  gates and the clamp, PB moved 30 mV and the loop never started at any corner (core-only deck,
+  10 us ramp; also with MS three times the clamp, and with the clamp W=0.5 L=4 and MS W=1 L=2);
+  (2) T limited by two diode-connected nfets (W=0.5 L=1): they do not conduct before 0.9 V, T
+  still reached 0.97 V at ff, 0 C and VREF peaked 89 % over (core-only deck); (3) the landed design,
+  where the injection ends once G has caught up (K) or is high (XTG): on the 1 ms ramp the peak
+  falls to 2.1 % (ss, 70 C) to 26 % (ff, 0 C), but on a 10 us ramp T reaches half of VDD and MS
+  pulls PB to a few hundred mV, 23 % (ss, 70 C) to 77 % (ff, 0 C) over (startup, S). Cause: MS's
+  current at T = VDD/2 spreads from tens of nA at ss to microamps at ff, and nothing without a
+  reference bounds it; the stage gates (stage 1's G1, about 9 pF fed by one unit) then overshoot
+  and come back over a millisecond (G1 0.769 V against 0.735 V, ss, 0 C, 1 ms ramp). The row stays
+  listed with the best figures in signoff/pending.
+- SU is K or D: high from power-up and while re-armed, low once K decides. A band above G's final
+  value cannot be read from the loop's currents, since in equilibrium they all scale with IB (the
+  measurement above); SU therefore falls at the band's lower edge (su_fall_ms, loop bench: 0.06
+  ms at tt, 0.58 ms at ss, S), before the overshoot has died. Listed in signoff/pending.
+- In-range steps (R18): no restart at any corner (step bench, vref_min_pct 97.4 % at worst, S).
+  The peak deviation is 2.5 to 2.6 % below the settled value on the 1.95 to 1.4 V edge and under
+  1 % on 1.8 to 1.55 V, back within 1 % in 0.15 to 0.19 ms; the same bench on the design before
+  this change gave 4.0 to 4.3 % (S). Its cause is not isolated by a run: VREF falls on the falling
+  edge and recovers with about the stages' settling time (0.2 ms, "Whole circuit at typical"), so
+  the PTAT stage gates, which the PB-unit sources feed at nanoamps, are the likely path; the old
+  design's XDT also lifted T on a 0.2 V fall. Not reduced further here (listed).
+- The brownout bench runs 12 transients and the step bench 6 (10 us print step).
+- Bias leaf redrawn (layout/partrim_core.tcl): the decision's PB units in the mirror row, MD and
+  XTG in the band on the G line, the new capacitors in the column; 11,197 um2 against 7,831. First
+  DRC: metal1 spacing 0.135 um between two connections of net D (from XTD's gate and XDUC's
+  drain); fix: D rises from XSBD's gate. Then DRC clean and LVS matched (signoff run
+  signoff/partrim_core.toml).
+
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
