@@ -9,7 +9,7 @@
 .option klu   $ faster than Sparse here
 .param code=16 fall=10u ramp=10u tdip=2.5m
 * the low level holds 1 ms after the fall, the run 3.5 ms after the return: its length follows both
-.param tlow={tdip+fall} tret={tlow+1m} tend={tret+ramp} tstop={tend+3.5m}
+.param tlow={tdip+fall} tret={tlow+1m} tend={tret+ramp} tstop={tend+5m}
 .include benches/startup_probe.spice
 .csparam tstop={tstop}
 

@@ -1,5 +1,5 @@
 * codes: the search, then all 32 codes from the pins (one transient).
-* TEST is high from 2 ms until 1 ms after the search's DONE (seq_clocks, from the logic's build);
+* TEST is high from 3 ms until 1 ms after the search's DONE (seq_clocks, from the logic's build);
 * then code 0 from the pins for 1 ms while the bias recovers from leaving test mode, and the pins
 * step through codes 0..31, 1 ms each. VTGT is 0.648 V + dvtgt. Figures: measure.post codes.
 .include build/kit/hd_cells.spice
@@ -10,7 +10,7 @@
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .option klu   $ faster than Sparse here
-.param fclk=20k dvtgt=0 t_test=2m
+.param fclk=20k dvtgt=0 t_test=3m
 .param t_fall={t_test + (seq_clocks + 2)/fclk + 1m} t_sweep={t_fall + 1m}
 .csparam t_end={t_sweep + 32m}
 

@@ -12,7 +12,7 @@
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .option klu   $ faster than Sparse here
-.param fclk=20k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0 t_test=2m
+.param fclk=20k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0 t_test=3m
 .param t_srch={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 
 XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
@@ -86,7 +86,7 @@ RP0 PB0 TP0 1k
 .csparam t_srch={t_srch}
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
-* the search: 2 ms of start-up, seq_clocks, 110 us to TEST's fall, then 1 ms in normal mode;
+* the search: 3 ms of start-up, seq_clocks, 110 us to TEST's fall, then 1 ms in normal mode;
 * each temperature: 3 ms from the ramp
 if srch > 0.5
   tran 10u $&t_srch uic

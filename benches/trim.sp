@@ -1,5 +1,5 @@
 * trim: the whole reference at its pins, trimming itself (one transient).
-* VDD ramps from 0 V; TEST rises at 2 ms; the search runs to DONE; the tester latches CODE onto
+* VDD ramps from 0 V; TEST rises at 3 ms; the search runs to DONE; the tester latches CODE onto
 * TRIM_PIN 10 us after DONE rises and drops TEST 100 us later; VREF then settles in normal mode for
 * 1 ms. The run's length follows the search's (seq_clocks, from the logic's build).
 * Figures (measure.post trim): vref_trimmed_v, code_found, done_ms, vref_final_v, idd_na, istart_na.
@@ -11,7 +11,7 @@
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .option klu   $ faster than Sparse here
-.param fclk=20k t_test=2m
+.param fclk=20k t_test=3m
 .param t_end={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 .csparam t_end={t_end}
 

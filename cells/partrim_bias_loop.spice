@@ -113,6 +113,7 @@ XMD16 d15 G d16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd
 XMD17 d16 G d17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD18 d17 G d18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD19 d18 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKD K DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; a re-arm sets K: the return injects
 * KB = not K: one PB unit up, a short nfet down
 XKBP KBQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKBPC KB PBM KBQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -129,8 +130,9 @@ XHP HQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58
 XHPC Y1 PBM HQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHD Y1 Y1 Y2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; level shift: one VGS
 XHS Y2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half a unit: Y2 follows VDD down
-XCY Y2 VDD sky130_fd_pr__cap_mim_m3_1 W=7 L=7                          ; Y2 rides supply steps (no re-arm in range)
-XHO D Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 0.4 uA at Y2 ~0.9 V (steps in range), off under its Vt
+XCY Y2 VDD sky130_fd_pr__cap_mim_m3_1 W=14 L=14                        ; ~0.4 pF over Y2's wiring: Y2 rides supply steps and dips
+XHO D Y2 HOS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 2 x L=20: ~0.1 uA at Y2 ~0.9 V (steps in range),
+XHO2 HOS Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; off under its Vt
 XDU1 DQ1 PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; a quarter PB unit lifts D on a slow fall,
 XDU2 DQ2 PBM DQ1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; while the loop still runs (H follows it);
 XDU3 DQ3 PBM DQ2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; weak, so the injection's currents do not

@@ -28,12 +28,12 @@ set devtab {
   bias.DH    pfet_01v8_lvt 2 0.5 1
   bias.DP    pfet_01v8_lvt 0.5 2 1
   bias.HS    nfet_01v8 1    16  3
-  bias.HO    nfet_01v8 0.5  20  2
+  bias.HO    nfet_01v8 0.5  20  3
   bias.DBP   pfet_01v8 0.5  20  1
-  bias.SUP   pfet_01v8 0.5  2   1
+  bias.SUP   pfet_01v8 0.5  2   2
   bias.RG    nfet_01v8 0.5  2   2
   bias.CH    cap_mim_m3_1 22 22 1
-  bias.CY    cap_mim_m3_1 7  7  1
+  bias.CY    cap_mim_m3_1 14 14 1
   bias.CD    cap_mim_m3_1 7  7  1
   ctat.H     nfet_01v8 23x3 1   2
   ctat.HC    nfet_01v8 23x5 1   6
@@ -306,14 +306,14 @@ drop P2C l NB; drop P2 r VDD; drop P1 l VDD; drop P1C r PB; drop P3 l VDD; drop 
 drop KP1 l VDD; drop KP1C r K; drop KP2 l VDD; drop KP2C r K
 bar P2C P2 PBM; bar P1 P1C; bar P3 KP2C
 # -- PB units of KB, Y1 and SUB; DB and SU pfets; all in the mirror's n-well
-row {KBP bias.U KBPC bias.UC HP bias.U HPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP SUP bias.SUP} \
-    {VDD KB Y1 SUB DB SU PB PBM} 0
+row {KBP bias.U KBPC bias.UC HP bias.U HPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP SUP bias.SUP KD bias.SUP} \
+    {VDD KB Y1 SUB DB SU PB PBM K} 0
 gup P1 PB $row; gup P3 PBM $row
 p nwell -1.6 $yw0 [expr {max($xend,$xw1)+0.4}] [expr {[dv KBP 1]+0.6}]
 tap n VDD
 joint KBP r KBPC l; joint HP r HPC l; joint SBP r SBPC l
 drop KBP l VDD; drop KBPC r KB; drop HP l VDD; drop HPC r Y1; drop SBP l VDD; drop SBPC r SUB
-drop DBP l DB; drop DBP r VDD; drop SUP l SU; drop SUP r VDD
+drop DBP l DB; drop DBP r VDD; drop SUP l SU; drop SUP r VDD; drop KD l K; drop KD r VDD
 bar KBP SBPC PBM
 
 # -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners;
@@ -326,12 +326,12 @@ set rows {
 }
 set extra {
   {MS1 bias.MS MS2 bias.MS}
-  {HO bias.HO DBN bias.HO}
+  {HO bias.HO HO2 bias.HO DBN bias.HO}
   {HS bias.HS SUN bias.HS}
   {HD bias.HS KBN bias.KBN SBK bias.KBN TK bias.TK TD bias.TK SBD bias.KBN}
 }
 set chans {
-  {VSS NB CB R PB SUB D}
+  {VSS NB CB R PB SUB D DB}
   {VSS NB CB R D DB T}
   {VSS NB CB R SU Y2 D}
   {VSS NB CB R Y1 Y2 KB SUB T}
@@ -349,12 +349,12 @@ for {set k 0} {$k < 4} {incr k} {
   }
   switch $k {
     0 {
-      bar NK1 NK3; gup DBP D $row; gup SUP SUB $row
+      bar NK1 NK3; gup DBP D $row; gup SUP SUB $row; gup KD DB $row
       drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS; bar MS1 MS2
     }
     1 {
       bar NK4 NK6 NB; gup NK2 NB $row; gup MS1 T $row
-      drop HO l D; drop HO r VSS; drop DBN l DB; drop DBN r VSS
+      drop HO l D; joint HO r HO2 l; drop HO2 r VSS; bar HO HO2; drop DBN l DB; drop DBN r VSS
     }
     2 {
       bar NK7 SUN NB; gup HO Y2 $row; gup DBN D $row

@@ -123,10 +123,10 @@ leaf redrawn for its new start-up, the others as in run C):
 
 | leaf | area | matching as drawn | picture |
 |---|---|---|---|
-| partrim_bias_loop | 11,197 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band, MD and the start-up's G-driven release beside them in the band; the decision's PB units in the mirror row beside P1 to P3 | [bias](doc/img/partrim_bias_loop_layout.png) |
+| partrim_bias_loop | 12,766 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band, MD and the start-up's G-driven release beside them in the band; the decision's PB units in the mirror row beside P1 to P3 | [bias](doc/img/partrim_bias_loop_layout.png) |
 | partrim_ctat | 4,005 um2 | halving halves identical, side by side, one orientation, each in its own isolated p-well over deep n-well, body tapped at its source; diode in its own n-well tapped to VSS; sink at the edge toward the stage sources | [ctat](doc/img/partrim_ctat_layout.png) |
 | partrim_ptat | 15,696 um2 | each stage's lower stack in the middle, fixed parts and slices around it, dummies at the row ends; stage sources at the edge toward the ctat sink | [ptat](doc/img/partrim_ptat_layout.png) |
-| core | 0.0309 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
+| core | 0.0325 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
 
 ## Pins
 
@@ -145,7 +145,7 @@ build/logic/sequence.spice by an Icarus run in `make logic`, and every search de
 
 | step | what | clocks | at 20 kHz |
 |---|---|---|---|
-| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 2 ms |
+| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 3 ms |
 | 2 | TEST high; reset released through two flops on CLK | 2 | 0.1 ms |
 | 3 | b4's trial (code 16) settles, then is decided | 62 | 3.1 ms |
 | 4 | b3, b2, b1, b0: each trial settles, then is decided | 26, 22, 18, 15 | 4.05 ms |

@@ -41,7 +41,7 @@ within 1 % of 0.648 V; the chip then holds that code on TRIM_PIN.
 | temperature | 0 to 70 C |
 | supply ramp at power-up | 10 us to 1 ms |
 | VREF load | 1 pF and one nfet gate (W=4 L=1); no DC current |
-| TEST | low while VDD ramps up, and for 2 ms after VDD is up |
+| TEST | low while VDD ramps up, and for 3 ms after VDD is up (the start-up's tail settles within 0.3 mV for the first decision); an on-chip pull-down holds it low when undriven |
 | CLK (test mode) | 0 to VDD, 20 kHz at most, 20 ns edges or slower |
 | VTGT (test mode) | 0.648 V from the tester, through up to 10 kOhm and 10 pF |
 | trimming | at 27 C and 1.8 V |
@@ -53,7 +53,7 @@ in `make logic`, and every search bench's windows follow it.
 
 | step | what | clocks | at 20 kHz |
 |---|---|---|---|
-| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 2 ms |
+| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 3 ms |
 | 2 | VTGT forced to 0.648 V; TEST high; reset released through two flops on CLK | 2 | 0.1 ms |
 | 3 | b4's trial (code 16) settles, then is decided | 62 | 3.1 ms |
 | 4 | b3, b2, b1, b0: each trial settles, then is decided | 26, 22, 18, 15 | 4.05 ms |

@@ -241,12 +241,40 @@ there.
   edge and recovers with about the stages' settling time (0.2 ms, "Whole circuit at typical"), so
   the PTAT stage gates, which the PB-unit sources feed at nanoamps, are the likely path; the old
   design's XDT also lifted T on a 0.2 V fall. Not reduced further here (listed).
+- The step bench's sequence is a parameter `seq` (hi, mid): signoff writes a string parameter into
+  the deck literally (`.param seq=hi`), which ngspice reads as the name of another parameter. Fix:
+  the deck defines `.param hi=1 mid=2` and selects the levels with `{seq==hi ? ... : ...}`; any other
+  value stops ngspice with an error.
+- A sustained pull-up on T while K says "not running" (four W=0.5 L=20 pfets, gate KB), so that a
+  return that does not re-arm also injects, met brownout_recovery_slow_return at ff (0.06 ms) but
+  slowed the 1 ms ramp at ss to 1.93 to 2.06 ms with XTG of 4 or 6 devices and the pull-up of 4 or
+  8 (startup, ss_0C_1v40, S); not landed.
 - The brownout bench runs 12 transients and the step bench 6 (10 us print step).
 - Bias leaf redrawn (layout/partrim_core.tcl): the decision's PB units in the mirror row, MD and
   XTG in the band on the G line, the new capacitors in the column; 11,197 um2 against 7,831. First
   DRC: metal1 spacing 0.135 um between two connections of net D (from XTD's gate and XDUC's
   drain); fix: D rises from XSBD's gate. Then DRC clean and LVS matched (signoff run
   signoff/partrim_core.toml).
+- The drawn leaf, extracted (E: `signoff sim signoff/partrim.toml BENCH --corner NAME`), missed
+  what the schematic met. (1) ff, 70 C, 10 us dip: Y2 fell only 0.71 V for VDD's 1.35 V (its wiring
+  to VSS and NB against CY's 0.1 pF), XHO stayed on and H emptied into it; D never rose and the
+  return crept (still moving at the run's end). Fix: CY 14 x 14 (0.4 pF). (2) tt, 10 ms fall: D
+  reached 0.21 V, too little for XRG; fix: XHO as two L=20 in series, so it is off sooner as Y2
+  falls (a W=0.5 L=40 device has no model bin in the kit: "could not find a valid modelname").
+  D then reached 0.36 V and G fell to 0.17 V, but on the return K was still low (nothing held it
+  up through the dip), KB held T low and the kick from DB gave T only 0.18 V; the return crept.
+  Fix: XKD, a pfet from VDD to K gated by DB, so a re-arm sets K and the return injects. After:
+  brownout_recovery 0.54 to 1.54 ms (ss, 10 ms fall the longest) and the slow return 0 to 0.32 ms
+  at every corner, step_no_restart 95.6 % at worst (E). The area grew to 12,766 um2 (one more
+  channel track, the larger CY).
+- With this start-up the first search decision (b4, 3.2 ms after TEST rises) met the start-up's
+  slower tail at ss: decision_settling_vtgt_above and _below 0.338 and 0.336 mV (codes bench,
+  ss_0C_1v40, E, TEST at 2 ms; limit 0.3 mV). TEST at 2.5 ms gave 0.277 mV, at 3 ms 0.234 mV (same
+  bench, `--at t_test=...`). Fix: the tester holds TEST low 3 ms after VDD is up (trim, codes and
+  tempco decks, the tester sequence).
+- The brownout run ends 5 ms after the return (3.5 ms before): at ss after a 10 ms fall VREF is
+  within 1 % 1.5 ms after the return but still creeps 0.9 mV a 0.5 ms at 3.5 ms, which the final
+  window's guard refused.
 
 ## Whole circuit at typical
 
