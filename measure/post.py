@@ -50,6 +50,21 @@ def _trio(p, name, suffix="", v_drift=None):
                (f"istart_na{suffix}", ist * 1e9)]
 
 
+def _started_then_guarded(p, t0, t1, t_back, name, event):
+    """VREF's mean over (t0, t1), which must lie in the guard's band (the reference started
+    before `event`), then the R8 guard of the run, whose final window must begin after t_back."""
+    t = p["time"]
+    v_pre = fg.window_mean(t, p["vref"], t0, t1)
+    if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
+        raise fg.RefusedRun(f"{p.path}: VREF before {event} ({v_pre:.4f} V) lies outside "
+                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference did not start")
+    g, trio = _trio(p, name)
+    if t[-1] - g["window"] < t_back:
+        raise PostError(f"{p.path}: the final window begins before VDD is back at "
+                        f"{t_back * 1e3:.4f} ms")
+    return v_pre, g, trio
+
+
 def _bits(p, names):
     return [p[n] for n in names]
 
@@ -284,14 +299,7 @@ def bench_brownout(d):
     if back.size == 0:
         raise PostError(f"{p.path}: VDD does not return to {vdd_top:g} V after the dip")
     t_back = float(t[back[0]])
-    v_pre = fg.window_mean(t, v, t_pre - 0.2e-3, t_pre)
-    if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
-        raise fg.RefusedRun(f"{p.path}: VREF before the dip ({v_pre:.4f} V) lies outside "
-                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference did not start")
-    g, trio = _trio(p, "brownout")
-    if t[-1] - g["window"] < t_back:
-        raise PostError(f"{p.path}: the final window begins before VDD is back at "
-                        f"{t_back * 1e3:.4f} ms")
+    v_pre, g, trio = _started_then_guarded(p, t_pre - 0.2e-3, t_pre, t_back, "brownout", "the dip")
     final = g["vref_final"]
     tr = fg.settle_time(t, v, final, 0.01, t0=t_back)
     if not math.isfinite(tr):
@@ -377,14 +385,7 @@ def bench_step(d):
     p = _load(d, "step.raw")
     t, v = p["time"], p["vref"]
     t_a, t_b, t_c, t_d, top, mid = _vdd_step(p)
-    v_pre = fg.window_mean(t, v, t_a - HOLD_S, t_a)
-    if not fg.VREF_OK_V[0] <= v_pre <= fg.VREF_OK_V[1]:
-        raise fg.RefusedRun(f"{p.path}: VREF before the first step ({v_pre:.4f} V) lies outside "
-                            f"{fg.VREF_OK_V[0]}-{fg.VREF_OK_V[1]} V: the reference did not start")
-    g, trio = _trio(p, "step")
-    if t[-1] - g["window"] < t_d:
-        raise PostError(f"{p.path}: the final window begins before VDD is back at "
-                        f"{t_d * 1e3:.4f} ms")
+    v_pre, g, trio = _started_then_guarded(p, t_a - HOLD_S, t_a, t_d, "step", "the first step")
     v_mid = _level(p, t_b, t_c, f"the {mid:.3g} V level")
     v_top = _level(p, t_d, float(t[-1]), f"the run (back at {top:.3g} V)")
     r1, k1 = _edge(p, t_a, t_b, t_c, v_mid, f"the {mid:.3g} V level")

@@ -9,7 +9,10 @@ are cut into 31 thermometer slices, so one 5-bit code sets level and slope toget
 on-chip successive-approximation search finds that code on the production tester to within 1 %.
 
 Built: every analog block as transistors, closed over corners and local mismatch; the search in
-d_cosim and the trim decoder as kit cells; the start-up re-armed after a brown-out; the core's
+d_cosim and the trim decoder as kit cells; a start-up that acts on the loop (its injection ends
+once G has caught up with the PB current, at a fixed fraction of IB) and re-arms on the supply's
+absolute level after any fall below the loop's headroom, fast or slow, never inside the supply
+range, and flags itself on SU for the READY output to come; an on-chip pull-down on TEST; the core's
 three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device generators,
 DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core; the Python
 model of errors and noise with its 1000-draw trim-yield record; the logic's own Icarus bench and

@@ -272,6 +272,13 @@ there.
   ss_0C_1v40, E, TEST at 2 ms; limit 0.3 mV). TEST at 2.5 ms gave 0.277 mV, at 3 ms 0.234 mV (same
   bench, `--at t_test=...`). Fix: the tester holds TEST low 3 ms after VDD is up (trim, codes and
   tempco decks, the tester sequence).
+- The model bench's operating points, chained over the codes from the nodesets of a settled
+  transient, lost one mismatch sample at ss to the dead state (sample 9, code 31: VREF 0.0496 V;
+  clean-clone run of 3417a98, model bench, ss_0C_1v40): ngspice's Newton did not converge from
+  the nodesets within its 100 iterations at that code and fell back to stepping, which finds the
+  start-up's zero-current state, a DC solution as valid as the running one. Fix: `.option itl1=1000`
+  in the model's deck; that sample then gives 0.6899 V at code 31, and model_agreement 0.76, 0.38,
+  0.57 mV at tt, ss, ff (signoff sim model, extracted core).
 - The brownout run ends 5 ms after the return (3.5 ms before): at ss after a 10 ms fall VREF is
   within 1 % 1.5 ms after the return but still creeps 0.9 mV a 0.5 ms at 3.5 ms, which the final
   window's guard refused.
