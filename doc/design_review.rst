@@ -80,8 +80,9 @@ a row still missed is in signoff/pending with its attempts.
      - VREF peaks at +80 % (ff, 0 C, 10 us ramp); the sleep regulator follows
      - medium
      - not met: the start-up now ends its injection once G has caught up with PB (K) or is high
-       (XTG), which brings the 1 ms ramps to 2 to 26 %; on a 10 us ramp T reaches half of VDD and
-       MS, unbounded without a reference, still pulls microamps at ff (three attempts, design
+       (XTG): 17 to 40 % on the 1 ms ramps and 25 to 77 % on the 10 us ramps (extracted core,
+       the README's run D); on a 10 us ramp T reaches half of VDD and MS, unbounded without a
+       reference, still pulls microamps at ff (three attempts, design
        notes, "Start-up that acts on the loop")
      - startup bench: startup_overshoot (0 and 70 C, both ramps, every corner); brownout bench:
        brownout_overshoot, brownout_overshoot_slow_return; listed

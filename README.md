@@ -42,13 +42,11 @@ CLK pull-down as schematics with their estimated wire loads, the search in d_cos
 the Python model fitted to the model bench's own block runs of the extracted core; the logic's
 rows come from Icarus (RTL) and from the stock OpenROAD flow (routed). View: **extracted core**
 where the row runs the whole reference or the drawn leaf (the rest schematic), **schematic** where
-the bench holds no drawn leaf. Run **C**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
+the bench holds no drawn leaf. Run **D**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
 that is `make check` with `signoff run` of signoff/partrim.toml and signoff/partrim_core.toml, of
-commit 07cdea2, 2026-12-25 from 17:01 UTC, 29.6 min on 8 cores; verdicts SIGNOFF OPEN (partrim)
-and SIGNOFF PASS (partrim_core); the later commits 4fd3dde (the datasheet) and 598b690
-(the review's clean-ups: one picture routine, one parametrised test, no bench's figures changed)
-ran the same way from 17:35 UTC (29.9 min) and 18:07 UTC (26.7 min) with the same figures and
-verdicts. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
+commit c87d619 (the start-up that acts on the loop, its bias leaf redrawn), 2026-12-26 from 00:13
+UTC, 55 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Rows of the
+comparator, the logic and the flow give the same figures as the earlier run C (commit 07cdea2). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
 the three, or over every mismatch sample where a row has samples. Rows marked *own* are the
 project's own; the others are the specification's locked rows. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the
@@ -56,43 +54,43 @@ curves and the trim-yield record.
 
 | row | limit | view | typical | worst | status |
 |---|---|---|---|---|---|
-| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64940 V (code 16) | | met |
-| function_corners | 0.648 V ± 1 % | extracted core | 0.64940 V | 0.64693 V | met |
-| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64513 to 0.65063 V (90 runs) | met |
+| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64938 V (code 16) | | met |
+| function_corners | 0.648 V ± 1 % | extracted core | 0.64938 V | 0.64693 V (ss) | met |
+| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64518 to 0.65017 V (90 runs) | met |
 | search_error, CLK 20 kHz | ≤ 1 code | extracted core | 1 | 1 (tt) | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 57.9 | 57.9 (tt); 50.8 ss, 54.3 ff | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 57.9 | 57.9 (tt) | met |
-| supply_current, test mode off, logic as kit cells | ≤ 40 nA | extracted core | 11.42 nA | (tt only) | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.096 | 0.100 (ss) | met |
-| psrr_100hz, loaded | ≥ 25 dB | extracted core | 44.5 | 42.3 (ss) | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 1.43 ms | 1.73 ms (ss, 1 ms, 0 C) | met |
+| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 56.6 | 56.6 (tt); 49.5 ss, 52.9 ff | met |
+| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 56.6 | 56.6 (tt) | met |
+| supply_current, test mode off and TEST undriven, logic as kit cells | ≤ 40 nA | extracted core | 13.64 nA | (tt only) | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.105 | 0.117 (ss) | met |
+| psrr_100hz, loaded | ≥ 25 dB | extracted core | 42.1 | 40.3 (ss) | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 0.90 to 1.63 ms | 1.91 ms (ss, 1 ms, 0 C) | met |
 | bias_loop_gain | ≤ 0.9 | extracted core | 0.705 | 0.717 (ss) | met |
-| untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.27 % | 1.65 % (ff) | met |
-| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.74 mV | 0.74 mV (tt); 0.45 ss, 0.56 ff | met |
+| untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.44 % | 1.82 % (ff) | met |
+| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.76 mV | 0.76 mV (tt); 0.38 ss, 0.57 ff | met |
 | logic_bench, 242 cases, 4,428 checks | 0 failures | RTL | 0 | (no corner) | met |
 | logic_reset, 35 cases | 0 unknowns | RTL | 0 | (no corner) | met |
 | flow_setup_slack, slow Liberty, 5 % derate, 20 kHz | ≥ 0 ns | routed | 9992 ns | (slow) | met |
 | flow_hold_slack, fast Liberty, 5 % derate | ≥ 0 ns | routed | 0.235 ns | (fast) | met |
 | flow_violations, routing, DRC, antenna, electrical | 0 | routed | 0 | | met |
-| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0008 | 0.0024 (ss) | met |
-| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 126 | 72 (ss) | met |
-| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6438 V | 0.6430 V (ff) | met |
-| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.4e-5 nA | 1.3e-4 nA (ff, 70 C) | met |
-| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 65.5 % | 80.4 % (ff, 10 us, 0 C) | missed, listed |
-| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | schematic (S) | 0.71 ms | 0.85 ms (ss, 10 us fall) | met (S) |
-| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | schematic (S) | 0.06 ms | ff: still moving at the run's end | missed, listed |
-| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | schematic (S) | 53.9 % | 82.1 % (ff, 10 ms fall) | missed, listed |
-| *own* brownout_overshoot_slow_return | ≤ 10 % | schematic (S) | 10.7 % | 10.7 % (ss, tt) | missed, listed |
-| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | ≥ 90 % | schematic (S) | 97.4 % | 97.3 % (ss) | met (S) |
-| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | schematic (S) | 0.15 ms | 0.20 ms (ss) | met (S) |
-| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | schematic (S) | 0.620 | 0.621 (ss) | met (S) |
+| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0008 | 0.0023 (ss) | met |
+| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 135 | 77 (ss) | met |
+| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6445 V | 0.6436 V (ff) | met |
+| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | met |
+| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 21.6 to 62.5 % | 77.2 % (ff, 10 us, 0 C) | missed, listed |
+| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | extracted core | 0.82 ms | 1.54 ms (ss, 10 ms fall) | met |
+| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | extracted core | 0.20 ms | 0.32 ms (ss) | met |
+| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted core | 41.8 to 46.9 % | 70.7 % (ff, 10 ms fall) | missed, listed |
+| *own* brownout_overshoot_slow_return | ≤ 10 % | extracted core | 26.2 % | 30.2 % (ff) | missed, listed |
+| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted core | 95.6 % | 95.6 % (tt, 1.95-1.4 V) | met |
+| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted core | 0.34 ms | 0.41 ms (ss, 1.95-1.4 V) | met |
+| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted core | 0.621 | 0.622 (ss) | met |
 | *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.471 % | 0.475 % (ss) | met |
 | *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted core | | 3.114 mV | met |
-| *own* trim_window | ≥ 8 % | extracted core | 7.412 % | 7.381 % (ss) | missed, listed (out of reach) |
+| *own* trim_window | ≥ 8 % | extracted core | 7.414 % | 7.383 % (ss) | missed, listed (out of reach) |
 | *own* trim_monotonic | 1 | extracted core | 1 | 1 | met |
-| *own* decision_settling, VREF at each decision, 20 kHz | ≤ 0.3 mV | extracted core | 0.073 mV | 0.119 mV (ss) | met |
+| *own* decision_settling, VREF at each decision, 20 kHz, TEST 3 ms after VDD | ≤ 0.3 mV | extracted core | 0.080 mV | 0.137 mV (ss) | met |
 | *own* search_error_vtgt_above, _below, VTGT ± 4.86 mV | ≤ 1 code | extracted core | 0, 0 | 0, 0 | met |
-| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.104, 0.113 mV | 0.204, 0.201 mV (ss) | met |
+| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.126, 0.135 mV | 0.234, 0.231 mV (ss) | met |
 | *own* comp_offset, 30 samples | ≤ 2.7 mV | schematic | | 1.38 mV | met |
 | *own* comp_on_current | ≤ 100 nA | schematic | 64.5 nA | 83.8 nA (ss) | met |
 | *own* comp_off_current | ≤ 0.5 nA | schematic | 0.022 nA | 0.062 nA (ff) | met |
@@ -101,28 +99,29 @@ curves and the trim-yield record.
 | *own* core_halving_ratio, ctat leaf alone | ≤ 0.01 | extracted leaf | 0.0018 | 0.0023 (ff) | met |
 | *own* core_step, ptat leaf alone | ≤ 3.24 mV | extracted leaf | 3.002 mV | (tt only) | met |
 
-The trimmed code at typical is 16; VREF's steps are 2.95 to 3.05 mV at tt (codes bench, run C).
-The search takes 145 clocks (7.25 ms at 20 kHz); b4's decision, the slowest, settles within
-0.20 mV at ss (codes bench, run C).
+The trimmed code at typical is 16 (codes and trim benches, run D).
+The search takes 145 clocks (7.25 ms at 20 kHz); every decision settles within
+0.14 mV at ss, TEST 3 ms after VDD is up (codes bench, run D).
 
-The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff; model bench, run C): the .noise density of
+The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff; model bench, run D): the .noise density of
 VREF at code 16 integrated over the band, an estimate, since ngspice has no periodic noise
 analysis and its devices are silent in transient. The trim-yield record (`make yield`,
-doc/yield_record.txt, on the circuits of run C) draws 1000 dies through the model and the search:
+doc/yield_record.txt, on the circuits of run C, whose ctat and ptat are unchanged since and whose
+bias runs at the same operating point; not rerun on run D's circuits) draws 1000 dies through the model and the search:
 1000 within ±1 % (95 % interval 99.63 to 100 %), trimmed error −0.53 to +0.45 %, sigma 0.18 %.
 
-Run C ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
-failed (the rows marked listed) is on the pending list; its three planted faults were caught
-(a sink unit left out by pair_margin, 2.63 at ss; two trim slices swapped by model_agreement,
-3.12 to 3.81 mV; the synchroniser's second flop dropped by logic_bench, 1,003 failed checks).
-partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows
-met, and its planted layout fault caught by LVS.
+Run D ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that failed (the
+rows marked listed) is on the pending list; its four planted faults were caught (a sink unit left
+out, by pair_margin; two trim slices swapped, by model_agreement; the synchroniser's second flop
+dropped, by logic_bench; the start-up decision's second PB unit left out, by su_threshold).
+partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows met, and
+its planted layout fault caught by LVS.
 
 ## The drawn core
 
 layout/partrim_core.tcl draws the three leaves from the kit's device generators; the pictures
 in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml` (CELL.area_um2; the bias
-leaf redrawn for its new start-up, the others as in run C):
+leaf redrawn for its new start-up, the others as in run C), run of commit c87d619's layout:
 
 | leaf | area | matching as drawn | picture |
 |---|---|---|---|
@@ -187,31 +186,35 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run C,
+Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run D,
 where up to eight runs shared the 8 cores (so more than a run alone); budgets from the plan.
 
-| bench | runs in C | mean, s | longest, s | budget, s |
+| bench | runs in D | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 87 | 116 | 60 |
-| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 181 | 213 | 90 |
-| tempco (9 transients in one command) | 3 | 260 | 281 | 240 |
-| supply (logic as kit cells) | 1 | 51 | 51 | 120 |
-| line (2 transients in one command) | 3 | 26 | 39 | 60 |
-| psrr | 3 | 23 | 27 | 120 |
-| startup | 12 | 97 | 472 | 60 |
-| brownout (12 runs since the fall parameter; times from S) | 12 | 25 | 40 | 90 |
-| step (S) | 6 | 17 | 24 | 60 |
-| loop | 3 | 7 | 13 | 30 |
-| model (3 transients, 25 runs of operating points, .noise) | 3 | 37 | 39 | 180 |
+| trim | 93 | 167 | 243 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 359 | 396 | 90 |
+| tempco (9 transients in one command) | 3 | 535 | 550 | 240 |
+| supply (logic as kit cells, TEST undriven) | 1 | 100 | 100 | 120 |
+| line (2 transients in one command) | 3 | 60 | 88 | 60 |
+| psrr | 3 | 53 | 76 | 120 |
+| startup | 12 | 91 | 426 | 60 |
+| brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns) | 12 | 48 | 88 | 90 |
+| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 31 | 60 | 60 |
+| loop | 3 | 26 | 43 | 30 |
+| model (3 transients, 25 runs of operating points, .noise) | 3 | 62 | 64 | 180 |
 | logic (Icarus bench and reset test) | 1 | 1 | 1 | 30 |
-| flow (ORFS, then sta at slow and fast) | 1 | 84 | 84 | 360 |
-| ctat (block) | 3 | 14 | 16 | |
-| stage (block, 10 samples at tt) | 10 | 58 | 66 | |
-| comp (block) | 33 | 3 | 4 | |
-| planted faults (three, each its row at every corner) | 1 | 76 | | |
-| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 37 | | |
+| flow (ORFS, then sta at slow and fast) | 1 | 121 | 121 | 360 |
+| ctat (block) | 3 | 26 | 30 | |
+| stage (block, 10 samples at tt) | 10 | 72 | 81 | |
+| comp (block) | 33 | 3 | 5 | |
+| planted faults (four, each its row at every corner) | 1 | 122 | | |
+| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 60 | | |
 
-The whole CI run took 29.6 min in run C, over the 25 planned (R10; listed as plan_ci_time). The search's 145 clocks at 20 kHz make every trim run 10.4 ms long;
+The whole CI run took 55 min in run D (29.6 min in run C, before this start-up), over the 25
+planned and the 40 aimed at (R10; listed as plan_ci_time): every transient of the whole circuit
+runs about twice as long as in run C, with 34 more devices in the bias leaf (132 against 98) and TEST
+3 ms (not 2 ms) after VDD is up; the cause of the rest is not isolated. The search's 145 clocks
+at 20 kHz make every trim run 11.4 ms long;
 the startup bench's 1 ms ramp at 70 C takes 6 to 8 min a run, most of it in the ramp's first
 millisecond, where ngspice takes 5,500 steps.
 

@@ -5,7 +5,7 @@ power-management chip.
 
 ## 1. What it is
 
-partrim gives 0.648 V from 11.4 nA at 1.8 V and 27 C (typical, run C of section 5), for the sleep regulator's error amplifier
+partrim gives 0.648 V from 13.6 nA at 1.8 V and 27 C (typical, run D of section 5), for the sleep regulator's error amplifier
 and the brown-out monitor. It holds no resistor and no bipolar device: a pfet junction diode
 halved by a stacked nfet pair gives a CTAT voltage, and three stacked self-cascode nfet stages in
 weak inversion add a PTAT voltage. The upper devices of those stages are cut into 31 thermometer
@@ -15,7 +15,7 @@ within 1 % of 0.648 V; the chip then holds that code on TRIM_PIN.
 
 | block | what | view in this sheet |
 |---|---|---|
-| partrim_bias_loop, partrim_bias | self-biased current loop with its start-up and brown-out re-arm | drawn, extracted (C) |
+| partrim_bias_loop, partrim_bias | self-biased current loop; its start-up ends the injection once the loop has caught up, and re-arms on the supply's absolute level after any fall below the loop's headroom; SU flags the start-up | drawn, extracted (D) |
 | partrim_ctat | pfet junction diode VD, halving pair (VCTAT = VD/2), stage-current sink | drawn, extracted (C) |
 | partrim_ptat | three self-cascode stages, 31 trim slices, the half-step search slice | drawn, extracted (C) |
 | partrim_comp | two-stage comparator, on only in test mode | schematic |
@@ -28,7 +28,7 @@ within 1 % of 0.648 V; the chip then holds that code on TRIM_PIN.
 | VDD, VSS | supply | 1.4 to 1.95 V, always on |
 | VREF | out | 0.648 V; for 1 pF and one nfet gate (the error amplifier's input); no DC load |
 | TRIM_PIN[4:0] | in | trim word in normal mode, VDD-level CMOS; the chip holds the code found |
-| TEST | in | 1: test mode (comparator on, search, trim word from the search); low while VDD ramps up |
+| TEST | in | 1: test mode (comparator on, search, trim word from the search); low while VDD ramps up; an on-chip pull-down (at most 1.4 uA while driven high) holds it low when undriven |
 | CLK | in | tester clock, 20 kHz at most; an on-chip pull-down holds it low |
 | VTGT | in | tester-forced target, 0.648 V; reaches only the comparator's gate |
 | CODE[4:0], DONE | out | the code the search found and its done flag; valid while TEST is high |
@@ -64,8 +64,8 @@ in `make logic`, and every search bench's windows follow it.
 While TEST is high, VREF is lowered by h, half a step (the TSRCH slice), so comparing VREF − h
 with VTGT rounds: the search keeps the code whose normal-mode VREF is nearest 0.648 V. Each
 trial's wait is sized for VREF's time constant at the slow corner, taken as 0.26 ms (ss, 0 C,
-1.4 V), at 20 kHz; a slower clock only adds settling. Each decision saw VREF within 0.12 mV of its
-settled value at ss, and within 0.21 mV with VTGT 1.5 steps away (codes bench, run C). The search takes 145 clocks, 7.25 ms at 20 kHz.
+1.4 V), at 20 kHz; a slower clock only adds settling. Each decision saw VREF within 0.14 mV of its
+settled value at ss, and within 0.24 mV with VTGT 1.5 steps away (codes bench, run D; TEST 3 ms after VDD is up). The search takes 145 clocks, 7.25 ms at 20 kHz.
 
 ## 5. Electrical characteristics
 
@@ -73,38 +73,43 @@ VDD 1.8 V and 27 C where not said; min and max over the three corners (tt_27C_1v
 with res and cap high, ff_70C_1v95 with res and cap low) and, where named, local mismatch
 samples. View: **extracted** is the core as drawn and extracted (capacitance only) with the rest
 schematic; **schematic**; **model** is the Python model fitted to the model bench's block runs
-on the extracted core; **RTL** and **routed** for the logic. Run **C** is `.ci/run` on a clean
-clone of main, named with its commit in the README's results; **Y** is `make yield` of the same
-circuits (doc/yield_record.txt).
+on the extracted core; **RTL** and **routed** for the logic. Run **D** is `.ci/run` on a clean
+clone of main, named with its commit in the README's results; **Y** is `make yield` (doc/yield_record.txt)
+of the circuits of the earlier run C, whose ctat and ptat are unchanged and whose bias runs at the
+same operating point. Rows marked **C** are from the earlier clean-clone run C (commit 07cdea2) of
+blocks this start-up did not change (comparator, logic, flow).
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| VREF, trimmed | search at 27 C, 1.8 V; 30 mismatch samples at each corner | 0.64513 | 0.64940 | 0.65063 | V | extracted | C |
+| VREF, trimmed | search at 27 C, 1.8 V; 30 mismatch samples at each corner | 0.64518 | 0.64938 | 0.65017 | V | extracted | D |
 | trimmed error, 1000 draws | process and mismatch, the search with its rounding, comparator offset, VTGT | −0.53 | 0.00 | +0.45 | % | model | Y |
 | trim yield within ±1 % | 1000 draws (95 % interval 99.63 to 100 %) | | 100.0 | | % | model | Y |
-| VREF, untrimmed 3-sigma spread about 0.648 V | code 16, 27 C, 20 mismatch samples a corner | | 1.27 | 1.65 | % | model | C |
-| code found | search at 27 C, 1.8 V, the three corners (90 mismatch samples: 13 to 18) | 15 | 16 | 16 | | extracted | C |
-| search against the best code | | | 1 (tt) | 1 | codes | extracted | C |
-| temperature coefficient, box | 0 to 70 C, code found at 27 C | 50.8 | 57.9 | 57.9 | ppm/C | extracted | C |
-| supply current | test mode off, logic held | | 11.42 | | nA | extracted | C |
-| line regulation | VDD 1.4 to 1.95 V | | 0.096 | 0.100 | %/V | extracted | C |
-| PSRR | 100 Hz, VREF loaded | 42.3 | 44.5 | | dB | extracted | C |
-| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C | | 1.43 | 1.73 | ms | extracted | C |
-| start-up overshoot of VREF | ramps 10 us and 1 ms, 0 and 70 C | | 65.5 | 80.4 | % | extracted | C |
-| recovery after a dip to 0.6 V for 1 ms | return over 10 us and 1 ms | | 0.20 | 0.75 | ms | extracted | C |
-| trim step | any code to the next | | 0.471 | 0.475 | % | extracted | C |
-| trim window, half-width | | 7.381 | 7.412 | | % | extracted | C |
-| noise, 0.1 to 10 Hz (estimate from .noise) | code 16 | | 20.4 | 22.2 | uV rms | model | C |
+| VREF, untrimmed 3-sigma spread about 0.648 V | code 16, 27 C, 20 mismatch samples a corner | | 1.44 | 1.82 | % | model | D |
+| code found | search at 27 C, 1.8 V, the three corners (90 mismatch samples: 13 to 18) | 15 | 16 | 16 | | extracted | D |
+| search against the best code | | | 1 (tt) | 1 | codes | extracted | D |
+| temperature coefficient, box | 0 to 70 C, code found at 27 C | 49.5 | 56.6 | 56.6 | ppm/C | extracted | D |
+| supply current | test mode off and TEST undriven, logic held | | 13.64 | | nA | extracted | D |
+| line regulation | VDD 1.4 to 1.95 V | | 0.105 | 0.117 | %/V | extracted | D |
+| PSRR | 100 Hz, VREF loaded | 40.3 | 42.1 | | dB | extracted | D |
+| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C | | 0.90 to 1.63 | 1.91 | ms | extracted | D |
+| start-up overshoot of VREF | ramps 10 us and 1 ms, 0 and 70 C | 17.0 | 21.6 to 62.5 | 77.2 | % | extracted | D |
+| recovery after a fall to 0.6 V for 1 ms | falls over 10 us, 1 ms, 10 ms; returns over 10 us and 1 ms | | 0.20 to 0.82 | 1.54 | ms | extracted | D |
+| overshoot after a brown-out's return | as above | 13.2 | 26.2 to 46.9 | 70.7 | % | extracted | D |
+| supply step in range, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | lowest VREF; no restart | 95.6 | | | % of final | extracted | D |
+| recovery within 1 % after such a step | | | 0.14 to 0.34 | 0.41 | ms | extracted | D |
+| trim step | any code to the next | | 0.471 | 0.475 | % | extracted | D |
+| trim window, half-width | | 7.383 | 7.414 | | % | extracted | D |
+| noise, 0.1 to 10 Hz (estimate from .noise) | code 16 | | 20.4 | 22.2 | uV rms | model | D |
 | comparator offset (test mode) | 30 mismatch samples | | | 1.38 | mV | schematic | C |
 | comparator current (test mode) | | | 64.5 | 83.8 | nA | schematic | C |
 | comparator current, off | | | 0.022 | 0.062 | nA | schematic | C |
 | search length | | | 145 | | clocks | RTL | C |
 | logic: worst setup slack | slow Liberty, 5 % derate, 20 kHz | | 9992 | | ns | routed | C |
 | logic: worst hold slack | fast Liberty, 5 % derate | | 0.235 | | ns | routed | C |
-| core area | bias loop, ctat, ptat as drawn | | 0.0275 | | mm2 | drawn | C |
+| core area | bias loop, ctat, ptat as drawn | | 0.0325 | | mm2 | drawn | D |
 
-Not met: the start-up overshoot (design target 10 %; five attempts in the design notes) and the
-trim window (target ±8 %, out of reach with steps of 0.5 % at most). The noise is an estimate:
+Not met: the start-up overshoot, after a power-up and after a brown-out's return (design target
+10 %; three attempts at this start-up in the design notes) and the trim window (target ±8 %, out of reach with steps of 0.5 % at most). The noise is an estimate:
 ngspice has no periodic noise analysis and its devices are silent in transient, so it is the
 .noise density of VREF at the operating point, integrated from 0.1 to 10 Hz; it is far below one
 step (3 mV).
@@ -126,18 +131,18 @@ codes 0, 16 and 31 (h); .noise of VREF at code 16; 20 local-mismatch samples at 
     VREF      = VCTAT + ΔV_1 + ΔV_2 + ΔV_3
     TC_box    = (max VREF − min VREF) / (mean VREF · 70 K)
 
-| figure (model bench, run C) | tt_27C_1v80 | ss_0C_1v40 | ff_70C_1v95 |
+| figure (model bench, run D) | tt_27C_1v80 | ss_0C_1v40 | ff_70C_1v95 |
 |---|---|---|---|
-| model against transistors, largest over 32 codes (row model_agreement, ≤ 2 mV) | 0.74 mV | 0.45 mV | 0.56 mV |
+| model against transistors, largest over 32 codes (row model_agreement, ≤ 2 mV) | 0.76 mV | 0.38 mV | 0.57 mV |
 | VCTAT slope, V0 (straight line, 0 to 70 C) | −1329 uV/K, 0.6461 V | −1334 uV/K, 0.6456 V | −1325 uV/K, 0.6465 V |
-| m of stages 1, 2, 3 | 1.081, 1.090, 1.144 | 1.078, 1.089, 1.152 | 1.085, 1.091, 1.137 |
-| PTAT slope of stages 1, 2, 3 at code 16 | 506, 458, 402 uV/K | 504, 459, 402 uV/K | 507, 461, 403 uV/K |
+| m of stages 1, 2, 3 | 1.081, 1.089, 1.143 | 1.078, 1.089, 1.152 | 1.085, 1.091, 1.138 |
+| PTAT slope of stages 1, 2, 3 at code 16 | 506, 458, 402 uV/K | 504, 462, 402 uV/K | 507, 461, 403 uV/K |
 | trim step of stages 1, 2, 3 at the corner | 2.98, 2.99, 2.94 mV | 2.77, 2.76, 2.74 mV | 3.23, 3.16, 3.37 mV |
-| h at code 16 | 1.503 mV | 1.367 mV | 1.699 mV |
-| mismatch sigma of VREF, code 16, 27 C | 2.33 mV | 2.22 mV | 2.43 mV |
-| untrimmed 3-sigma spread (row untrimmed_spread, stretch, ≤ 3 %) | 1.27 % | 1.22 % | 1.65 % |
+| h at code 16 | 1.503 mV | 1.367 mV | 1.700 mV |
+| mismatch sigma of VREF, code 16, 27 C | 2.69 mV | 2.56 mV | 2.80 mV |
+| untrimmed 3-sigma spread (row untrimmed_spread, stretch, ≤ 3 %) | 1.44 % | 1.37 % | 1.82 % |
 | noise 0.1 to 10 Hz, estimate | 20.4 uV rms | 20.3 uV rms | 22.2 uV rms |
-| box TC at code 16, model | 53.9 ppm/C | 48.4 ppm/C | 63.9 ppm/C |
+| box TC at code 16, model | 53.9 ppm/C | 50.6 ppm/C | 63.9 ppm/C |
 
 The untrimmed spread takes the model's VREF at code 16 and 27 C and the mismatch sigma of the 20
 samples (runs over samples, the kit's local mismatch sections with the bench's own seeds): it is
@@ -167,8 +172,8 @@ the supply's effect.
 
 ## 8. Curves
 
-Made by measure/plots.py (`make plots`) from run C's folders and the yield record (Y); the
-layout pictures by layout/png.py and flow/png.py, the areas from run C.
+Made by measure/plots.py (`make plots`) from run D's folders and the yield record (Y); the
+layout pictures by layout/png.py and flow/png.py, the areas from run D.
 
 ![VREF against temperature](img/vref_temp.png)
 
@@ -180,7 +185,7 @@ layout pictures by layout/png.py and flow/png.py, the areas from run C.
 
 | drawn | picture |
 |---|---|
-| bias loop, 7,831 um2 | [partrim_bias_loop](img/partrim_bias_loop_layout.png) |
+| bias loop, 12,766 um2 | [partrim_bias_loop](img/partrim_bias_loop_layout.png) |
 | ctat, 4,005 um2 | [partrim_ctat](img/partrim_ctat_layout.png) |
 | ptat, 15,696 um2 | [partrim_ptat](img/partrim_ptat_layout.png) |
 | search and decoder, routed | [partrim_logic](img/partrim_logic_routed.png) |
@@ -189,6 +194,6 @@ layout pictures by layout/png.py and flow/png.py, the areas from run C.
 
 `signoff run signoff/partrim.toml` (every row of the specification and the project's own rows,
 at the three corners and their mismatch samples, on the extracted core; the model, logic and flow
-benches; three planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
-one row on each drawn leaf alone and a planted layout fault), both in run C. Only SIGNOFF PASS is signed off; what is
+benches; four planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
+one row on each drawn leaf alone and a planted layout fault), both in run D. Only SIGNOFF PASS is signed off; what is
 not met stands in signoff/pending with its reason and best figure.
