@@ -279,6 +279,9 @@ there.
   start-up's zero-current state, a DC solution as valid as the running one. Fix: `.option itl1=1000`
   in the model's deck; that sample then gives 0.6899 V at code 31, and model_agreement 0.76, 0.38,
   0.57 mV at tt, ss, ff (signoff sim model, extracted core).
+- R17's failing case itself (ss, 0 C, 1.4 V with res and cap low, VDD falling to 0.6 V over 1 ms,
+  1 ms there, back over 1 ms), once outside CI on the extracted core from a scratch copy of the
+  configuration with that corner added: VREF within 1 % 1.44 ms after the return (peak 15.2 % over).
 - The brownout run ends 5 ms after the return (3.5 ms before): at ss after a 10 ms fall VREF is
   within 1 % 1.5 ms after the return but still creeps 0.9 mV a 0.5 ms at 3.5 ms, which the final
   window's guard refused.
