@@ -29,7 +29,7 @@ EQ1 RQ1 0 xopen.q1 0 1
 XRP1 RQ1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 EQ1T RQ1T 0 xclosed.xopen.q1 0 1
 XRP1T RQ1T PBT VDDT VDDT sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MD replicas (G-driven copies of NR, saturated), on the open leaf's G and on the closed cell's G
+* MD replica (a G-driven copy of NR, saturated) on the open leaf's G
 EG GR 0 xopen.g 0 1
 VDM DM 0 0.9
 XRM1 DM GR md1 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -51,27 +51,6 @@ XRM16 md15 GR md16 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 p
 XRM17 md16 GR md17 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRM18 md17 GR md18 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRM19 md18 GR 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-EGT GRT 0 xclosed.xopen.g 0 1
-VDMT DMT 0 0.9
-XRMT1 DMT GRT mdT1 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT2 mdT1 GRT mdT2 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT3 mdT2 GRT mdT3 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT4 mdT3 GRT mdT4 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT5 mdT4 GRT mdT5 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT6 mdT5 GRT mdT6 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT7 mdT6 GRT mdT7 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT8 mdT7 GRT mdT8 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT9 mdT8 GRT mdT9 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT10 mdT9 GRT mdT10 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT11 mdT10 GRT mdT11 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT12 mdT11 GRT mdT12 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT13 mdT12 GRT mdT13 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT14 mdT13 GRT mdT14 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT15 mdT14 GRT mdT15 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT16 mdT15 GRT mdT16 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT17 mdT16 GRT mdT17 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT18 mdT17 GRT mdT18 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRMT19 mdT18 GRT 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * K's pull-up: an MD replica with its drain at K (in triode it sinks what the PB units give)
 EK KR 0 xopen.k 0 1
 VKM KR KM 0
