@@ -39,8 +39,9 @@ layout-gds:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/partrim_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@for c in $(LEAVES); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (build/layout/magic.log)"; exit 1; }; done
 
-# the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na)
-sim: kit logic
+# the whole reference at typical: trimmed VREF (vref_trimmed_v), code (code_found), supply current (idd_na);
+# the drawn leaves first, since the configuration simulates them extracted
+sim: kit logic layout
 	signoff sim signoff/partrim.toml trim --corner tt_27C_1v80 --samples 0
 
 # the model bench's block runs at each corner and the comparator's 30 offset samples, then 1000

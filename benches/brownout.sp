@@ -1,4 +1,4 @@
-* brownout: VDD up in 10 us, down to 0.6 V from 2.5 ms over {fall}, 1 ms there, back over {ramp}.
+* brownout: VDD up in 10 us, down to {low} from 2.5 ms over {fall}, 1 ms there, back over {ramp}.
 * Figures (measure.post brownout): recover_ms, overshoot_pct after the return; final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
@@ -7,14 +7,14 @@
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .option klu   $ faster than Sparse here
-.param code=16 fall=10u ramp=10u tdip=2.5m
+.param code=16 fall=10u ramp=10u tdip=2.5m low=0.6
 * the low level holds 1 ms after the fall, the run 3.5 ms after the return: its length follows both
 .param tlow={tdip+fall} tret={tlow+1m} tend={tret+ramp} tstop={tend+5m}
 .include benches/startup_probe.spice
 .csparam tstop={tstop}
 
 XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
-VDD VDD 0 PWL(0 0 10u {vdd} {tdip} {vdd} {tlow} 0.6 {tret} 0.6 {tend} {vdd})
+VDD VDD 0 PWL(0 0 10u {vdd} {tdip} {vdd} {tlow} {low} {tret} {low} {tend} {vdd})
 * VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -73,7 +73,8 @@ XRK16 mk15 GR mk16 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 p
 XRK17 mk16 GR mk17 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRK18 mk17 GR mk18 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRK19 mk18 GR 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.nodeset v(PB)={vdd-0.8} v(PBM)={vdd-0.8}
+.option itl1=1000
+.nodeset v(PB)={vdd-0.8} v(PBM)={vdd-0.8} v(xopen.k)=0.05 v(xopen.kb)={vdd} v(xopen.d)=0 v(xopen.db)={vdd} v(xopen.e)={vdd} v(xopen.ts)=0 v(xopen.t)=0 v(xopen.g)=0.67 v(NB)=0.39 v(xopen.q)={vdd-0.8}
 .control
 op
 let ib_op_na = abs(@m.xrp1.msky130_fd_pr__pfet_01v8[id])*1e9

@@ -1,5 +1,6 @@
 * step: VDD ramps to its first level in 10 us, then steps down and back with 1 us edges (seq).
-* Figures (measure.post step): vref_min_pct, step_recover_ms, step_peak_pct; final VREF, IDD, start-up current.
+* Figures (measure.post step): vref_min_pct, step_recover_ms, step_peak_pct, su_max_frac (the start-up
+* flag SU over VDD); final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
@@ -48,13 +49,14 @@ XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
 
 .control
-save v(vref) v(vdd) i(vdd) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(vdd) i(vdd) v(xdut.su) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u $&tstop uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)
 let istart = @m.xrms1.msky130_fd_pr__nfet_01v8[id]
+let su = v(xdut.su)
 set filetype=binary
-write step.raw vref vdd idd istart
+write step.raw vref vdd idd istart su
 .endc
 .end

@@ -1,6 +1,6 @@
 * partrim_bias_loop: resistor-free self-biased subthreshold current source, loop opened at the mirror.
 * PB: reference gate and drain; PBM: gate of every copy (joined in partrim_bias, opened on the loop bench).
-* SU: high while the start-up injects or re-arms.
+* SU: high while the start-up injects or re-arms (K or D).
 .subckt partrim_bias_loop VDD VSS PB PBM NB SU
 
 * pfet mirror, self-cascode composites (upper W=1 L=20 sets the unit; lower W=2 L=1 takes the VDS)
@@ -79,7 +79,7 @@ XMS2 MS T VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1
 XCT T DB sky130_fd_pr__cap_mim_m3_1 W=7 L=7                           ; 0.1 pF: T follows DB to about half its swing
 XCTK T K sky130_fd_pr__cap_mim_m3_1 W=4 L=4                           ; and K: a return that did not re-arm injects too
 XTK T KB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; ends the injection once K decides running
-XTD T D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; no injection while re-armed (VDD below headroom)
+XTD T D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; no kick while re-armed: T waits for the release
 XTG1 T G tg1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; G near its final value empties T: 6 x L=20
 XTG2 tg1 G tg2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; (4 let go early at ss, 0 C; 12 late at ss, 70 C)
 XTG3 tg2 G tg3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -118,35 +118,91 @@ XKD K DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.5
 XKBP KBQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKBPC KB PBM KBQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; beats the unit at K ~ Vt
-* re-arm D: H keeps the supply's level; XDP lifts D from H once VDD falls a threshold under it,
-* and XHO holds D low while Y2, one nfet VGS under VDD, is over its own VGS. A fast fall fires at
-* once; on a slow one H follows VDD down through XDP into XHO until VDD < VSD + 2 VGS (~1.0 V tt,
-* 1.1 V ss, 0.8 V ff: the loop's headroom), then D rises. D empties G and NB, so every return is
-* a cold start; CY lifts Y2 on the return and clears D once VDD is back over that level.
+* K leaker: holds K high at zero current, pA against two PB units once running
+XKL K VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; off lvt pfet: 0.06 nA at ff, 70 C, 3 % of two units
+* static injection while K says not running: a bounded current, so the start needs no supply edge.
+* XPU (gate at VSS) feeds the TS diode through XPUS (on while KB is low); MSS copies it into PB at
+* 1/20. A high G empties TS (XSG); a running loop (K low, KB high) opens XPUS.
+XPUS PUS KB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; small gate: KB stays quiet on a ramp
+XPU1 pu1 VSS PUS VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 20 x lvt L=20: 0.1 nA at ss 1.1 V to 3 nA at ff 1.95 V after the copy
+XPU2 pu2 VSS pu1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU3 pu3 VSS pu2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU4 pu4 VSS pu3 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU5 pu5 VSS pu4 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU6 pu6 VSS pu5 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU7 pu7 VSS pu6 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU8 pu8 VSS pu7 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU9 pu9 VSS pu8 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU10 pu10 VSS pu9 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU11 pu11 VSS pu10 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU12 pu12 VSS pu11 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU13 pu13 VSS pu12 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU14 pu14 VSS pu13 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU15 pu15 VSS pu14 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU16 pu16 VSS pu15 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU17 pu17 VSS pu16 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU18 pu18 VSS pu17 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU19 pu19 VSS pu18 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPU20 TS VSS pu19 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSC1 TS TS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; diode of two units
+XSC2 TS TS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS1 PB TS mss1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; copy: 10 units in series, 1/20 of XPU's current
+XMSS2 mss1 TS mss2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS3 mss2 TS mss3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS4 mss3 TS mss4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS5 mss4 TS mss5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS6 mss5 TS mss6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS7 mss6 TS mss7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS8 mss7 TS mss8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS9 mss8 TS mss9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSS10 mss9 TS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSG TS G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; G near or over its final value empties TS (R33)
+* headroom replica: an hvt diode (VSG ~ P1's, Q ~ PB) over an lvt diode (0.08 to 0.22 V) and an
+* IB/4 sink. Its current falls once VDD < VSG + that diode + VDSsat, 0.1 to 0.2 V before the loop's own
+* floor (PB ~ 0.1 V). E compares two hvt copies of it (IB/2 nominal) with 3/8 IB of NB copies:
+* E low once the replica carries under 75 % (loop at ~80 % of IB: 1.15 V ss, 1.02 V tt, 0.84 V ff).
+XQP Q Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; hvt W=0.5 L=20 at IB/4: VSG within 5 mV of P1's
+XQD Q Q QD VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; the margin over the loop's floor
+XQN1 QD NB qn1 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; IB/4
+XQN2 qn1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP1 E Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; copies of XQP: IB/2 while the replica has headroom
+XEP2 E Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCE E VDD sky130_fd_pr__cap_mim_m3_1 W=4 L=4                            ; E starts high on power-up: no re-arm from a ramp
+XENK E KB EN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; re-arms only a running loop (K low):
+XEND E D EN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; a start's kick drops the replica too
+XENA1 EN NB ena1 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; IB/4
+XENA2 ena1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENB1 EN NB enb1 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; IB/8: 3/8 IB in all
+XENB2 enb1 NB enb2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENB3 enb2 NB enb3 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENB4 enb3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENS E D EH VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; while re-armed, IB/16 more: release at 87.5 %
+XENH1 EH NB enh1 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; IB/16: the hysteresis
+XENH2 enh1 NB enh2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH3 enh2 NB enh3 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH4 enh3 NB enh4 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH5 enh4 NB enh5 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH6 enh5 NB enh6 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH7 enh6 NB enh7 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENH8 enh7 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* re-arm D = not E, latched by XENS: all or nothing. D empties G and sets K, so the static path
+* biases the replica; D falls once it reads headroom again, and DB's edge kicks T through CT.
+* Release 1.25 V ss, 1.14 V tt, 0.90 V ff (hysteresis 0.06 to 0.12 V).
+* fast dips: H keeps the supply's level (lvt diode, 1 pF); XDP lifts D from H once VDD falls a
+* threshold under it, faster than the replica's nA comparison can follow
 XDH H H VDD H sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt diode: H within ~0.1 V of VDD
 XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: holds D up through the dip
 XDP D VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; on once VDD < H - |Vt|; long: ~1 nA leak at ff, 70 C
-XHP HQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHPC Y1 PBM HQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHD Y1 Y1 Y2 VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; level shift: one VGS
-XHS Y2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; half a unit: Y2 follows VDD down
-XCY Y2 VDD sky130_fd_pr__cap_mim_m3_1 W=14 L=14                        ; ~0.4 pF over Y2's wiring: Y2 rides supply steps and dips
-XHO D Y2 HOS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 2 x L=20: ~0.1 uA at Y2 ~0.9 V (steps in range),
-XHO2 HOS Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; off under its Vt
-XDU1 DQ1 PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; a quarter PB unit lifts D on a slow fall,
-XDU2 DQ2 PBM DQ1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; while the loop still runs (H follows it);
-XDU3 DQ3 PBM DQ2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; weak, so the injection's currents do not
-XDU4 DQ4 PBM DQ3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; fire it on a slow ramp
-XDUC D PBM DQ4 VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCD D VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7                           ; holds D through the dip
-XDBP DB D VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; DB = not D; long: D moves slowly
-XDBN DB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRG G D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; empties G's 5 pF within the dip; L=2: pA off
-XRN NB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; empties NB
+XDIP D E VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lvt: D reaches VDD at 0.7 V, ss
+XDIN D E VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDBP DB D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; DB = not D, lvt for low VDD
+XDBN DB D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG G D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; empties G's 5 pF while re-armed; lvt for low VDD
 * SU = K or D: SUB pulled up by a PB unit, down by K or D; SU from SUB
 XSBP SBQ PBM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBPC SUB PBM SBQ VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSBK SUB K VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBK1 SUB K sbk VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 2 x L=20: off at K ~ 0.4 V,
+XSBK2 sbk K VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; which a rising step couples into K
 XSBD SUB D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSUP SU SUB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; SU high while SUB low
 XSUN SU NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; half a unit pulls SU low once SUB is high

@@ -1,8 +1,9 @@
 Review table
 ============
 
-Findings R1 to R26 of the design review of the plan, of its first landing and of the landing of
-the drawn core ("Design review of the plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
+Findings R1 to R35 of the design review of the plan, of its first landing, of the landing of
+the drawn core and of the landing of the start-up that acts on the loop ("Design review of the
+plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
 the trimmed accuracy fails), medium (a project row or a budget fails), low (time or upkeep). The
 figures of each row named here are in the README's results table, with the run that made them;
 a row still missed is in signoff/pending with its attempts.
@@ -157,6 +158,70 @@ a row still missed is in signoff/pending with its attempts.
      - medium
      - next phase
      - next phase
+   * - R27
+     - a sag that stops just below the re-arm level re-arms half-way: ss, 0 C to 0.93 V, VREF
+       11 % low and within 1 % only 16 ms after the return; ff, 70 C to 0.70 V, 8.6 ms
+     - high
+     - the re-arm is a latch: a replica of the loop's headroom (an hvt diode matched to P1 over an
+       lvt diode and an IB/4 sink) drops E below its NB copies once the loop has lost about 20 %
+       of IB; D = not E, held by a sixteenth of IB more on E; D empties G and sets K, and falls
+       when the replica, biased by the static injection, reads headroom again (release 0.06 to
+       0.12 V above the re-arm level), DB's edge kicking T
+     - brownout bench: brownout_recovery_sag (10 ms fall to 0.70 to 1.00 V in 50 mV steps, 1 ms
+       there, 1 ms return, every corner); design notes, "Start-up that holds at DC"
+   * - R28
+     - the start-up needs an edge: a 300 ms ramp at ss, 0 C leaves VREF at 0.030 V 30 ms after
+       its end; a 1 s ramp, 168 ms
+     - high
+     - a static injection while K says not running: a pfet stack (gate at VSS) switched by KB into
+       a diode, copied at 1/20 into PB, ended by K or a high G (XSG); K held high at zero current
+       by an off lvt pfet; the capacitive kick stays for fast ramps (R31)
+     - slowramp bench: startup_slow (300 ms and 1 s ramps, 0 and 70 C, every corner); loopk
+       bench: su_zero_current (K at zero current)
+   * - R29
+     - the in-range step's dip (−4 %) was thought to be the loop's; SU rose to 0.27 V on the
+       rising edge
+     - medium
+     - isolated by runs: the halving pair's upper drains on VDD kick VD and VCTAT, the loop
+       does not carry it (design notes); a 1 pF MIM from VD to VSS would take it to 1.7 to 2.0 %
+       (schematic), not applied, listed; SU's K input (XSBK) now two L=20 devices, off at the
+       0.4 V that the edge couples into K
+     - step bench: su_step (SU over VDD on both edges), step_peak_pct printed; pending
+       step_peak_reduction
+   * - R30
+     - a 1 nA static budget for the start-up can't hold what was built
+     - low
+     - branches that scale with IB: K's two units, the replica (IB/4) and E's comparison
+       (3/8 IB): under 2.7 IB; current that does not scale with IB: K's leaker, 0.06 nA at ff,
+       70 C; the static injection flows only while K says not running
+     - supply bench: supply_current; loop bench: su_threshold
+   * - R31
+     - a static path small enough for ff cannot carry the 2 ms at ss
+     - medium
+     - two paths: the kick (CT) for fast ramps and returns, the static injection for slow ones
+     - startup bench: startup (locked 2 ms); slowramp bench: startup_slow
+   * - R32
+     - what gives "not running" at zero current
+     - medium
+     - K's leaker, an off lvt pfet (W=0.5 L=8), 3 % of two PB units at ff, 70 C
+     - loopk bench: K with the open leaf held at 0, 5, 20 and 100 % of IB (figures);
+       su_zero_current; su_threshold
+   * - R33
+     - a static injection can latch the loop high; a ramp that pauses at the release level
+     - medium
+     - the injection is a bounded copy (1/20 of a pfet stack's current, 0.1 to 3 nA) and a high G
+       empties its diode (XSG)
+     - slowramp bench: startup_pause (100 ms at 0.9 and 1.1 V, then 1 ms on, every corner)
+   * - R34
+     - READY from the loop's state says nothing about the stages' headroom
+     - medium
+     - next issue
+     - next issue
+   * - R35
+     - the locked start-up row holds at the corners but not over local mismatch
+     - high
+     - not met: three attempts at this start-up (design notes); listed in signoff/pending
+     - startup bench: startup_mismatch (10 samples, ss, 0 C, 1 ms ramp)
    * - case 1
      - decisions two clocks after the trial at 20 kHz come before VREF settles
      - high

@@ -7,8 +7,8 @@ set devtab {
   bias.PC    pfet_01v8 2    1   3
   bias.KP    pfet_01v8 1    20  2
   bias.KPC   pfet_01v8 2    1   2
-  bias.U     pfet_01v8 1    20  7
-  bias.UC    pfet_01v8 2    1   4
+  bias.U     pfet_01v8 1    20  2
+  bias.UC    pfet_01v8 2    1   2
   bias.NA    nfet_01v8 1    16  2
   bias.NK    nfet_01v8 1    16  12
   bias.NKD   nfet_01v8 1    16  2
@@ -20,21 +20,35 @@ set devtab {
   bias.MS    nfet_01v8 0.5  20  2
   bias.MD    nfet_01v8 0.5  20  19
   bias.TG    nfet_01v8 0.5  20  6
-  bias.TK    nfet_01v8 0.5  2   2
+  bias.TK    nfet_01v8 0.5  2   3
   bias.CT    cap_mim_m3_1 7  7  1
   bias.CTK   cap_mim_m3_1 4  4  1
   bias.CK    cap_mim_m3_1 8  8  1
-  bias.KBN   nfet_01v8 1    2   3
+  bias.KBN   nfet_01v8 1    2   2
+  bias.KL    pfet_01v8_lvt 0.5 8 1
+  bias.PUS   pfet_01v8 0.5  1   1
+  bias.PU    pfet_01v8_lvt 0.5 20 20
+  bias.SC    nfet_01v8 0.5  20  2
+  bias.MSS   nfet_01v8 0.5  20  10
+  bias.SG    nfet_01v8 0.5  20  1
+  bias.QP    pfet_01v8_hvt 0.5 20 3
+  bias.QD    nfet_01v8_lvt 4 1  1
+  bias.QN    nfet_01v8 1    16  2
+  bias.CE    cap_mim_m3_1 4  4  1
+  bias.CH    cap_mim_m3_1 22 22 1
+  bias.EK    nfet_01v8 0.5  1   3
+  bias.ENA   nfet_01v8 1    16  2
+  bias.ENB   nfet_01v8 1    16  4
+  bias.ENH   nfet_01v8 1    16  8
+  bias.DIP   pfet_01v8_lvt 0.5 2 1
+  bias.DBP   pfet_01v8_lvt 0.5 4 1
+  bias.DBN   nfet_01v8_lvt 0.5 4 1
+  bias.RG    nfet_01v8_lvt 0.5 2 1
+  bias.SBK   nfet_01v8 0.5  20  2
+  bias.SUP   pfet_01v8 0.5  2   2
+  bias.SUN   nfet_01v8 1    16  1
   bias.DH    pfet_01v8_lvt 2 0.5 1
   bias.DP    pfet_01v8_lvt 0.5 2 1
-  bias.HS    nfet_01v8 1    16  3
-  bias.HO    nfet_01v8 0.5  20  3
-  bias.DBP   pfet_01v8 0.5  20  1
-  bias.SUP   pfet_01v8 0.5  2   2
-  bias.RG    nfet_01v8 0.5  2   2
-  bias.CH    cap_mim_m3_1 22 22 1
-  bias.CY    cap_mim_m3_1 14 14 1
-  bias.CD    cap_mim_m3_1 7  7  1
   ctat.H     nfet_01v8 23x3 1   2
   ctat.HC    nfet_01v8 23x5 1   6
   ctat.F     pfet_01v8 1    20  2
@@ -70,6 +84,7 @@ proc sz {grp} {
   }
   error "no group $grp"
 }
+proc cnt {grp} { foreach {g m w l n} $::devtab { if {$g eq $grp} { return $n } }; error "no group $grp" }
 # drawn width of a row device
 proc wd {grp} { lassign [sz $grp] m w l f; expr {$f*($l+0.29)+0.29} }
 
@@ -156,10 +171,11 @@ proc bar {a b {net ""}} {
   }
   p metal1 $x0 [expr {$y-0.115}] $x1 [expr {$y+0.115}]
 }
-# gate tied to left strip
-proc tie {name} {
-  set x [sx $name l]; set g [gy $name]
-  p metal1 [expr {$x-0.115}] [expr {[dv $name 1]-0.2}] [expr {$x+0.3}] [expr {$g+0.115}]
+# gate tied to left (or right) strip
+proc tie {name {side l}} {
+  set x [sx $name $side]; set g [gy $name]
+  set x0 [expr {$side eq "l" ? $x-0.115 : $x-0.3}]; set x1 [expr {$side eq "l" ? $x+0.3 : $x+0.115}]
+  p metal1 $x0 [expr {[dv $name 1]-0.2}] $x1 [expr {$g+0.115}]
 }
 # tracks from spine to drops
 proc tracks {} {
@@ -293,31 +309,36 @@ proc save {name ports} {
 newcell partrim_bias_loop
 # spines left of the rows (m3)
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T H D K KB DB Y1 Y2 SUB SU} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T D K KB DB SUB SU E EN EH Q PUS H} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom);
 #    the decision's units KP1, KP2 beside P3, same orientation (compared against IB)
 row {P2C bias.PC P2 bias.P P1 bias.P P1C bias.PC P3 bias.P P3C bias.PC
-     KP1 bias.KP KP1C bias.KPC KP2 bias.KP KP2C bias.KPC} {VDD PB NB G K} 0
+     KP1 bias.KP KP1C bias.KPC KP2 bias.KP KP2C bias.KPC} {VDD K PB NB G} 0
 set yw0 [expr {$ybot-1.15}]; set xw1 $xend
 tap n VDD
 joint P2C r P2 l; joint P1 r P1C l; joint P3 r P3C l; joint KP1 r KP1C l; joint KP2 r KP2C l
 drop P2C l NB; drop P2 r VDD; drop P1 l VDD; drop P1C r PB; drop P3 l VDD; drop P3C r G
 drop KP1 l VDD; drop KP1C r K; drop KP2 l VDD; drop KP2C r K
 bar P2C P2 PBM; bar P1 P1C; bar P3 KP2C
-# -- PB units of KB, Y1 and SUB; DB and SU pfets; all in the mirror's n-well
-row {KBP bias.U KBPC bias.UC HP bias.U HPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP SUP bias.SUP KD bias.SUP} \
-    {VDD KB Y1 SUB DB SU PB PBM K} 0
+# -- PB units of KB and SUB; DB, D, SU, K and PUS pfets; the replica's hvt diode QP and E's two
+#    copies of it side by side, one orientation; all in the mirror's n-well
+row {KBP bias.U KBPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP DIP bias.DIP KL bias.KL SUP bias.SUP
+     KD bias.SUP PUS bias.PUS QP bias.QP EP1 bias.QP EP2 bias.QP} {VDD E K KB SUB DB D SU PUS Q PB PBM} 0
 gup P1 PB $row; gup P3 PBM $row
 p nwell -1.6 $yw0 [expr {max($xend,$xw1)+0.4}] [expr {[dv KBP 1]+0.6}]
 tap n VDD
-joint KBP r KBPC l; joint HP r HPC l; joint SBP r SBPC l
-drop KBP l VDD; drop KBPC r KB; drop HP l VDD; drop HPC r Y1; drop SBP l VDD; drop SBPC r SUB
-drop DBP l DB; drop DBP r VDD; drop SUP l SU; drop SUP r VDD; drop KD l K; drop KD r VDD
-bar KBP SBPC PBM
+joint KBP r KBPC l; joint SBP r SBPC l
+drop KBP l VDD; drop KBPC r KB; drop SBP l VDD; drop SBPC r SUB
+drop DBP l DB; drop DBP r VDD; drop DIP l D; drop DIP r VDD; drop SUP l SU; drop SUP r VDD
+drop KD l K; drop KD r VDD; drop PUS l PUS; drop PUS r VDD; drop KL l VDD; drop KL r K; tie KL
+drop QP l Q; drop QP r VDD; tie QP; drop EP1 l E; drop EP1 r VDD; drop EP2 l E; drop EP2 r VDD
+bar KBP SBPC PBM; bar QP EP2
 
 # -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners;
-#    start-up and re-arm nfets beside the grid, their gates up to the next row's channel
+#    the NB copies of E's comparator (ENA, ENB), the replica's sink (QN) and SU's half unit beside
+#    the grid in its rows, on its NB line; start-up and re-arm nfets after them; XDP and the H
+#    diode XDH in their own n-well at H
 set rows {
   {NKD1 bias.NKD NK1 bias.NK NK2 bias.NK NK3 bias.NK}
   {NK4 bias.NK NA1 bias.NA NK5 bias.NK NK6 bias.NK}
@@ -325,21 +346,22 @@ set rows {
   {NK10 bias.NK NK11 bias.NK NK12 bias.NK NKD2 bias.NKD}
 }
 set extra {
-  {MS1 bias.MS MS2 bias.MS}
-  {HO bias.HO HO2 bias.HO DBN bias.HO}
-  {HS bias.HS SUN bias.HS}
-  {HD bias.HS KBN bias.KBN SBK bias.KBN TK bias.TK TD bias.TK SBD bias.KBN}
+  {MS1 bias.MS MS2 bias.MS SBK1 bias.SBK SBK2 bias.SBK DBN bias.DBN}
+  {ENB1 bias.ENB ENB2 bias.ENB ENB3 bias.ENB ENB4 bias.ENB DIN bias.TK}
+  {ENA1 bias.ENA ENA2 bias.ENA SUN bias.SUN ENK bias.EK END bias.EK ENS bias.EK}
+  {QN2 bias.QN QN1 bias.QN XQD bias.QD NC bias.NC TK bias.TK KBN bias.KBN XRG bias.RG TD bias.TK SBD bias.KBN
+   - 3.0 XDP bias.DP XDH bias.DH}
 }
 set chans {
-  {VSS NB CB R PB SUB D DB}
-  {VSS NB CB R D DB T}
-  {VSS NB CB R SU Y2 D}
-  {VSS NB CB R Y1 Y2 KB SUB T}
+  {VSS CB R PB SUB D DB E KB}
+  {VSS NB CB R T K D EN}
+  {VSS NB CB R EN SU E EH}
+  {VSS CB R PB G Q T KB SUB D H VDD}
 }
 for {set k 0} {$k < 4} {incr k} {
   set r [lindex $rows $k]
   row [concat $r - 1.5 [lindex $extra $k]] [lindex $chans $k] 0
-  tap p VSS
+  tap p VSS -0.8 [expr {$k == 3 ? [sx SBD r]+0.5 : $xend}]
   foreach {n g} $r {
     switch -glob $n {
       NKD* { tie $n; drop $n l VSS; drop $n r VSS }
@@ -349,49 +371,40 @@ for {set k 0} {$k < 4} {incr k} {
   }
   switch $k {
     0 {
-      bar NK1 NK3; gup DBP D $row; gup SUP SUB $row; gup KD DB $row
+      bar NK1 NK3; gup DBP D $row; gup DIP E $row; gup SUP SUB $row; gup KD DB $row; gup PUS KB $row
       drop MS1 l PB; joint MS1 r MS2 l; drop MS2 r VSS; bar MS1 MS2
+      drop SBK1 l SUB; joint SBK1 r SBK2 l; drop SBK2 r VSS; bar SBK1 SBK2
+      drop DBN l DB; drop DBN r VSS
     }
     1 {
-      bar NK4 NK6 NB; gup NK2 NB $row; gup MS1 T $row
-      drop HO l D; joint HO r HO2 l; drop HO2 r VSS; bar HO HO2; drop DBN l DB; drop DBN r VSS
+      bar NK4 ENB4 NB; gup NK2 NB $row; gup MS1 T $row; gup SBK1 K $row; gup DBN D $row
+      drop ENB1 l EN; joint ENB1 r ENB2 l; joint ENB2 r ENB3 l; joint ENB3 r ENB4 l; drop ENB4 r VSS
+      drop DIN l D; drop DIN r VSS
     }
     2 {
-      bar NK7 SUN NB; gup HO Y2 $row; gup DBN D $row
-      drop HS l Y2; drop HS r VSS; drop SUN l SU; drop SUN r VSS
+      bar NK7 SUN NB; bar END ENS; gup DIN E $row
+      drop ENA1 l EN; joint ENA1 r ENA2 l; drop ENA2 r VSS; drop SUN l SU; drop SUN r VSS
+      drop ENK l E; drop ENK r EN; drop END l E; drop END r EN; drop ENS l E; drop ENS r EH
     }
     3 {
-      bar NK10 NK12 NB
-      tie HD; drop HD l Y1; drop HD r Y2
-      drop KBN l KB; drop KBN r VSS; drop SBK l SUB; drop SBK r VSS; bar KBN SBK
-      drop TK l T; drop TK r VSS; drop TD l T; drop TD r VSS; drop SBD l SUB; drop SBD r VSS; bar TD SBD
+      bar NK10 NK12 NB; gup ENK KB $row; gup END D $row
+      drop NC l CB; drop NC r PB
+      drop QN2 l VSS; joint QN2 r QN1 l; joint QN1 r XQD l; drop XQD r Q; tie XQD r; bar QN2 QN1
+      drop TK l T; drop TK r VSS; drop KBN l KB; drop KBN r VSS
+      drop XRG l G; drop XRG r VSS; drop TD l T; drop TD r VSS; drop SBD l SUB; drop SBD r VSS; bar XRG SBD
+      set xh [expr {[sx XDP l]-0.6}]; set xh1 [expr {[sx XDH r]+0.5}]
+      p nwell [expr {$xh-0.9}] [expr {$ybot-1.15}] [expr {$xh1+0.3}] [expr {$ytop+0.6}]
+      tap n H $xh $xh1
+      drop XDP l H; drop XDP r D; drop XDH l H; drop XDH r VDD; tie XDH
     }
   }
 }
 
-# -- cascode NC; re-arm XRG, XRN (empty G and NB while D is high); D's PB quarter unit DU1-4 in
-#    an n-well at VDD; XDP and the H diode XDH in their own n-well at H
-row {NC bias.NC XRG bias.RG XRN bias.RG - 3.0 DU1 bias.U DU2 bias.U DU3 bias.U DU4 bias.U DUC bias.UC
-     - 3.0 XDP bias.DP XDH bias.DH} {CB PB G NB VSS VDD H D K KB} 0
-gup KBN K $row; gup TK KB $row; gup SBD D $row
-tap p VSS -0.8 [expr {[sx XRN r]+0.5}]
-set xv [expr {[sx DU1 l]-0.6}]; set xv1 [expr {[sx DUC r]+0.5}]
-set xh [expr {[sx XDP l]-0.6}]; set xh1 [expr {[sx XDH r]+0.5}]
-p nwell [expr {$xv-0.9}] [expr {$ybot-1.15}] [expr {$xv1+0.3}] [expr {$ytop+0.6}]
-p nwell [expr {$xh-0.9}] [expr {$ybot-1.15}] [expr {$xh1+0.3}] [expr {$ytop+0.6}]
-tap n VDD $xv $xv1
-tap n H $xh $xh1
-drop NC l CB; drop NC r PB; bar NC NC G
-drop XRG l G; drop XRG r VSS; drop XRN l NB; drop XRN r VSS; bar XRG XRN
-drop DU1 l VDD; joint DU1 r DU2 l; joint DU2 r DU3 l; joint DU3 r DU4 l; joint DU4 r DUC l
-drop DUC r D; bar DU1 DUC
-drop XDP l H; drop XDP r D; drop XDH l H; drop XDH r VDD; tie XDH
-
-# -- NR (R to VSS) and NG (G to R) chains: one band of devices turned upright (gate length
-#    vertical), NR and NG interleaved, series joints alternately over and under the band (NR in
-#    metal1, NG in metal2, so each chain's joints pass over the other's devices), gates on one
-#    metal2 line G across the middle
-set RP 1.4
+# -- the long chains upright in one band (gate length vertical): NR and NG interleaved, MD, TG and
+#    SG on the G line; SC and MSS on TS; ENH on NB; the lvt XPU chain in an n-well at VDD on VSS.
+#    Series joints alternately over and under the band (NR and the rest in metal1, NG in metal2,
+#    so each chain's joints pass over the other's devices); each gate line in metal2 across the
+#    middle, fed from a track in a slot of its own
 proc rdev {name grp cx cy} {
   lassign [sz $grp] model w l
   set key "$model $w $l"
@@ -403,12 +416,15 @@ proc rdev {name grp cx cy} {
   }
   getcell $::defs($key) 90 child 0 0 parent $cx $cy
   identify $name
-  set ::D($name) [list $cx $cy $w $l]
-  # gate pad on the right: via1 onto the G line
-  v1 [expr {$cx + $w/2.0 + 0.215}] $cy
+  set pf [string match *pfet* $model]
+  set ::D($name) [list $cx $cy $w $l $pf]
+  # gate pad on the right: via1 onto the gate line
+  v1 [expr {$cx + $w/2.0 + ($pf ? 0.235 : 0.215)}] $cy
 }
+# gate via of an upright device
+proc rgx {name} { expr {[dv $name 0] + [dv $name 2]/2.0 + ([dv $name 4] ? 0.235 : 0.215)} }
 # upright strip centre (t, b)
-proc rsx {name} { expr {[dv $name 0] - 0.155} }
+proc rsx {name} { expr {[dv $name 0] - ([dv $name 4] ? 0.18 : 0.155)} }
 proc rsy {name e} {
   set h [expr {[dv $name 3]/2.0 + 0.145}]
   expr {$e eq "t" ? [dv $name 1] + $h : [dv $name 1] - $h}
@@ -445,73 +461,105 @@ proc rchain {names k nin nout} {
   }
   rend [lindex $names end] $e $nout
 }
-# band tap strip
-proc rtap {x0 x1 y r} {
-  p psd [expr {$x0-0.3}] [expr {$y-0.225}] $x1 [expr {$y+0.225}]
-  p psc [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
-  p li [expr {$x0-0.165}] [expr {$y-0.085}] [expr {$x1-0.12}] [expr {$y+0.085}]
-  p mcon [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x0+0.085}] [expr {$y+0.085}]
-  p metal1 [expr {$x0-0.145}] [expr {$y-0.145}] [expr {$x0+0.145}] [expr {$y+0.145}]
-  set yt $::T($r,VSS)
-  p metal1 [expr {$x0-0.115}] [expr {min($y,$yt)-0.16}] [expr {$x0+0.115}] [expr {max($y,$yt)+0.16}]
-  v1 $x0 $yt; lappend ::TX($r,VSS) $x0
+# devices side by side in slots from bx (1.4 um, 1.9 um for W=1)
+proc rput {names grp} {
+  set sl [expr {[lindex [sz $grp] 1] > 0.5 ? 1.9 : $::RP}]
+  foreach n $names { rdev $n $grp [expr {$::bx + $sl/2.0}] $::ycb; set ::bx [expr {$::bx + $sl}] }
+  return $names
 }
-# band geometry: gate tracks of the row below, then VSS, under the band
+# empty slot for a feed
+proc slot {} { set x [expr {$::bx + $::RP/2.0}]; set ::bx [expr {$::bx + $::RP}]; return $x }
+# PRE a .. PRE b
+proc names {pre a b} {
+  set d [expr {$b >= $a ? 1 : -1}]; set l {}
+  for {set i $a} {$i != $b + $d} {incr i $d} { lappend l $pre$i }
+  return $l
+}
+# gate line from a feed slot at x (riser to a band track) to the last device's gate via
+proc gline {x last net r} {
+  set x1 [rgx $last]
+  p metal2 [expr {min($x,$x1)-0.16}] [expr {$::ycb-0.16}] [expr {max($x,$x1)+0.16}] [expr {$::ycb+0.16}]
+  v1 $x $::ycb
+  set y $::T($r,$net)
+  p metal1 [expr {$x-0.115}] [expr {min($y,$::ycb)-0.16}] [expr {$x+0.115}] [expr {max($y,$::ycb)+0.16}]
+  v1 $x $y; lappend ::TX($r,$net) $x
+}
+# band tap strip: p (substrate, VSS at x0) or n (well, VDD at x1)
+proc rtap {kind x0 x1 y r} {
+  set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set c [expr {$kind eq "p" ? "psc" : "nsc"}]
+  set net [expr {$kind eq "p" ? "VSS" : "VDD"}]; set xc [expr {$kind eq "p" ? $x0 : $x1}]
+  p $d [expr {$x0-0.3}] [expr {$y-0.225}] [expr {$x1+0.3}] [expr {$y+0.225}]
+  p $c [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1+0.085}] [expr {$y+0.085}]
+  p li [expr {$x0-0.165}] [expr {$y-0.085}] [expr {$x1+0.165}] [expr {$y+0.085}]
+  p mcon [expr {$xc-0.085}] [expr {$y-0.085}] [expr {$xc+0.085}] [expr {$y+0.085}]
+  p metal1 [expr {$xc-0.145}] [expr {$y-0.145}] [expr {$xc+0.145}] [expr {$y+0.145}]
+  set yt $::T($r,$net)
+  p metal1 [expr {$xc-0.115}] [expr {min($y,$yt)-0.16}] [expr {$xc+0.115}] [expr {max($y,$yt)+0.16}]
+  v1 $xc $yt; lappend ::TX($r,$net) $xc
+}
+# band geometry: tracks under the band (the top row's gates, bottom ends, feeds), then above it
 set L20 [lindex [sz bias.NR] 2]
-set T(bb,VDD) [expr {$ycur + 0.6}]; set T(bb,PBM) [expr {$ycur + 1.2}]; set T(bb,D) [expr {$ycur + 1.8}]
-set T(bb,VSS) [expr {$ycur + 2.4}]
+set y [expr {$ycur + 0.6}]
+foreach n {VDD D K KB G NB VSS} { set T(bb,$n) $y; set y [expr {$y + $TRK}] }
 set ybt [expr {$T(bb,VSS) + 1.0}]
 set ycb [expr {$ybt + 0.6 + 1.3 + $L20/2.0}]
 set ytt [expr {$ycb + $L20/2.0 + 1.9}]
-set T(bt,VSS) [expr {$ytt + 0.6}]; set T(bt,R) [expr {$ytt + 1.2}]; set T(bt,T) [expr {$ytt + 1.8}]
-set T(bt,K) [expr {$ytt + 2.4}]
-set ycur [expr {$T(bt,K) + 0.3}]
+set y [expr {$ytt + 0.6}]
+foreach n {VSS R T K TS PB EH PUS VDD} { set T(bt,$n) $y; set y [expr {$y + $TRK}] }
+set ycur $y
+set RP 1.4
 # NG's share spread over 43 slots
 set seq {}; set ng 0; set nr 0
 for {set s 0} {$s < 43} {incr s} {
-  if {int(($s+1)*24/43) > $ng} { incr ng; lappend seq NG$ng bias.NG } else { incr nr; lappend seq NR$nr bias.NR }
+  if {int(($s+1)*24/43) > $ng} { incr ng; lappend seq NG$ng } else { incr nr; lappend seq NR$nr }
 }
-set x [expr {0.6}]
-set ngs {}; set nrs {}
-foreach {n g} $seq {
-  rdev $n $g $x $ycb; set x [expr {$x + $RP}]
-  if {$g eq "bias.NG"} { lappend ngs $n } else { lappend nrs $n }
-}
-set xband $x
+set bx -0.1
+foreach n $seq { rput $n bias.[string range $n 0 1] }
+set nrs [lsearch -all -inline $seq NR*]; set ngs [lsearch -all -inline $seq NG*]
 rchain $nrs 1 R VSS
 rchain $ngs 2 - R
 # NG1 is diode-connected: its drain strip to its gate pad
 set x1 [dv NG1 0]
 p metal1 [expr {$x1-0.1}] [expr {[rsy NG1 t]-0.4}] [expr {$x1+0.4}] [expr {[rsy NG1 t]+0.115}]
-# G line (metal2) to its spine
-p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {$xband}] [expr {$ycb+0.16}]
+# MD (K to VSS, a copy of NR), TG (T to VSS) and SG (TS to VSS) beside NR and NG, on the G line
+set mds [rput [names MD 1 [cnt bias.MD]] bias.MD]; rchain $mds 1 K VSS
+set tgs [rput [names TG 1 [cnt bias.TG]] bias.TG]; rchain $tgs 1 T VSS
+rput SG bias.SG; rchain SG 1 TS VSS
+p metal2 [expr {$SP(G)-0.2}] [expr {$ycb-0.16}] [expr {[rgx SG]+0.16}] [expr {$ycb+0.16}]
 v2 $SP(G) $ycb; lappend SY(G) $ycb
+# the TS diode SC beside its copy MSS (PB to VSS), on the TS line
+set xf [slot]
+rput {SC1 SC2} bias.SC; rchain SC1 1 TS VSS; rchain SC2 1 TS VSS
+set mss [rput [names MSS 1 [cnt bias.MSS]] bias.MSS]; rchain $mss 1 PB VSS
+gline $xf MSS[cnt bias.MSS] TS bt
+# E's hysteresis sink ENH (EH to VSS) on the NB line
+set xf [slot]
+set enh [rput [names ENH 1 [cnt bias.ENH]] bias.ENH]; rchain $enh 1 EH VSS
+gline $xf ENH[cnt bias.ENH] NB bb
+set xn1 [expr {$bx + 0.3}]
+# XPU (TS to PUS) in an n-well at VDD, on the VSS line
+set bx [expr {$bx + 2.6}]; set nw0 [expr {$bx - 0.9}]
+set pus [rput [names XPU [cnt bias.PU] 1] bias.PU]; rchain $pus 1 TS PUS
+set xf [slot]
+gline $xf XPU[cnt bias.PU] VSS bt
+set nw1 [expr {$bx + 1.2}]
+p nwell $nw0 [expr {$ybt-0.7}] $nw1 [expr {$ytt+0.7}]
+rtap p -0.6 $xn1 $ybt bb
+rtap p -0.6 $xn1 $ytt bt
+rtap n [expr {$nw0+0.7}] [expr {$nw1-0.6}] $ytt bt
+rtap n [expr {$nw0+0.7}] [expr {$nw1-0.6}] $ybt bt
+# the top row's gates up to the band's tracks
+gup XRG D bb; gup KBN K bb; gup TK KB bb; gup NC G bb; gup QN1 NB bb; gup XDP VDD bb
 
-# ---- decision and start-up chains beside NR and NG: MD (K to VSS, a copy of NR) and TG (T to VSS)
-proc cnt {grp} { foreach {g m w l n} $::devtab { if {$g eq $grp} { return $n } }; error "no group $grp" }
-set mds {}
-for {set i 1} {$i <= [cnt bias.MD]} {incr i} { rdev MD$i bias.MD $x $ycb; lappend mds MD$i; set x [expr {$x + $RP}] }
-rchain $mds 1 K VSS
-set tgs {}
-for {set i 1} {$i <= [cnt bias.TG]} {incr i} { rdev TG$i bias.TG $x $ycb; lappend tgs TG$i; set x [expr {$x + $RP}] }
-rchain $tgs 1 T VSS
-p metal2 $xband [expr {$ycb-0.16}] [expr {$x - $RP + 0.7}] [expr {$ycb+0.16}]
-rtap -0.6 $x $ybt bb
-rtap -0.6 $x $ytt bt
-# the NC row's gates up to the band's tracks
-gup XRG D bb; gup DU1 PBM bb; gup XDP VDD bb
-
-# -- capacitors: one column over the rows (m3/m4 only); CK and CT beside XCH, between its lines
-set capx 105; set capy 1.0
+# -- capacitors: one column over the rows (m3/m4 only)
+set capx [expr {$nw0 + 8.0}]; set capy 1.0
 mim CPB bias.CPB $capx "" PB VDD
 mim CNB bias.CNB $capx "" NB VSS
-set c0 $capy
 mim XCH bias.CH $capx "" H VSS
-mim XCK bias.CK 86 [expr {$c0 + 4.7}] K VDD
-mim XCT bias.CT 86 [expr {$c0 + 16.75}] T DB
-mim XCD bias.CD $capx "" D VSS
-mim XCY bias.CY $capx "" Y2 VDD
+mim XCK bias.CK $capx "" K VDD
+mim XCT bias.CT $capx "" T DB
 mim XCTK bias.CTK $capx "" T K
+mim XCE bias.CE $capx "" E VDD
 
 save partrim_bias_loop {VDD VSS PB PBM NB SU}
 

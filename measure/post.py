@@ -261,9 +261,10 @@ def bench_startup(d):
             ("vref_10ms_v", v10)] + trio
 
 
-DIP_V = 0.65          # VDD below this is the dip
+DIP_MIN_V = 0.2      # the dip: VDD at least this far under its final level
 BACK_FRAC = 0.999     # VDD back at its level: within 0.1 % of the final VDD
 LEVEL_S = 0.3e-3      # VDD at its level for this long before the dip or the first step
+LOW_TOL_V = 2e-3      # VDD at the dip's low level: within this of its lowest value
 
 
 def _at_level(t, vdd, level):
@@ -271,13 +272,45 @@ def _at_level(t, vdd, level):
     return np.abs(vdd - level) <= (1 - BACK_FRAC) * abs(level)
 
 
+def bench_slowramp(d):
+    """The supply rises from 0 V, slowly or with a pause (the deck's PWL); its end is VDD's first
+    sample within 0.1 % of its final level. settle_ms: from that end to VREF's last entry into 1 %
+    of its final value (0 if VREF is inside the band from the end on); vref_end10_v: VREF 10 ms
+    after the end, which must agree with the final value within 0.1 % (the final value is
+    checked against a later point, as on the startup bench); overshoot_pct: the highest VREF
+    after the end above its final value; vdd_end_ms: the end; the R8 guard on the final window."""
+    p = _load(d, "slowramp.raw")
+    t, v, vdd = p["time"], p["vref"], p["vdd"]
+    top = vdd >= BACK_FRAC * float(vdd[-1])
+    if not np.any(top):
+        raise PostError(f"{p.path}: VDD never reaches its final {float(vdd[-1]):g} V")
+    t_end = float(t[int(np.argmax(top))])
+    if t[-1] - t_end < 10.5e-3:
+        raise PostError(f"{p.path}: the run ends {(t[-1] - t_end) * 1e3:g} ms after the supply's "
+                        f"rise; the check at 10 ms needs a final value after it")
+    _, trio = _trio(p, "slowramp")
+    final = fg.final_mean(t, v, 0.5e-3)
+    v10 = fg.value_at(t, v, t_end + 10e-3)
+    if abs(v10 - final) > 1e-3 * abs(final):
+        raise fg.RefusedRun(f"{p.path}: VREF 10 ms after the supply's rise ({v10:.5f} V) differs "
+                            f"from its final value ({final:.5f} V) by more than 0.1 %")
+    ts = fg.settle_time(t, v, final, 0.01, t0=t_end)
+    if not math.isfinite(ts):
+        raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
+    peak = float(np.max(v[t >= t_end]))
+    over = max(peak - final, 0.0) / final * 100
+    return [("settle_ms", ts * 1e3), ("overshoot_pct", over), ("vref_end10_v", v10),
+            ("vdd_end_ms", t_end * 1e3)] + trio
+
+
 def bench_brownout(d):
     """recover_ms: from the return's end (VDD back within 0.1 % of its final level after the dip)
     to VREF's last entry into 1 % of its final value; overshoot_pct: the highest VREF from the
-    return's start (VDD's last sample under 0.65 V) on, above the final value, in % of it (0 if
-    none); dip_ms: where VDD leaves that level, whatever the fall's length; the R8 guard on the
-    final window, and the reference must have started before the dip (VREF over the 0.2 ms before
-    dip_ms in the guard's band)."""
+    return's start (VDD's last sample within 2 mV of its lowest value after the ramp) on, above
+    the final value, in % of it (0 if none); dip_ms: where VDD leaves its level, whatever the
+    fall's length; vdd_low_v: the dip's lowest VDD, at least 0.2 V under the final level; the R8
+    guard on the final window, and the reference must have started before the dip (VREF over the
+    0.2 ms before dip_ms in the guard's band)."""
     p = _load(d, "brownout.raw")
     t, v, vdd = p["time"], p["vref"], p["vdd"]
     vdd_top = float(vdd[-1])
@@ -286,9 +319,11 @@ def bench_brownout(d):
         raise PostError(f"{p.path}: VDD never reaches its final {vdd_top:g} V")
     i_up = int(np.argmax(top))
     left = np.nonzero(~top[i_up:])[0]
-    low = np.nonzero((t > t[i_up]) & (vdd < DIP_V))[0]
-    if left.size == 0 or low.size == 0:
-        raise PostError(f"{p.path}: VDD never dips below {DIP_V:g} V after the ramp")
+    v_low = float(np.min(vdd[i_up:]))
+    if left.size == 0 or vdd_top - v_low < DIP_MIN_V:
+        raise PostError(f"{p.path}: VDD never dips {DIP_MIN_V:g} V under its final {vdd_top:g} V "
+                        f"after the ramp (lowest {v_low:.4g} V)")
+    low = np.nonzero((t > t[i_up]) & (vdd <= v_low + LOW_TOL_V))[0]
     i_pre = i_up + int(left[0]) - 1
     t_pre = float(t[i_pre])
     if t_pre - t[i_up] < LEVEL_S:
@@ -307,7 +342,8 @@ def bench_brownout(d):
     peak = float(np.max(v[i_ret:]))
     over = max(peak - final, 0.0) / final * 100
     return [("recover_ms", tr * 1e3), ("overshoot_pct", over), ("vref_peak_v", peak),
-            ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3), ("back_ms", t_back * 1e3)] + trio
+            ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3), ("back_ms", t_back * 1e3),
+            ("vdd_low_v", v_low)] + trio
 
 
 HOLD_S = 0.2e-3       # a level's settled VREF: the mean over the last 0.2 ms before the next edge
@@ -381,8 +417,9 @@ def bench_step(d):
     the value it settles to before the next edge (or the run's end); step_peak_pct: the largest
     |VREF - settled| / settled over both edges; the reference must have started before the first
     edge, and each level must settle (VREF in the guard's band, still within its drift over the
-    level's last 0.2 ms)."""
-    p = _load(d, "step.raw")
+    level's last 0.2 ms); su_max_frac: the start-up flag SU's highest level from the first edge on, as a
+    fraction of VDD at the same sample."""
+    p = _load(d, "step.raw", ("su",))
     t, v = p["time"], p["vref"]
     t_a, t_b, t_c, t_d, top, mid = _vdd_step(p)
     v_pre, g, trio = _started_then_guarded(p, t_a - HOLD_S, t_a, t_d, "step", "the first step")
@@ -391,7 +428,10 @@ def bench_step(d):
     r1, k1 = _edge(p, t_a, t_b, t_c, v_mid, f"the {mid:.3g} V level")
     r2, k2 = _edge(p, t_c, t_d, float(t[-1]), v_top, "the run")
     vmin = float(np.min(v[t >= t_a]))
+    on = t >= t_a
+    su_frac = float(np.max(p["su"][on] / p["vdd"][on]))
     return [("vref_min_pct", vmin / g["vref_final"] * 100), ("step_recover_ms", max(r1, r2) * 1e3),
+            ("su_max_frac", su_frac),
             ("step_peak_pct", max(k1, k2) * 100), ("recover_edge1_ms", r1 * 1e3),
             ("recover_edge2_ms", r2 * 1e3), ("vref_prestep_v", v_pre), ("vref_level2_v", v_mid),
             ("vdd_level1_v", top), ("vdd_level2_v", mid), ("edge1_ms", t_a * 1e3),
@@ -400,7 +440,8 @@ def bench_step(d):
 
 BENCHES = {"trim": bench_trim, "codes": bench_codes, "tempco": bench_tempco,
            "supply": bench_supply, "line": bench_line, "psrr": bench_psrr,
-           "startup": bench_startup, "brownout": bench_brownout, "step": bench_step}
+           "startup": bench_startup, "slowramp": bench_slowramp, "brownout": bench_brownout,
+           "step": bench_step}
 
 
 def measure(bench, folder):

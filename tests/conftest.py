@@ -220,11 +220,12 @@ def figures_of(stdout):
 
 def step_run(v1=1.95, v2=1.4, t1=2.5e-3, hold=1.5e-3, edge=1e-6, dt=1e-6, v_final=0.648,
              dv2=-0.5e-3, d1=30e-3, tau1=0.1e-3, d2=20e-3, tau2=0.08e-3, idd=15e-9,
-             istart=0.05e-9):
+             istart=0.05e-9, su_peak=0.0):
     """A supply-step run: VDD ramps to v1 in 10 us, steps to v2 at t1 and back at t1 + hold, each
     edge `edge` long, the run ending hold after the second edge. VREF settles to v_final (50 us),
     to v_final + dv2 at v2; at each edge's end it jumps by -d1 (first) and +d2 (second) from the
-    new level and comes back with tau1, tau2. Returns (vectors, info) with the edges' ends."""
+    new level and comes back with tau1, tau2. SU is 0 but for a triangle of su_peak V, 20 us
+    wide, centred 15 us after the second edge's end. Returns (vectors, info) with the edges' ends."""
     t2 = t1 + hold
     t_end = t2 + hold
     n = int(round(t_end / dt)) + 1
@@ -240,6 +241,7 @@ def step_run(v1=1.95, v2=1.4, t1=2.5e-3, hold=1.5e-3, edge=1e-6, dt=1e-6, v_fina
     vref[gap] = s2
     on2 = t >= b2 - 1e-12
     vref[on2] = v_final + d2 * np.exp(-(t[on2] - b2) / tau2)
+    su = su_peak * np.clip(1 - np.abs(t - b2 - 15e-6) / 10e-6, 0, None)
     vecs = {"time": t, "vref": vref, "vdd": vdd, "idd": np.full(n, idd),
-            "istart": np.full(n, istart)}
+            "istart": np.full(n, istart), "su": su}
     return vecs, {"b1": b1, "b2": b2, "s2": s2, "t1": t1, "t2": t2}

@@ -39,7 +39,8 @@ def test_signoff_dir_not_a_folder(tmp_path):
 @pytest.mark.parametrize("bench,fname", [("trim", "trim.raw"), ("codes", "codes.raw"),
                                          ("tempco", "tempco_search.raw"), ("supply", "supply.raw"),
                                          ("line", "line_1v40.raw"), ("psrr", "psrr.raw"),
-                                         ("startup", "startup.raw"), ("brownout", "brownout.raw"),
+                                         ("startup", "startup.raw"), ("slowramp", "slowramp.raw"),
+                                         ("brownout", "brownout.raw"),
                                          ("step", "step.raw")])
 def test_missing_raw_file(tmp_path, bench, fname):
     _post_refused(bench, tmp_path, f"{fname}: missing")
@@ -341,6 +342,62 @@ def test_startup_drifting_refused(tmp_path):
     _post_refused("startup", tmp_path, "still moves")
 
 
+# ---------------------------------------------------------------------------------- slowramp
+def _slowramp(t_rise, tau, t_start=None, pause=None, vfinal=0.648, t_after=20e-3):
+    """VDD from 0 to 1.4 V over t_rise (or to `pause` V in 1 ms, held, on over the last 1 ms);
+    VREF comes up from t_start (default: when VDD passes 1.1 V) with tau."""
+    t = np.linspace(0, t_rise + t_after, 40001)
+    if pause is None:
+        vdd = np.interp(t, [0, t_rise, t_rise + t_after], [0, 1.4, 1.4])
+    else:
+        vdd = np.interp(t, [0, 1e-3, t_rise - 1e-3, t_rise, t_rise + t_after],
+                        [0, pause, pause, 1.4, 1.4])
+    if t_start is None:
+        t_start = float(t[np.argmax(vdd >= 1.1)])
+    vref = vfinal * (1 - np.exp(-np.clip(t - t_start, 0, None) / tau))
+    return {"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 9e-9),
+            "istart": np.full_like(t, 1e-15)}
+
+
+def test_slowramp_started_before_the_end(tmp_path):
+    write_raw(tmp_path / "slowramp.raw", _slowramp(300e-3, 1e-3))
+    f = _post_ok("slowramp", tmp_path)
+    assert f["settle_ms"] == 0
+    assert f["vdd_end_ms"] == pytest.approx(300 * 0.999, abs=0.01)
+    assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-9)
+
+
+def test_slowramp_known_answer_after_the_end(tmp_path):
+    # VREF starts 1 ms after the supply's end (VDD within 0.1 %, 0.3 ms before the PWL's corner)
+    v = _slowramp(300e-3, 0.3e-3, t_start=301e-3)
+    write_raw(tmp_path / "slowramp.raw", v)
+    f = _post_ok("slowramp", tmp_path)
+    t_end = f["vdd_end_ms"] * 1e-3
+    assert f["settle_ms"] == pytest.approx((301e-3 - t_end + 0.3e-3 * math.log(100)) * 1e3, abs=0.002)
+
+
+def test_slowramp_pause(tmp_path):
+    # a pause at 0.9 V for 100 ms; VREF starts 0.5 ms after the end
+    v = _slowramp(102e-3, 0.2e-3, t_start=102.5e-3, pause=0.9)
+    write_raw(tmp_path / "slowramp.raw", v)
+    f = _post_ok("slowramp", tmp_path)
+    assert f["vdd_end_ms"] == pytest.approx(102 - 0.001 * 1.4 / 0.5, abs=0.003)
+    assert f["settle_ms"] > 0.5
+
+
+def test_slowramp_late_refused(tmp_path):
+    # VREF starts 12 ms after the end: not settled 10 ms after it
+    write_raw(tmp_path / "slowramp.raw", _slowramp(300e-3, 0.3e-3, t_start=312e-3))
+    _post_refused("slowramp", tmp_path, "10 ms after the supply's rise")
+
+
+def test_slowramp_never_started_refused(tmp_path):
+    v = _slowramp(300e-3, 1e-3)
+    v["vref"] = np.full_like(v["time"], 0.03)
+    write_raw(tmp_path / "slowramp.raw", v)
+    _post_refused("slowramp", tmp_path, "did not start")
+
+
 # ---------------------------------------------------------------------------------- brownout
 def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True, fall=10e-6):
     """VDD 1.8 V in 10 us, down to 0.6 V from 2.5 ms over `fall`, 1 ms there, back over `ramp`;
@@ -377,8 +434,9 @@ def test_brownout_known_answer(tmp_path, ramp):
     assert f["vref_predip_v"] == pytest.approx(0.648, abs=1e-6)
     assert f["istart_na"] == pytest.approx(0.2, rel=1e-6)
     assert f["overshoot_pct"] == pytest.approx(0, abs=1e-3)           # back from below
+    assert f["vdd_low_v"] == pytest.approx(0.6, abs=1e-9)
     assert set(f) == {"recover_ms", "overshoot_pct", "vref_peak_v", "vref_predip_v", "dip_ms",
-                      "back_ms"} | set(TRIO)
+                      "back_ms", "vdd_low_v"} | set(TRIO)
 
 
 def test_brownout_quick_recovery(tmp_path):
@@ -390,6 +448,31 @@ def test_brownout_quick_recovery(tmp_path):
     v["vref"] = np.where(v["time"] > 1e-3, 0.648, v["vref"])
     write_raw(tmp_path / "brownout.raw", v)
     assert _post_ok("brownout", tmp_path)["recover_ms"] == 0
+
+
+def test_brownout_sag_level(tmp_path):
+    # a sag to 1.0 V over 10 ms: its level found, recovery timed from the return's end
+    v, t_back = _brownout(1e-3, fall=10e-3)
+    t = v["time"]
+    t_low = 2.5e-3 + 10e-3
+    v["vdd"] = np.interp(t, [0, 10e-6, 2.5e-3, t_low, t_low + 1e-3, t_back, t[-1]],
+                         [0, 1.8, 1.8, 1.0, 1.0, 1.8, 1.8])
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    assert f["vdd_low_v"] == pytest.approx(1.0, abs=1e-9)
+    early = 1e-3 * 0.001 * 1.8 / 0.8
+    assert f["back_ms"] == pytest.approx((t_back - early) * 1e3, abs=0.003)
+    assert f["recover_ms"] == pytest.approx((0.3e-3 * math.log(0.148 / 0.00648) + early) * 1e3,
+                                            abs=0.003)
+
+
+def test_brownout_shallow_dip_refused(tmp_path):
+    # 0.1 V under the level: a step, not a dip
+    v, _ = _brownout(10e-6)
+    v["vdd"] = np.where(v["vdd"] < 1.7, 1.7, v["vdd"])
+    v["vdd"] = np.minimum(v["vdd"], np.minimum(v["time"] / 10e-6, 1) * 1.8)
+    write_raw(tmp_path / "brownout.raw", v)
+    _post_refused("brownout", tmp_path, "never dips 0.2 V")
 
 
 def test_brownout_no_dip(tmp_path):
@@ -473,7 +556,7 @@ def _step_settled(level, d, tau, hold=1.5e-3, edge=1e-6, window=0.2e-3):
     return s, tau * math.log(abs(d) / (abs(s - level) + 0.01 * s))
 
 
-STEP = {"vref_min_pct", "step_recover_ms", "step_peak_pct", "recover_edge1_ms", "recover_edge2_ms",
+STEP = {"vref_min_pct", "step_recover_ms", "su_max_frac", "step_peak_pct", "recover_edge1_ms", "recover_edge2_ms",
         "vref_prestep_v", "vref_level2_v", "vdd_level1_v", "vdd_level2_v", "edge1_ms", "edge2_ms"}
 
 
@@ -495,6 +578,24 @@ def test_step_known_answer(tmp_path, v1, v2):
     assert f["edge2_ms"] == pytest.approx(4.0, abs=1e-6)
     assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-7)
     assert set(f) == STEP | set(TRIO)
+
+
+def test_step_su_peak(tmp_path):
+    # SU rises to 0.6 V 15 us after the second edge, where VDD is back at 1.95 V; 0 before it
+    v, info = step_run(su_peak=0.6)
+    write_raw(tmp_path / "step.raw", v)
+    f = _post_ok("step", tmp_path)
+    assert f["su_max_frac"] == pytest.approx(0.6 / 1.95, rel=1e-3)
+    v, info = step_run()
+    write_raw(tmp_path / "step.raw", v)
+    assert _post_ok("step", tmp_path)["su_max_frac"] == 0
+
+
+def test_step_without_su_refused(tmp_path):
+    v, info = step_run()
+    del v["su"]
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "missing: su")
 
 
 def test_step_slow_second_edge(tmp_path):

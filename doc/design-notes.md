@@ -286,6 +286,109 @@ there.
   within 1 % 1.5 ms after the return but still creeps 0.9 mV a 0.5 ms at 3.5 ms, which the final
   window's guard refused.
 
+## Start-up that holds at DC (R27 to R35)
+
+Figures here are from `signoff sim signoff/partrim.toml BENCH --corner NAME` with `--schematic`
+(S) or on the extracted core after the bias leaf was redrawn (E), or from a bias-only scratch deck
+(partrim_bias with 60 fF on PB and 30 fF on NB, outside the project: B), as each note says. A
+triangle is VDD from the corner's level down to 0.6 V over 50 ms and back over 50 ms (B); a sag
+is the brownout bench's 10 ms fall, 1 ms at the level and 1 ms return. The design that landed is
+in cells/partrim_bias_loop.spice.
+
+- What holds K high at zero current, and what the static injection can be made of, measured on
+  the kit's devices (op, VGS = 0, |VDS| = VDD): an off pfet_01v8 W=1 L=0.15 carries under 1 pA at
+  ss, 0 C, 320 pA at tt and 28 nA at ff, 70 C; an lvt W=1 L=1 0.15 pA, 27 pA and 3.1 nA. A leaker
+  spreads a thousandfold, so it can only hold K (pA against nA once running), never set a
+  start-up current. ngspice's gmin (1e-12 S on every junction) is itself a 1.4 pA leaker at
+  1.4 V. The static injection is therefore a strong-inversion current: a pfet stack with its gate
+  at VSS, copied at 1/20 into PB (XPU, XSC, XMSS), spreading only with (VDD - Vt)^2.
+- Static injection alone, no capacitive kick (B, VDD at 1.4, 1.8, 1.95 V from 0 in 10 us):
+  the loop reaches 99 % of IB in 8.9 ms at ss, 0.35 ms at tt and 0.21 ms at ff; with an ideal 100 pA
+  injection held until K falls, 25.6 ms at ss; with 10 pA, not in 50 ms. The injection acts while
+  G lags, so K decides only once the loop has caught up, not at the low fraction a leaker would set.
+- The old re-arm stops half-way, reproduced (B, sag at ss): D peaks at 0.46 to 0.48 V at 0.85 to
+  0.95 V and IB is back within 1 % only 8.8 to 9.0 ms after the return (1.0 V: 0.16 ms). On a
+  triangle its Y2 detector never re-arms at tt (D peaks at 0.19 V down to 0.6 V) and re-arms at
+  ss only through H. Cause: its pull-up (a quarter PB unit) dies with the loop it watches, and a
+  partial D empties G part-way (XRG), which takes the rest of the loop's current.
+- First latch (a pfet from VDD to D gated by DB, 2 x L=20): bistable inside the range, since that
+  pfet (80 nA at ss, 1.4 V) outruns XHO (20 nA); D flipped high during a static start at ss and
+  held the loop dead (B). A ten-stack latch no longer flipped but could not hold D at ss below
+  0.9 V, where a regular pfet is off.
+- A PB-level detector (an lvt nfet with its gate on PB against a quarter unit): re-armed at
+  1.07 V at ss and 0.93 V at tt, never at ff, 70 C (the lvt threshold moves 0.2 V over the corners
+  while the loop's floor stays at PB ~ 0.1 V), and released below its arm level at tt (B).
+- The replica (landed): an hvt diode whose VSG matches P1's within 5 mV (ss, tt, ff), over an lvt
+  diode (0.22, 0.16 and 0.08 V at IB/4, ss, tt, ff) and an IB/4 sink: it loses its current
+  before the loop does. E compares two copies of it with 3/8 IB of NB copies. Without the lvt
+  diode E went low only at 0.74 V at tt, the loop long gone; with it (and comparing at 75 % of
+  the replica's current) D re-arms at 1.146, 1.016 and 0.840 V at ss, tt, ff, with IB at about
+  80 % (B, triangle). Re-arming only a running loop (XENK, gate KB) keeps the start's own kick,
+  which also starves the replica, from re-arming it.
+- Release and hysteresis: while re-armed, the static injection biases the replica, so the release
+  level follows that current. With a ten-stack lvt XPU it released at 1.395 V at ss (too close to
+  1.4 V); with a regular ten-stack at 1.27 V, but the return's release came 0.7 ms after the 1 ms
+  return at ss, 0.9 V (E rises with the weak bias) and IB was back within 1 % 4.7 ms later (B);
+  with a twenty-stack lvt XPU (landed) 1.25, 1.14 and 0.90 V at ss, tt, ff, and a sixteenth of IB
+  more on E while re-armed (XENH) keeps the hysteresis positive at every corner (B).
+- The static switch on KB: with XPU's gates themselves on KB (ten pfet gates, ~0.9 pF coupled to
+  VDD), KB rose with a 10 us ramp, XTK emptied T and the kick reached 0.53 V instead of 0.89 V:
+  the loop took 3 ms at ss instead of 16 us (B). Fix: the stack's gates at VSS and one small
+  switch XPUS on KB.
+- The G-high cut XSG: four in series cut the injection only far above G's final value, so at tt
+  the injection outlasted the kick and the 1 ms ramp took 2.05 ms (S); one device cuts it near
+  G's final value (tt 1.41 ms, S).
+- SU on the rising edge of the 1.95-1.4-1.95 V step at ff, 70 C reached VDD (S): the edge lifts K
+  by 0.38 V through XCK, enough for a W=1 L=2 nfet (XSBK) to pull SUB down at ff. Fix: XSBK as two
+  W=0.5 L=20 in series: SU under 0.2 % of VDD.
+- K's leaker: an off pfet_01v8 W=1 L=0.5 left K at 0.52 to 0.62 of VDD at zero current (the
+  junctions' gmin decides; loopk bench, S); an off lvt W=0.5 L=8 (0.06 nA at ff, 70 C, 3 % of two
+  units) holds it at 0.99 of VDD at ff, 0.57 at tt and 0.62 at ss, where KB's nfet is on in all
+  three. su_threshold moves from 0.621 to 0.640 at ff.
+- Loop bench: the new latch states made the operating point fall back to a transient op at tt,
+  which gave IB 8 nA and a gain of 3e-5 (S). Fix: nodesets for K, KB, D, DB, E, TS, T, G, NB and Q
+  and itl1 = 1000. Held copies of the leaf in the same deck (K at 5, 20, 100 % of IB) broke that
+  operating point again (every corner), so K is read on its own transient bench, loopk.
+- R29, the in-range step's dip, isolated by runs on a copy of the step deck with nodes held by an
+  ideal sample-and-hold from 20 us before the 1.95 to 1.4 V edge (S, seq=hi; VREF's dip in % of
+  its settled value, tt / ss / ff): as is 2.51 / 2.59 / 2.39; G held 2.60 / 2.69 / 2.49; PB held
+  2.65 / 2.80 / 2.52; NB held 2.61 / 2.65 / 2.49; VD held 1.11 / 1.40 / 0.88; VCTAT held 0.48 /
+  0.44 / 0.52; the halving pair's drains on a steady 1.95 V 0.36 / 0.28 / 0.43; that and the
+  trim gates held 0.00 / 0 / 0.04. Cause: the halving pair's upper drain devices (three W=115
+  L=1, drains on VDD) couple the fall into VD through their overlap and into VCTAT through their
+  drain junctions in the upper p-well, whose body is VCTAT; only the diode's two feed units
+  recharge VD, over about 50 us; the trim switch gates on VDD add 0.3 points. The bias loop does
+  not carry it: holding G, PB and NB deepens the dip by 0.1 to 0.2 points. G's own dip is an
+  unrelated kick of K through XCK, gone in 40 us. On the extracted core the upper p-well over the
+  deep n-well at VDD adds 116 fF from VCTAT to VDD (3.8 to 3.9 % in all). Cheapest reduction
+  found, not applied (it needs the ctat redrawn): 1 pF of MIM from VD to VSS, 1.83 / 1.99 /
+  1.67 % (S), 2.7 to 3.0 % extracted, startup at ss 1.690 against 1.686 ms, loop gain unchanged.
+- Fast dips, with the H path (XDH, XCH, XDP) taken out as the replica seemed to cover every fall:
+  VDD to 0.6 V over 10 us at ss, 0 C left the reference dead after a 10 us return (supply current
+  2.55 nA at the run's end; X), and the 1 ms return at tt still moving 5 ms later. Cause: the
+  replica's comparison is nA into E's 0.13 pF (94 fF of it wiring, X), so E fell only to 0.41 V
+  in the 1 ms at 0.6 V and D never rose; G sagged to 0.56 V and the return crept with K low.
+  Fix: H, XCH and XDP back as before, lifting D from H on a fast fall into the new latch:
+  1.05 ms (ss, 10 us return), 0.09 ms (tt, 1 ms return), 0.60 ms (ff) (S).
+- Simulation time at 70 C: slow events at 70 C (a 300 ms ramp, a pause, a 10 ms sag at ff) run
+  at sub-microsecond steps for minutes at a few hundred millivolts of supply; a 3 ms piece of the
+  300 ms ramp at tt, 70 C took 65 s on the extracted core. Neither gear integration, trtol,
+  reltol, itl4, rshunt nor the Sparse solver changed the count of points. The whole circuit with
+  the search in d_cosim stalled as well with the earlier bias leaf on a 30 ms ramp at ss, 70 C,
+  and ran without the search; the slow-ramp bench therefore holds the core alone, with its slice
+  gates on the supply at code 16 (TEST low leaves the logic static). The 300 ms ramp at 70 C and
+  the pause runs at ff stay listed as not built.
+- startup_mismatch (R35), ss, 0 C, 1.4 V, 1 ms ramp, 10 samples: the landed design 1.53 to
+  2.39 ms (E), two samples over 2 ms; the slow tail is G's overshoot after the kick (0.81 V against
+  0.69 V at 1.0 ms), decaying through the loop over a millisecond. Attempts on copies (S, same
+  samples): CT 5 x 5 (0.05 pF) 1.56 to 2.10 ms, nominal 1.71 ms; MS as four L=20 in series 2.10 to
+  2.58 ms, nominal 2.36 ms. Listed with these attempts.
+- startup_overshoot and the brownout overshoot rows, counted afresh with this injection: the
+  landed design 18.4 to 77.3 % (startup, E; worst ff, 10 us, 0 C); MS four in series 15.2 % at ss,
+  1 ms, 0 C (S) but 2.36 ms there, against the locked 2 ms; CT 5 x 5 21.2 % there (S). Cause as
+  before: the kick's current at T ~ VDD/2 has no reference to bound it, and G and the stage gates
+  overshoot after it. Listed; the locked 2 ms wins.
+
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
