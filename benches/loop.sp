@@ -74,7 +74,8 @@ XRK17 mk16 GR mk17 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 p
 XRK18 mk17 GR mk18 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRK19 mk18 GR 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .option itl1=1000
-.nodeset v(PB)={vdd-0.8} v(PBM)={vdd-0.8} v(xopen.k)=0.05 v(xopen.kb)={vdd} v(xopen.d)=0 v(xopen.db)={vdd} v(xopen.e)={vdd} v(xopen.ts)=0 v(xopen.t)=0 v(xopen.g)=0.67 v(NB)=0.39 v(xopen.q)={vdd-0.8}
+.nodeset v(PB)={vdd-0.8} v(PBM)={vdd-0.8} v(xopen.k)=0.05 v(xopen.kb)={vdd} v(xopen.d)=0 v(xopen.db)={vdd} v(xopen.e)={vdd} v(xopen.ts)=0 v(xopen.t)=0 v(xopen.g)=0.67 v(NB)=0.39 v(xopen.q)={vdd-0.8} v(xopen.h)={vdd} v(xopen.f)=0 v(xopen.en)={vdd-0.57} v(xopen.eh)=0
++ v(xopen.q1)={vdd-0.14} v(xopen.r)=0.056 v(xopen.cb)=0.29 v(xopen.sub)={vdd} v(SU)=0 v(xopen.pus)=0.6
 .control
 op
 let ib_op_na = abs(@m.xrp1.msky130_fd_pr__pfet_01v8[id])*1e9

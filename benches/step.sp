@@ -26,13 +26,14 @@ XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 VTG VTGS 0 0.648
 RTG VTGS VTGT 10k
 CTG VTGT 0 10p
-* TRIM_PIN at code {code} (0..31) tied to VDD or VSS on the board, so the pins follow every step,
-* through 1 kOhm; TEST low; CLK held by its on-chip pull-down (1 TOhm of board leakage)
-BP4 P4 0 V = ({floor(code/16)-2*floor(code/32)})*v(VDD)
-BP3 P3 0 V = ({floor(code/8)-2*floor(code/16)})*v(VDD)
-BP2 P2 0 V = ({floor(code/4)-2*floor(code/8)})*v(VDD)
-BP1 P1 0 V = ({floor(code/2)-2*floor(code/4)})*v(VDD)
-BP0 P0 0 V = ({code-2*floor(code/2)})*v(VDD)
+* TRIM_PIN at code {code} (0..31) from the board: at the first level before VDD ramps (no pin
+* crosses the logic's threshold on the ramp), then tied to VDD or VSS, so the pins follow every
+* step; through 1 kOhm; TEST low; CLK held by its on-chip pull-down (1 TOhm of board leakage)
+BP4 P4 0 V = ({floor(code/16)-2*floor(code/32)})*(time < 10u ? {vtop} : v(VDD))
+BP3 P3 0 V = ({floor(code/8)-2*floor(code/16)})*(time < 10u ? {vtop} : v(VDD))
+BP2 P2 0 V = ({floor(code/4)-2*floor(code/8)})*(time < 10u ? {vtop} : v(VDD))
+BP1 P1 0 V = ({floor(code/2)-2*floor(code/4)})*(time < 10u ? {vtop} : v(VDD))
+BP0 P0 0 V = ({code-2*floor(code/2)})*(time < 10u ? {vtop} : v(VDD))
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k
 RP2 P2 TP2 1k

@@ -166,8 +166,10 @@ a row still missed is in signoff/pending with its attempts.
        lvt diode and an IB/4 sink) drops E below its NB copies once the loop has lost about 20 %
        of IB; D = not E, held by a sixteenth of IB more on E; D empties G and sets K, and falls
        when the replica, biased by the static injection, reads headroom again (release 0.06 to
-       0.12 V above the re-arm level), DB's edge kicking T
-     - brownout bench: brownout_recovery_sag (10 ms fall to 0.70 to 1.00 V in 50 mV steps, 1 ms
+       0.12 V above the re-arm level), DB's edge kicking T; a fast fall, which the replica's nA
+       into E's wiring can't follow, re-arms through F: XDP from H lifts F, F empties E, and XFL
+       (gate on VDD) holds F down inside the range
+     - brownout bench: brownout_recovery (10 us fall) and brownout_recovery_sag (10 ms fall to 0.70 to 1.00 V in 50 mV steps, 1 ms
        there, 1 ms return, every corner); design notes, "Start-up that holds at DC"
    * - R28
      - the start-up needs an edge: a 300 ms ramp at ss, 0 C leaves VREF at 0.030 V 30 ms after
@@ -193,7 +195,8 @@ a row still missed is in signoff/pending with its attempts.
      - low
      - branches that scale with IB: K's two units, the replica (IB/4) and E's comparison
        (3/8 IB): under 2.7 IB; current that does not scale with IB: K's leaker, 0.06 nA at ff,
-       70 C; the static injection flows only while K says not running
+       70 C, and XDP's leakage from H through XFL, under 0.45 nA there (XDP at VSG = 0, 0.43 nA);
+       the static injection flows only while K says not running
      - supply bench: supply_current; loop bench: su_threshold
    * - R31
      - a static path small enough for ff cannot carry the 2 ms at ss

@@ -49,6 +49,8 @@ set devtab {
   bias.SUN   nfet_01v8 1    16  1
   bias.DH    pfet_01v8_lvt 2 0.5 1
   bias.DP    pfet_01v8_lvt 0.5 2 1
+  bias.FL    nfet_01v8 0.5  20  1
+  bias.EF    nfet_01v8 0.5  4   1
   ctat.H     nfet_01v8 23x3 1   2
   ctat.HC    nfet_01v8 23x5 1   6
   ctat.F     pfet_01v8 1    20  2
@@ -309,7 +311,7 @@ proc save {name ports} {
 newcell partrim_bias_loop
 # spines left of the rows (m3)
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T D K KB DB SUB SU E EN EH Q PUS H} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T D K KB DB SUB SU F E EN EH Q PUS H} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom);
 #    the decision's units KP1, KP2 beside P3, same orientation (compared against IB)
@@ -337,8 +339,8 @@ bar KBP SBPC PBM; bar QP EP2
 
 # -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners;
 #    the NB copies of E's comparator (ENA, ENB), the replica's sink (QN) and SU's half unit beside
-#    the grid in its rows, on its NB line; start-up and re-arm nfets after them; XDP and the H
-#    diode XDH in their own n-well at H
+#    the grid in its rows, on its NB line; start-up and re-arm nfets after them, XEF beside E's
+#    comparator, XFL on the VSS strip; XDP and the H diode XDH in their own n-well at H
 set rows {
   {NKD1 bias.NKD NK1 bias.NK NK2 bias.NK NK3 bias.NK}
   {NK4 bias.NK NA1 bias.NA NK5 bias.NK NK6 bias.NK}
@@ -348,20 +350,20 @@ set rows {
 set extra {
   {MS1 bias.MS MS2 bias.MS SBK1 bias.SBK SBK2 bias.SBK DBN bias.DBN}
   {ENB1 bias.ENB ENB2 bias.ENB ENB3 bias.ENB ENB4 bias.ENB DIN bias.TK}
-  {ENA1 bias.ENA ENA2 bias.ENA SUN bias.SUN ENK bias.EK END bias.EK ENS bias.EK}
+  {ENA1 bias.ENA ENA2 bias.ENA SUN bias.SUN ENK bias.EK END bias.EK ENS bias.EK XEF bias.EF}
   {QN2 bias.QN QN1 bias.QN XQD bias.QD NC bias.NC TK bias.TK KBN bias.KBN XRG bias.RG TD bias.TK SBD bias.KBN
-   - 3.0 XDP bias.DP XDH bias.DH}
+   XFL bias.FL - 3.0 XDP bias.DP XDH bias.DH}
 }
 set chans {
   {VSS CB R PB SUB D DB E KB}
   {VSS NB CB R T K D EN}
-  {VSS NB CB R EN SU E EH}
-  {VSS CB R PB G Q T KB SUB D H VDD}
+  {VSS NB CB R EN E EH SU}
+  {VSS CB R PB G Q T KB SUB D H F VDD}
 }
 for {set k 0} {$k < 4} {incr k} {
   set r [lindex $rows $k]
   row [concat $r - 1.5 [lindex $extra $k]] [lindex $chans $k] 0
-  tap p VSS -0.8 [expr {$k == 3 ? [sx SBD r]+0.5 : $xend}]
+  tap p VSS -0.8 [expr {$k == 3 ? [sx XFL r]+0.5 : $xend}]
   foreach {n g} $r {
     switch -glob $n {
       NKD* { tie $n; drop $n l VSS; drop $n r VSS }
@@ -385,17 +387,19 @@ for {set k 0} {$k < 4} {incr k} {
       bar NK7 SUN NB; bar END ENS; gup DIN E $row
       drop ENA1 l EN; joint ENA1 r ENA2 l; drop ENA2 r VSS; drop SUN l SU; drop SUN r VSS
       drop ENK l E; drop ENK r EN; drop END l E; drop END r EN; drop ENS l E; drop ENS r EH
+      drop XEF l E; drop XEF r VSS
     }
     3 {
-      bar NK10 NK12 NB; gup ENK KB $row; gup END D $row
+      bar NK10 NK12 NB; gup ENK KB $row; gup END D $row; gup XEF F $row
       drop NC l CB; drop NC r PB
       drop QN2 l VSS; joint QN2 r QN1 l; joint QN1 r XQD l; drop XQD r Q; tie XQD r; bar QN2 QN1
       drop TK l T; drop TK r VSS; drop KBN l KB; drop KBN r VSS
       drop XRG l G; drop XRG r VSS; drop TD l T; drop TD r VSS; drop SBD l SUB; drop SBD r VSS; bar XRG SBD
+      drop XFL l VSS; drop XFL r F
       set xh [expr {[sx XDP l]-0.6}]; set xh1 [expr {[sx XDH r]+0.5}]
       p nwell [expr {$xh-0.9}] [expr {$ybot-1.15}] [expr {$xh1+0.3}] [expr {$ytop+0.6}]
       tap n H $xh $xh1
-      drop XDP l H; drop XDP r D; drop XDH l H; drop XDH r VDD; tie XDH
+      drop XDP l H; drop XDP r F; drop XDH l H; drop XDH r VDD; tie XDH
     }
   }
 }
@@ -549,7 +553,7 @@ rtap p -0.6 $xn1 $ytt bt
 rtap n [expr {$nw0+0.7}] [expr {$nw1-0.6}] $ytt bt
 rtap n [expr {$nw0+0.7}] [expr {$nw1-0.6}] $ybt bt
 # the top row's gates up to the band's tracks
-gup XRG D bb; gup KBN K bb; gup TK KB bb; gup NC G bb; gup QN1 NB bb; gup XDP VDD bb
+gup XRG D bb; gup KBN K bb; gup TK KB bb; gup NC G bb; gup QN1 NB bb; gup XDP VDD bb; gup XFL VDD bb
 
 # -- capacitors: one column over the rows (m3/m4 only)
 set capx [expr {$nw0 + 8.0}]; set capy 1.0

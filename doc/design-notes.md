@@ -344,11 +344,19 @@ in cells/partrim_bias_loop.spice.
 - K's leaker: an off pfet_01v8 W=1 L=0.5 left K at 0.52 to 0.62 of VDD at zero current (the
   junctions' gmin decides; loopk bench, S); an off lvt W=0.5 L=8 (0.06 nA at ff, 70 C, 3 % of two
   units) holds it at 0.99 of VDD at ff, 0.57 at tt and 0.62 at ss, where KB's nfet is on in all
-  three. su_threshold moves from 0.621 to 0.640 at ff.
+  three. su_threshold moves from 0.621 to 0.640 at ff. Read at 5.9 ms of a transient, K at zero
+  current on the extracted leaf was 0.49 of VDD at tt (the clean-clone run of the start-up that
+  holds at DC): not a level but K still drifting from where XCK left it, at pA into 0.2 pF; at ff,
+  70 C that held leaf alone took the loopk run past 21 min. Read at the operating point instead,
+  the held leaf on its own supply (then unpowered for the transient): 1.00, 1.00 and 0.999 of VDD
+  at ss, tt and ff (X), the run 50 to 160 s.
 - Loop bench: the new latch states made the operating point fall back to a transient op at tt,
   which gave IB 8 nA and a gain of 3e-5 (S). Fix: nodesets for K, KB, D, DB, E, TS, T, G, NB and Q
   and itl1 = 1000. Held copies of the leaf in the same deck (K at 5, 20, 100 % of IB) broke that
-  operating point again (every corner), so K is read on its own transient bench, loopk.
+  operating point again (every corner), so K is read on its own transient bench, loopk. On the
+  extracted leaf at tt it fell back again (IB 7.95 nA, su_threshold 1.06; clean-clone run): with
+  nodesets on H, F, EN, EH, Q1, R, CB, SUB, SU and PUS as well, IB 0.754 nA against 0.774 nA from
+  the closed cell's transient, su_threshold 0.622 (X).
 - R29, the in-range step's dip, isolated by runs on a copy of the step deck with nodes held by an
   ideal sample-and-hold from 20 us before the 1.95 to 1.4 V edge (S, seq=hi; VREF's dip in % of
   its settled value, tt / ss / ff): as is 2.51 / 2.59 / 2.39; G held 2.60 / 2.69 / 2.49; PB held
@@ -370,6 +378,24 @@ in cells/partrim_bias_loop.spice.
   in the 1 ms at 0.6 V and D never rose; G sagged to 0.56 V and the return crept with K low.
   Fix: H, XCH and XDP back as before, lifting D from H on a fast fall into the new latch:
   1.05 ms (ss, 10 us return), 0.09 ms (tt, 1 ms return), 0.60 ms (ff) (S).
+- The same fast dips on the extracted core (clean-clone run of that fix): at ss, 0 C the reference
+  did not come back after the 10 us return (2.5 nA at the run's end), and at tt after the 1 ms
+  return VREF still moved 2.5 mV in the last 0.5 ms. Cause: on the schematic E had followed the
+  supply down and the sinks emptied it in 0.5 ms, so D re-armed through the replica, not through
+  XDP; on the extracted leaf E carries 97 fF of wiring (12.7 fF of it to SU) and EN 41 fF, E stayed
+  0.25 V above the 0.6 V supply, and XDIN with its gate there (~10 uA) held D against XDP, whose
+  VSG of 0.5 V, falling as H drains, gives 6 nA at ss, 0 C. A larger XCE (10 x 10) left E at
+  0.72 V and XDIN as L=20 still won (X, netlist edited). Fix: XDP lifts a small node F instead,
+  and F empties E through XEF (W=0.5 L=4, pA when off against E's IB/2); XFL (W=0.5 L=20, gate on
+  VDD) holds F down inside the range: 1.4 uA at VDD = 1.4 V against XDP's 0.33 uA at ff, 70 C on
+  the 1.95 to 1.4 V step's edge, 8.5 nA at 0.6 V against XDP's 130 nA at ss, 0 C on a dip. A
+  fall slower than XFL's current over XCH's 1 pF (under 0.5 V/us) is left to the replica. The
+  E track moved off SU (1.4 fF). Extracted, 10 us fall to 0.6 V: 1.56 / 0.78 / 0.94 ms after the
+  10 us return and 1.59 / 0.67 / 0.58 ms after the 1 ms return (ss / tt / ff, X).
+- The step bench's board tied TRIM_PIN to VDD from the start, so a pin crossed the logic's
+  threshold on the 10 us ramp, and at ff, seq=mid ngspice backed up its step past Icarus's event
+  ("time reversal ... in Icarus Shim VPI", X): the pins now stand at the first level before VDD
+  ramps and follow VDD after it, as in the other benches.
 - Simulation time at 70 C: slow events at 70 C (a 300 ms ramp, a pause, a 10 ms sag at ff) run
   at sub-microsecond steps for minutes at a few hundred millivolts of supply; a 3 ms piece of the
   300 ms ramp at tt, 70 C took 65 s on the extracted core. Neither gear integration, trtol,
