@@ -20,7 +20,8 @@ set devtab {
   bias.MS    nfet_01v8 0.5  20  2
   bias.MD    nfet_01v8 0.5  20  19
   bias.TG    nfet_01v8 0.5  20  6
-  bias.TK    nfet_01v8 0.5  2   3
+  bias.TK    nfet_01v8 0.5  2   2
+  bias.DIN   nfet_01v8_lvt 1 1  1
   bias.CT    cap_mim_m3_1 7  7  1
   bias.CTK   cap_mim_m3_1 4  4  1
   bias.CK    cap_mim_m3_1 8  8  1
@@ -40,7 +41,7 @@ set devtab {
   bias.ENA   nfet_01v8 1    16  2
   bias.ENB   nfet_01v8 1    16  4
   bias.ENH   nfet_01v8 1    16  8
-  bias.DIP   pfet_01v8_lvt 0.5 2 1
+  bias.DIP   pfet_01v8_lvt 0.5 8 1
   bias.DBP   pfet_01v8_lvt 0.5 4 1
   bias.DBN   nfet_01v8_lvt 0.5 4 1
   bias.RG    nfet_01v8_lvt 0.5 2 1
@@ -221,7 +222,7 @@ proc tap {kind net {x -0.8} {x1 ""} {col 0}} {
   p metal1 [expr {$x-0.145}] [expr {$y0+0.08}] [expr {$x+0.145}] [expr {$y1-0.08}]
   v1 $x $y; lappend ::TX($::row,$net) $x
 }
-# kit MIM, both plates to spines in m4; y "" stacks it in the column at x
+# kit MIM, both plates to spines in m4; y "" stacks it in the column at x; gives the bottom lead's y
 proc mim {name grp x y top bot} {
   lassign [sz $grp] model w l
   if {$y eq ""} { set y [expr {$::capy + $l/2.0 + 0.3}]; set ::capy [expr {$y + $l/2.0 + 1.8}] }
@@ -241,6 +242,7 @@ proc mim {name grp x y top bot} {
   p metal4 [expr {$xb-0.24}] [expr {$y}] [expr {$xb+0.24}] [expr {$yt+0.25}]
   p metal4 [expr {$s-0.25}] [expr {$yt-0.25}] [expr {$xb+0.24}] [expr {$yt+0.25}]
   v3 $s $yt; lappend ::SY($bot) $yt
+  return $yt
 }
 # port on a spine
 proc pin {net i} {
@@ -309,9 +311,9 @@ proc save {name ports} {
 
 # ================================================================ partrim_bias_loop
 newcell partrim_bias_loop
-# spines left of the rows (m3)
+# spines left of the rows (m3); E, EN and EH have short ones at their comparator
 set i 0
-foreach n {VDD VSS PB PBM NB G R CB T D K KB DB SUB SU F E EN EH Q PUS H} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
+foreach n {VDD VSS PB PBM NB G R CB T D K KB DB SUB SU F Q PUS H} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
 
 # -- mirror: P2 | P1 | P3, each under its cascode (self-cascode composite, joint at the bottom);
 #    the decision's units KP1, KP2 beside P3, same orientation (compared against IB)
@@ -323,10 +325,10 @@ joint P2C r P2 l; joint P1 r P1C l; joint P3 r P3C l; joint KP1 r KP1C l; joint 
 drop P2C l NB; drop P2 r VDD; drop P1 l VDD; drop P1C r PB; drop P3 l VDD; drop P3C r G
 drop KP1 l VDD; drop KP1C r K; drop KP2 l VDD; drop KP2C r K
 bar P2C P2 PBM; bar P1 P1C; bar P3 KP2C
-# -- PB units of KB and SUB; DB, D, SU, K and PUS pfets; the replica's hvt diode QP and E's two
-#    copies of it side by side, one orientation; all in the mirror's n-well
-row {KBP bias.U KBPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP DIP bias.DIP KL bias.KL SUP bias.SUP
-     KD bias.SUP PUS bias.PUS QP bias.QP EP1 bias.QP EP2 bias.QP} {VDD E K KB SUB DB D SU PUS Q PB PBM} 0
+# -- PB units of KB and SUB; DB, SU, K and PUS pfets; the replica's hvt diode QP and E's two
+#    copies of it side by side, drains facing at E's spine, then DIP; all in the mirror's n-well
+row {KBP bias.U KBPC bias.UC SBP bias.U SBPC bias.UC DBP bias.DBP KL bias.KL SUP bias.SUP
+     KD bias.SUP PUS bias.PUS QP bias.QP EP1 bias.QP EP2 bias.QP DIP bias.DIP} {VDD K E KB SUB DB D SU PUS Q PB PBM} 0
 gup P1 PB $row; gup P3 PBM $row
 p nwell -1.6 $yw0 [expr {max($xend,$xw1)+0.4}] [expr {[dv KBP 1]+0.6}]
 tap n VDD
@@ -334,7 +336,7 @@ joint KBP r KBPC l; joint SBP r SBPC l
 drop KBP l VDD; drop KBPC r KB; drop SBP l VDD; drop SBPC r SUB
 drop DBP l DB; drop DBP r VDD; drop DIP l D; drop DIP r VDD; drop SUP l SU; drop SUP r VDD
 drop KD l K; drop KD r VDD; drop PUS l PUS; drop PUS r VDD; drop KL l VDD; drop KL r K; tie KL
-drop QP l Q; drop QP r VDD; tie QP; drop EP1 l E; drop EP1 r VDD; drop EP2 l E; drop EP2 r VDD
+drop QP l Q; drop QP r VDD; tie QP; drop EP1 l VDD; drop EP1 r E; drop EP2 l E; drop EP2 r VDD
 bar KBP SBPC PBM; bar QP EP2
 
 # -- pair: NA 2 units, NK 12 units, common centroid on a 4 x 4 grid, dummies at two corners;
@@ -349,15 +351,15 @@ set rows {
 }
 set extra {
   {MS1 bias.MS MS2 bias.MS SBK1 bias.SBK SBK2 bias.SBK DBN bias.DBN}
-  {ENB1 bias.ENB ENB2 bias.ENB ENB3 bias.ENB ENB4 bias.ENB DIN bias.TK}
-  {ENA1 bias.ENA ENA2 bias.ENA SUN bias.SUN ENK bias.EK END bias.EK ENS bias.EK XEF bias.EF}
+  {ENB4 bias.ENB ENB3 bias.ENB ENB2 bias.ENB ENB1 bias.ENB DIN bias.DIN}
+  {SUN bias.SUN ENA2 bias.ENA ENA1 bias.ENA ENK bias.EK END bias.EK ENS bias.EK XEF bias.EF}
   {QN2 bias.QN QN1 bias.QN XQD bias.QD NC bias.NC TK bias.TK KBN bias.KBN XRG bias.RG TD bias.TK SBD bias.KBN
    XFL bias.FL - 3.0 XDP bias.DP XDH bias.DH}
 }
 set chans {
-  {VSS CB R PB SUB D DB E KB}
-  {VSS NB CB R T K D EN}
-  {VSS NB CB R EN E EH SU}
+  {VSS CB R DB PB SUB E D KB}
+  {VSS NB CB R EN T K D}
+  {EN VSS NB CB E R SU EH}
   {VSS CB R PB G Q T KB SUB D H F VDD}
 }
 for {set k 0} {$k < 4} {incr k} {
@@ -379,14 +381,14 @@ for {set k 0} {$k < 4} {incr k} {
       drop DBN l DB; drop DBN r VSS
     }
     1 {
-      bar NK4 ENB4 NB; gup NK2 NB $row; gup MS1 T $row; gup SBK1 K $row; gup DBN D $row
-      drop ENB1 l EN; joint ENB1 r ENB2 l; joint ENB2 r ENB3 l; joint ENB3 r ENB4 l; drop ENB4 r VSS
+      bar NK4 ENB1 NB; gup NK2 NB $row; gup MS1 T $row; gup SBK1 K $row; gup DBN D $row
+      drop ENB4 l VSS; joint ENB4 r ENB3 l; joint ENB3 r ENB2 l; joint ENB2 r ENB1 l; drop ENB1 r EN
       drop DIN l D; drop DIN r VSS
     }
     2 {
-      bar NK7 SUN NB; bar END ENS; gup DIN E $row
-      drop ENA1 l EN; joint ENA1 r ENA2 l; drop ENA2 r VSS; drop SUN l SU; drop SUN r VSS
-      drop ENK l E; drop ENK r EN; drop END l E; drop END r EN; drop ENS l E; drop ENS r EH
+      bar NK7 ENA1 NB; bar END ENS; gup DIN E $row
+      drop SUN l SU; drop SUN r VSS; drop ENA2 l VSS; joint ENA2 r ENA1 l; drop ENA1 r EN
+      drop ENK l EN; drop ENK r E; drop END l E; drop END r EN; drop ENS l E; drop ENS r EH
       drop XEF l E; drop XEF r VSS
     }
     3 {
@@ -455,10 +457,10 @@ proc rend {name e net} {
   p metal1 [expr {$x-0.115}] [expr {min($y,$ys)-0.16}] [expr {$x+0.115}] [expr {max($y,$ys)+0.16}]
   v1 $x $y; lappend ::TX($r,$net) $x
 }
-# series chain in the band
-proc rchain {names k nin nout} {
-  if {$nin ne "-"} { rend [lindex $names 0] t $nin }
-  set e b
+# series chain in the band, first end at e0 (t, b)
+proc rchain {names k nin nout {e0 t}} {
+  if {$nin ne "-"} { rend [lindex $names 0] $e0 $nin }
+  set e [expr {$e0 eq "t" ? "b" : "t"}]
   for {set j 0} {$j < [llength $names]-1} {incr j} {
     rjoint [lindex $names $j] [lindex $names $j+1] $e $k
     set e [expr {$e eq "b" ? "t" : "b"}]
@@ -504,12 +506,12 @@ proc rtap {kind x0 x1 y r} {
 # band geometry: tracks under the band (the top row's gates, bottom ends, feeds), then above it
 set L20 [lindex [sz bias.NR] 2]
 set y [expr {$ycur + 0.6}]
-foreach n {VDD D K KB G NB VSS} { set T(bb,$n) $y; set y [expr {$y + $TRK}] }
+foreach n {VDD D K KB G NB EH VSS} { set T(bb,$n) $y; set y [expr {$y + $TRK}] }
 set ybt [expr {$T(bb,VSS) + 1.0}]
 set ycb [expr {$ybt + 0.6 + 1.3 + $L20/2.0}]
 set ytt [expr {$ycb + $L20/2.0 + 1.9}]
 set y [expr {$ytt + 0.6}]
-foreach n {VSS R T K TS PB EH PUS VDD} { set T(bt,$n) $y; set y [expr {$y + $TRK}] }
+foreach n {VSS R T K TS PB PUS VDD} { set T(bt,$n) $y; set y [expr {$y + $TRK}] }
 set ycur $y
 set RP 1.4
 # NG's share spread over 43 slots
@@ -536,10 +538,10 @@ set xf [slot]
 rput {SC1 SC2} bias.SC; rchain SC1 1 TS VSS; rchain SC2 1 TS VSS
 set mss [rput [names MSS 1 [cnt bias.MSS]] bias.MSS]; rchain $mss 1 PB VSS
 gline $xf MSS[cnt bias.MSS] TS bt
-# E's hysteresis sink ENH (EH to VSS) on the NB line
+# E's hysteresis sink ENH (EH to VSS) on the NB line, EH's end under the band at ENS's spine
 set xf [slot]
-set enh [rput [names ENH 1 [cnt bias.ENH]] bias.ENH]; rchain $enh 1 EH VSS
-gline $xf ENH[cnt bias.ENH] NB bb
+set enh [rput [names ENH [cnt bias.ENH] 1] bias.ENH]; rchain [lreverse $enh] 1 EH VSS b
+gline $xf ENH1 NB bb
 set xn1 [expr {$bx + 0.3}]
 # XPU (TS to PUS) in an n-well at VDD, on the VSS line
 set bx [expr {$bx + 2.6}]; set nw0 [expr {$bx - 0.9}]
@@ -557,13 +559,16 @@ gup XRG D bb; gup KBN K bb; gup TK KB bb; gup NC G bb; gup QN1 NB bb; gup XDP VD
 
 # -- capacitors: one column over the rows (m3/m4 only)
 set capx [expr {$nw0 + 8.0}]; set capy 1.0
-mim CPB bias.CPB $capx "" PB VDD
+set yv [mim CPB bias.CPB $capx "" PB VDD]
 mim CNB bias.CNB $capx "" NB VSS
 mim XCH bias.CH $capx "" H VSS
 mim XCK bias.CK $capx "" K VDD
 mim XCT bias.CT $capx "" T DB
 mim XCTK bias.CTK $capx "" T K
-mim XCE bias.CE $capx "" E VDD
+# E's comparator: its spines just left of the column, XCE on CPB's VDD lead
+set xce [expr {$capx - 13.1}] ;# bottom plates 1.2 apart (capm.2b)
+set SP(E) [expr {$xce - 4.3}]; set SP(EN) [expr {$xce - 1.6}]; set SP(EH) [expr {$xce - 0.3}]
+mim XCE bias.CE $xce [expr {$yv - 2.9}] E VDD
 
 save partrim_bias_loop {VDD VSS PB PBM NB SU}
 

@@ -9,10 +9,13 @@ are cut into 31 thermometer slices, so one 5-bit code sets level and slope toget
 on-chip successive-approximation search finds that code on the production tester to within 1 %.
 
 Built: every analog block as transistors, closed over corners and local mismatch; the search in
-d_cosim and the trim decoder as kit cells; a start-up that acts on the loop (its injection ends
-once G has caught up with the PB current, at a fixed fraction of IB) and re-arms on the supply's
-absolute level after any fall below the loop's headroom, fast or slow, never inside the supply
-range, and flags itself on SU for the READY output to come; an on-chip pull-down on TEST; the core's
+d_cosim and the trim decoder as kit cells; a start-up that holds at DC: a bounded static
+injection while its decision K says the loop is not running (K held high at zero current by a
+leaker) and a capacitive kick for fast ramps, both ended once G has caught up with the PB current,
+at a fixed fraction of IB, so the reference starts on a ramp of any rate from 10 us to 1 s; an
+all-or-nothing re-arm with hysteresis, latched from a replica of the loop's headroom after any
+fall below it (a fast fall through a dip detector), never inside the supply range; SU flags the
+start-up for the READY output to come; an on-chip pull-down on TEST; the core's
 three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device generators,
 DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core; the Python
 model of errors and noise with its 1000-draw trim-yield record; the logic's own Icarus bench and

@@ -392,6 +392,27 @@ in cells/partrim_bias_loop.spice.
   fall slower than XFL's current over XCH's 1 pF (under 0.5 V/us) is left to the replica. The
   E track moved off SU (1.4 fF). Extracted, 10 us fall to 0.6 V: 1.56 / 0.78 / 0.94 ms after the
   10 us return and 1.59 / 0.67 / 0.58 ms after the 1 ms return (ss / tt / ff, X).
+- The release after a re-arm, and startup_pause (X: the extracted core; "X, edited" the extracted
+  leaf's netlist with a device changed by hand; figures at ss, 0 C, 1.4 V). With the fast-dip node
+  F and E's track moved off SU, the 10 ms sags to 0.85 to 1.0 V came back only after more than
+  3 ms (VREF still moving at the run's end, X, edited) and the 0.9 V pause took 2.29 ms (X). Cause:
+  while re-armed, E rises with the comparison's net IB/16 (IB/2 from the replica's copies against
+  3/8 IB and the IB/16 of hysteresis) into E, EN and EH joined, about 0.22 pF of mostly wiring:
+  0.17 V/ms, so D = not E (switching at E = 0.67 V) released 1.7 ms after the supply was back.
+  The landed design of the previous run passed the sags only because SU coupled 12.7 fF into E:
+  K rising in the sag lifted E, D never set, and K's static injection restarted the loop inside
+  the sag (0.17 ms with that capacitor put back, X, edited), so the all-or-nothing re-arm was not
+  what those runs measured. Attempt 1, D's inverter with a low threshold (XDIN an lvt W=1 L=1,
+  XDIP an lvt W=0.5 L=8; E switches D at 0.51 V at 1.4 V, 0.24 V at 0.6 V, ss): pause 1.69 / 1.53
+  ms (0.9 / 1.1 V, X); sags 1.53 to 2.09 ms (X, edited). Attempt 2, with it XCE 8 x 8, so E
+  follows half a return's rise: sags 1.67 to 2.05 ms, but the 1 ms fall to 0.6 V no longer re-armed
+  (E reached only 0.27 V at 0.6 V) and the reference stayed at 0.54 V (X). Attempt 3, the cause
+  itself: E, EN and EH redrawn short, each on a local metal3 strap beside the comparator's devices
+  (which now sit together) instead of a spine at the leaf's edge, XCE beside E's strap: wiring on E
+  101 to 19 fF, EN 42 to 6 fF, EH 60 to 6 fF (extracted), leaf 15,840 um2. With attempt 1's
+  inverter: sags 0.95 to 1.19 ms, the 10 us, 1 ms and 10 ms falls 0.85 / 0.84 / 1.10 ms, the pause
+  1.01 / 0.90 ms (0.9 / 1.1 V), overshoot after a return 4.7 to 8.5 % (X). Landed; the other
+  corners' figures are the clean-clone run's.
 - The step bench's board tied TRIM_PIN to VDD from the start, so a pin crossed the logic's
   threshold on the 10 us ramp, and at ff, seq=mid ngspice backed up its step past Icarus's event
   ("time reversal ... in Icarus Shim VPI", X): the pins now stand at the first level before VDD
