@@ -168,7 +168,9 @@ a row still missed is in signoff/pending with its attempts.
        when the replica, biased by the static injection, reads headroom again (release 0.06 to
        0.12 V above the re-arm level), DB's edge kicking T; a fast fall, which the replica's nA
        into E's wiring can't follow, re-arms through F: XDP from H lifts F, F empties E, and XFL
-       (gate on VDD) holds F down inside the range
+       (gate on VDD) holds F down inside the range; E, EN and EH drawn short beside the
+       comparator (E 19 fF of wiring), so the release follows the supply's return within about
+       0.5 ms at ss
      - brownout bench: brownout_recovery (10 us fall) and brownout_recovery_sag (10 ms fall to 0.70 to 1.00 V in 50 mV steps, 1 ms
        there, 1 ms return, every corner); design notes, "Start-up that holds at DC"
    * - R28
@@ -213,8 +215,10 @@ a row still missed is in signoff/pending with its attempts.
      - a static injection can latch the loop high; a ramp that pauses at the release level
      - medium
      - the injection is a bounded copy (1/20 of a pfet stack's current, 0.1 to 3 nA) and a high G
-       empties its diode (XSG)
-     - slowramp bench: startup_pause (100 ms at 0.9 and 1.1 V, then 1 ms on, every corner)
+       empties its diode (XSG); a pause below the release level re-arms, and the release on the
+       way up follows the supply (D's inverter switching at E ~ 0.5 V, E drawn short)
+     - slowramp bench: startup_pause (100 ms at 0.9 and 1.1 V, then 1 ms on; ss and tt, the ff
+       runs not built and listed)
    * - R34
      - READY from the loop's state says nothing about the stages' headroom
      - medium

@@ -123,15 +123,15 @@ its planted layout fault caught by LVS.
 ## The drawn core
 
 layout/partrim_core.tcl draws the three leaves from the kit's device generators; the pictures
-in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml` (CELL.area_um2; the bias
-leaf redrawn for its new start-up, the others as in run C), run of commit c87d619's layout:
+in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml`
+(CELL.area_um2) in run E:
 
 | leaf | area | matching as drawn | picture |
 |---|---|---|---|
-| partrim_bias_loop | 12,766 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one band, MD and the start-up's G-driven release beside them in the band; the decision's PB units in the mirror row beside P1 to P3 | [bias](doc/img/partrim_bias_loop_layout.png) |
+| partrim_bias_loop | 15,840 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one upright band, with MD, the start-up's G-driven devices, the injection's diode and copies and the lvt XPU chain beside them; the decision's PB units in the mirror row beside P1 to P3; the replica's hvt diode beside E's two copies of it; E, EN and EH on short local straps beside the comparator's devices | [bias](doc/img/partrim_bias_loop_layout.png) |
 | partrim_ctat | 4,005 um2 | halving halves identical, side by side, one orientation, each in its own isolated p-well over deep n-well, body tapped at its source; diode in its own n-well tapped to VSS; sink at the edge toward the stage sources | [ctat](doc/img/partrim_ctat_layout.png) |
 | partrim_ptat | 15,696 um2 | each stage's lower stack in the middle, fixed parts and slices around it, dummies at the row ends; stage sources at the edge toward the ctat sink | [ptat](doc/img/partrim_ptat_layout.png) |
-| core | 0.0325 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
+| core | 0.0355 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
 
 ## Pins
 
