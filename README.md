@@ -45,80 +45,87 @@ CLK pull-down as schematics with their estimated wire loads, the search in d_cos
 the Python model fitted to the model bench's own block runs of the extracted core; the logic's
 rows come from Icarus (RTL) and from the stock OpenROAD flow (routed). View: **extracted core**
 where the row runs the whole reference or the drawn leaf (the rest schematic), **schematic** where
-the bench holds no drawn leaf. Run **D**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
-that is `make check` with `signoff run` of signoff/partrim.toml and signoff/partrim_core.toml, of
-commit c87d619 (the start-up that acts on the loop, its bias leaf redrawn), 2026-12-26 from 00:13
-UTC, 55 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Rows of the
-comparator, the logic and the flow give the same figures as the earlier run C (commit 07cdea2). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95; "worst" is over
-the three, or over every mismatch sample where a row has samples. Rows marked *own* are the
-project's own; the others are the specification's locked rows. The datasheet
-([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the
-curves and the trim-yield record.
+the bench holds no drawn leaf. Run **E**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
+that is `make sim`, then `make check` with `signoff run` of signoff/partrim.toml and
+signoff/partrim_core.toml, of commit 70fcabc (the start-up that holds at DC), 2026-12-26 from
+12:59 UTC, 52 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80, ss_0C_1v40,
+ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row has samples.
+Rows marked *own* are the project's own; the others are the specification's locked rows. The
+datasheet ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them,
+with the curves and the trim-yield record.
 
 | row | limit | view | typical | worst | status |
 |---|---|---|---|---|---|
-| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64938 V (code 16) | | met |
-| function_corners | 0.648 V ± 1 % | extracted core | 0.64938 V | 0.64693 V (ss) | met |
-| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64518 to 0.65017 V (90 runs) | met |
-| search_error, CLK 20 kHz | ≤ 1 code | extracted core | 1 | 1 (tt) | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 56.6 | 56.6 (tt); 49.5 ss, 52.9 ff | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 56.6 | 56.6 (tt) | met |
+| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64652 V (code 15) | | met |
+| function_corners | 0.648 V ± 1 % | extracted core | 0.64652 V | 0.64652 V (tt); 0.64708 ss, 0.64869 ff | met |
+| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64528 to 0.65072 V (90 runs) | met |
+| search_error, CLK 20 kHz | ≤ 1 code | extracted core | 0 | 0 | met |
+| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 45.7 | 52.5 (ff); 49.1 ss | met |
+| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 45.7 | 52.5 (ff) | met |
 | supply_current, test mode off and TEST undriven, logic as kit cells | ≤ 40 nA | extracted core | 13.64 nA | (tt only) | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.105 | 0.117 (ss) | met |
-| psrr_100hz, loaded | ≥ 25 dB | extracted core | 42.1 | 40.3 (ss) | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 0.90 to 1.63 ms | 1.91 ms (ss, 1 ms, 0 C) | met |
-| bias_loop_gain | ≤ 0.9 | extracted core | 0.705 | 0.717 (ss) | met |
-| untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.44 % | 1.82 % (ff) | met |
-| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.76 mV | 0.76 mV (tt); 0.38 ss, 0.57 ff | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.116 | 0.124 (ss) | met |
+| psrr_100hz, loaded | ≥ 25 dB | extracted core | 41.8 | 40.1 (ss) | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 0.91 to 1.63 ms | 1.89 ms (ss, 1 ms, 0 C) | met |
+| bias_loop_gain | ≤ 0.9 | extracted core | 0.703 | 0.716 (ss) | met |
+| untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.11 % | 1.44 % (ff) | met |
+| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.77 mV | 0.77 mV (tt); 0.50 ss, 0.56 ff | met |
 | logic_bench, 242 cases, 4,428 checks | 0 failures | RTL | 0 | (no corner) | met |
 | logic_reset, 35 cases | 0 unknowns | RTL | 0 | (no corner) | met |
 | flow_setup_slack, slow Liberty, 5 % derate, 20 kHz | ≥ 0 ns | routed | 9992 ns | (slow) | met |
 | flow_hold_slack, fast Liberty, 5 % derate | ≥ 0 ns | routed | 0.235 ns | (fast) | met |
 | flow_violations, routing, DRC, antenna, electrical | 0 | routed | 0 | | met |
-| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0008 | 0.0023 (ss) | met |
-| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 135 | 77 (ss) | met |
-| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6445 V | 0.6436 V (ff) | met |
+| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0009 | 0.0025 (ss) | met |
+| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 101 | 56 (ss) | met |
+| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6447 V | 0.6438 V (ff) | met |
 | *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | met |
-| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 21.6 to 62.5 % | 77.2 % (ff, 10 us, 0 C) | missed, listed |
-| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | extracted core | 0.82 ms | 1.54 ms (ss, 10 ms fall) | met |
-| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | extracted core | 0.20 ms | 0.32 ms (ss) | met |
-| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted core | 41.8 to 46.9 % | 70.7 % (ff, 10 ms fall) | missed, listed |
-| *own* brownout_overshoot_slow_return | ≤ 10 % | extracted core | 26.2 % | 30.2 % (ff) | missed, listed |
-| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted core | 95.6 % | 95.6 % (tt, 1.95-1.4 V) | met |
-| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted core | 0.34 ms | 0.41 ms (ss, 1.95-1.4 V) | met |
-| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted core | 0.621 | 0.622 (ss) | met |
-| *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.471 % | 0.475 % (ss) | met |
+| *own* startup_mismatch, ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | ≤ 2 ms | extracted core | | 1.55 to 2.40 ms, two over | missed, listed |
+| *own* startup_slow, 1 s ramp, 0 and 70 C, from the ramp's end | ≤ 2 ms | extracted core | 0 ms | 0 ms (settled before the ramp's end at every corner) | met |
+| *own* startup_slow_300ms, 0 C | ≤ 2 ms | extracted core | 0 ms | 0 ms | met |
+| *own* startup_pause, 100 ms at 0.9 and 1.1 V, then 1 ms on (ss and tt) | ≤ 2 ms | extracted core | 0.06 to 0.33 ms | 1.01 ms (ss, 0.9 V) | met; ff not built, listed |
+| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 23.3 to 62.9 % | 78.2 % (ff, 10 us, 0 C) | missed, listed |
+| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | extracted core | 0.82 to 0.83 ms | 1.10 ms (ss, 10 ms fall) | met |
+| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | extracted core | 0.72 ms | 0.82 ms (ff) | met |
+| *own* brownout_recovery_sag, 10 ms sag to 0.70 to 1.00 V, 1 ms there, 1 ms return | ≤ 2 ms | extracted core | 0.38 to 0.55 ms | 1.19 ms (ss, 0.75 V) | met |
+| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted core | 35.3 to 42.1 % | 61.8 % (ff, 10 ms fall) | missed, listed |
+| *own* brownout_overshoot_slow_return | ≤ 10 % | extracted core | 17.9 % | 32.7 % (ff) | missed, listed |
+| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted core | 95.5 % | 95.4 % (ff, 1.95-1.4 V) | met |
+| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted core | 0.15 to 0.34 ms | 0.42 ms (ss, 1.95-1.4 V) | met |
+| *own* su_step, SU's highest level over the steps' edges | ≤ 0.25 of VDD | extracted core | 0.045 | 0.047 (ss) | met |
+| *own* su_zero_current, K with the open leaf at zero current, operating point | ≥ 0.5 of VDD | extracted core | 0.71 | 0.71 (tt); 1.00 ss | met |
+| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted core | 0.622 | 0.640 (ff) | met |
+| *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.470 % | 0.475 % (ss) | met |
 | *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted core | | 3.114 mV | met |
-| *own* trim_window | ≥ 8 % | extracted core | 7.414 % | 7.383 % (ss) | missed, listed (out of reach) |
+| *own* trim_window | ≥ 8 % | extracted core | 7.414 % | 7.382 % (ss) | missed, listed (out of reach) |
 | *own* trim_monotonic | 1 | extracted core | 1 | 1 | met |
-| *own* decision_settling, VREF at each decision, 20 kHz, TEST 3 ms after VDD | ≤ 0.3 mV | extracted core | 0.080 mV | 0.137 mV (ss) | met |
+| *own* decision_settling, VREF at each decision, 20 kHz, TEST 3 ms after VDD | ≤ 0.3 mV | extracted core | 0.147 mV | 0.151 mV (ss) | met |
 | *own* search_error_vtgt_above, _below, VTGT ± 4.86 mV | ≤ 1 code | extracted core | 0, 0 | 0, 0 | met |
-| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.126, 0.135 mV | 0.234, 0.231 mV (ss) | met |
+| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.139, 0.148 mV | 0.246, 0.244 mV (ss) | met |
 | *own* comp_offset, 30 samples | ≤ 2.7 mV | schematic | | 1.38 mV | met |
 | *own* comp_on_current | ≤ 100 nA | schematic | 64.5 nA | 83.8 nA (ss) | met |
 | *own* comp_off_current | ≤ 0.5 nA | schematic | 0.022 nA | 0.062 nA (ff) | met |
 | *own* comp_decision, 1 mV overdrive | ≤ 20 us | schematic | 16.7 us | 17.9 us (ff) | met |
-| *own* core_loop_gain, bias leaf alone | ≤ 0.9 | extracted leaf | 0.705 | 0.717 (ss) | met |
-| *own* core_halving_ratio, ctat leaf alone | ≤ 0.01 | extracted leaf | 0.0018 | 0.0023 (ff) | met |
+| *own* core_loop_gain, bias leaf alone | ≤ 0.9 | extracted leaf | 0.703 | 0.716 (ss) | met |
+| *own* core_halving_ratio, ctat leaf alone | ≤ 0.01 | extracted leaf | 0.0017 | 0.0022 (ff) | met |
 | *own* core_step, ptat leaf alone | ≤ 3.24 mV | extracted leaf | 3.002 mV | (tt only) | met |
 
-The trimmed code at typical is 16 (codes and trim benches, run D).
-The search takes 145 clocks (7.25 ms at 20 kHz); every decision settles within
-0.14 mV at ss, TEST 3 ms after VDD is up (codes bench, run D).
+The trimmed code at typical is 15 (0.64652 V, 1.48 mV under the target; code 16 gives 0.64938 V
+in the model bench, 1.38 mV over it, a tie inside the comparator's offset; trim and model benches,
+run E). The search takes 145 clocks (7.25 ms at 20 kHz); every decision settles within 0.15 mV
+at ss, TEST 3 ms after VDD is up (codes bench, run E).
 
-The model's noise estimate, 0.1 to 10 Hz, is 20.4 uV rms at tt (22.2 at ff; model bench, run D): the .noise density of
+The model's noise estimate, 0.1 to 10 Hz, is 20.3 uV rms at tt (22.0 at ff; model bench, run E): the .noise density of
 VREF at code 16 integrated over the band, an estimate, since ngspice has no periodic noise
 analysis and its devices are silent in transient. The trim-yield record (`make yield`,
-doc/yield_record.txt, on the circuits of run C, whose ctat and ptat are unchanged since and whose
-bias runs at the same operating point; not rerun on run D's circuits) draws 1000 dies through the model and the search:
-1000 within ±1 % (95 % interval 99.63 to 100 %), trimmed error −0.53 to +0.45 %, sigma 0.18 %.
+doc/yield_record.txt, rerun on the circuits of run E; its model inputs at code 16 are run E's
+model bench's to the printed digit) draws 1000 dies through the model and the search: 1000 within
+±1 % (95 % interval 99.63 to 100 %), trimmed error −0.57 to +0.51 %, sigma 0.18 %.
 
-Run D ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that failed (the
-rows marked listed) is on the pending list; its four planted faults were caught (a sink unit left
-out, by pair_margin; two trim slices swapped, by model_agreement; the synchroniser's second flop
-dropped, by logic_bench; the start-up decision's second PB unit left out, by su_threshold).
-partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three leaves, its three rows met, and
-its planted layout fault caught by LVS.
+Run E ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
+failed (the rows marked listed) is on the pending list; its four planted faults were caught (a
+sink unit left out, by pair_margin; two trim slices swapped, by model_agreement; the
+synchroniser's second flop dropped, by logic_bench; the start-up decision's second PB unit left
+out, by su_threshold). partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three
+leaves, its three rows met, and its planted layout fault caught by LVS.
 
 ## The drawn core
 
@@ -178,7 +185,7 @@ CLK runs at 20 kHz at most (10 kHz nominal, 14.5 ms for the search).
     $PYTHON_EXE layout/png.py   after `make layout`: the layout pictures in doc/img/
 
 `.ci/run` installs what the project uses (numpy, scipy, pytest, matplotlib from PyPI) and calls
-`make check`. Needed on the machine: ngspice with its Icarus bridge (ivlng), Icarus Verilog, Yosys,
+`make sim`, then `make check`. Needed on the machine: ngspice with its Icarus bridge (ivlng), Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic, Netgen, KLayout, the SKY130 kit under
 $PDK_ROOT, and `signoff`.
 
@@ -189,37 +196,38 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run D,
-where up to eight runs shared the 8 cores (so more than a run alone); budgets from the plan.
+Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run E,
+from each run folder's file times, where up to eight runs shared the 8 cores (so more than a run
+alone); budgets from the plan.
 
-| bench | runs in D | mean, s | longest, s | budget, s |
+| bench | runs in E | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 167 | 243 | 60 |
-| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 359 | 396 | 90 |
-| tempco (9 transients in one command) | 3 | 535 | 550 | 240 |
-| supply (logic as kit cells, TEST undriven) | 1 | 100 | 100 | 120 |
-| line (2 transients in one command) | 3 | 60 | 88 | 60 |
-| psrr | 3 | 53 | 76 | 120 |
-| startup | 12 | 91 | 426 | 60 |
-| brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns) | 12 | 48 | 88 | 90 |
-| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 31 | 60 | 60 |
-| loop | 3 | 26 | 43 | 30 |
-| model (3 transients, 25 runs of operating points, .noise) | 3 | 62 | 64 | 180 |
+| trim | 93 | 123 | 169 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 211 | 234 | 90 |
+| tempco (9 transients in one command) | 3 | 333 | 338 | 240 |
+| supply (logic as kit cells, TEST undriven) | 1 | 95 | 95 | 120 |
+| line (2 transients in one command) | 3 | 38 | 55 | 60 |
+| psrr | 3 | 29 | 37 | 120 |
+| startup (with 10 mismatch samples at ss) | 22 | 55 | 511 | 60 |
+| slowramp (300 ms and 1 s ramps, pauses; the core without the logic) | 13 | 34 | 95 | 240 |
+| brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns; seven sag levels) | 33 | 125 | 494 | 90 |
+| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 22 | 30 | 60 |
+| loop | 3 | 33 | 38 | 30 |
+| loopk (K with the open leaf held at 0, 5, 20, 100 % of IB) | 3 | 89 | 157 | |
+| model (3 transients, 25 runs of operating points, .noise) | 3 | 58 | 61 | 180 |
 | logic (Icarus bench and reset test) | 1 | 1 | 1 | 30 |
-| flow (ORFS, then sta at slow and fast) | 1 | 121 | 121 | 360 |
-| ctat (block) | 3 | 26 | 30 | |
-| stage (block, 10 samples at tt) | 10 | 72 | 81 | |
+| flow (ORFS, then sta at slow and fast) | 1 | 97 | 97 | 360 |
+| ctat (block) | 3 | 24 | 27 | |
+| stage (block, 10 samples at tt) | 10 | 58 | 61 | |
 | comp (block) | 33 | 3 | 5 | |
 | planted faults (four, each its row at every corner) | 1 | 122 | | |
-| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 60 | | |
+| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 68 | | |
 
-The whole CI run took 55 min in run D (29.6 min in run C, before this start-up), over the 25
-planned and the 40 aimed at (R10; listed as plan_ci_time): every transient of the whole circuit
-runs about twice as long as in run C, with 34 more devices in the bias leaf (132 against 98) and TEST
-3 ms (not 2 ms) after VDD is up; the cause of the rest is not isolated. The search's 145 clocks
-at 20 kHz make every trim run 11.4 ms long;
-the startup bench's 1 ms ramp at 70 C takes 6 to 8 min a run, most of it in the ramp's first
-millisecond, where ngspice takes 5,500 steps.
+The whole CI run took 52 min in run E (55 min in run D, 29.6 min in run C), over the 25 planned
+and the 45 aimed at (R10; listed as plan_ci_time): signoff's spec check took 47 min of it, the
+trim bench's 93 runs about half of the runs' summed seconds. The search's 145 clocks at 20 kHz
+make every trim run 11.4 ms long; the startup bench's 1 ms ramp at 70 C and the brownout bench's
+slow falls at ff, 70 C take up to 8.5 min a run, at sub-microsecond steps through the low supply.
 
 ## Where things are
 

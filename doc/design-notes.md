@@ -411,8 +411,8 @@ in cells/partrim_bias_loop.spice.
   (which now sit together) instead of a spine at the leaf's edge, XCE beside E's strap: wiring on E
   101 to 19 fF, EN 42 to 6 fF, EH 60 to 6 fF (extracted), leaf 15,840 um2. With attempt 1's
   inverter: sags 0.95 to 1.19 ms, the 10 us, 1 ms and 10 ms falls 0.85 / 0.84 / 1.10 ms, the pause
-  1.01 / 0.90 ms (0.9 / 1.1 V), overshoot after a return 4.7 to 8.5 % (X). Landed; the other
-  corners' figures are the clean-clone run's.
+  1.01 / 0.90 ms (0.9 / 1.1 V), overshoot after a return 4.7 to 8.5 % (X). Landed; every corner
+  in run E (README): sags 0.07 to 1.19 ms, falls 0.72 to 1.10 ms, pauses 0.06 to 1.01 ms.
 - The step bench's board tied TRIM_PIN to VDD from the start, so a pin crossed the logic's
   threshold on the 10 us ramp, and at ff, seq=mid ngspice backed up its step past Icarus's event
   ("time reversal ... in Icarus Shim VPI", X): the pins now stand at the first level before VDD
