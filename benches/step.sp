@@ -29,11 +29,12 @@ CTG VTGT 0 10p
 * TRIM_PIN at code {code} (0..31) from the board: at the first level before VDD ramps (no pin
 * crosses the logic's threshold on the ramp), then tied to VDD or VSS, so the pins follow every
 * step; through 1 kOhm; TEST low; CLK held by its on-chip pull-down (1 TOhm of board leakage)
-BP4 P4 0 V = ({floor(code/16)-2*floor(code/32)})*(time < 10u ? {vtop} : v(VDD))
-BP3 P3 0 V = ({floor(code/8)-2*floor(code/16)})*(time < 10u ? {vtop} : v(VDD))
-BP2 P2 0 V = ({floor(code/4)-2*floor(code/8)})*(time < 10u ? {vtop} : v(VDD))
-BP1 P1 0 V = ({floor(code/2)-2*floor(code/4)})*(time < 10u ? {vtop} : v(VDD))
-BP0 P0 0 V = ({code-2*floor(code/2)})*(time < 10u ? {vtop} : v(VDD))
+BBRD BRD 0 V = time < 10u ? {vtop} : v(VDD)   ; board level: first level, then VDD
+BP4 P4 0 V = ({floor(code/16)-2*floor(code/32)})*v(BRD)
+BP3 P3 0 V = ({floor(code/8)-2*floor(code/16)})*v(BRD)
+BP2 P2 0 V = ({floor(code/4)-2*floor(code/8)})*v(BRD)
+BP1 P1 0 V = ({floor(code/2)-2*floor(code/4)})*v(BRD)
+BP0 P0 0 V = ({code-2*floor(code/2)})*v(BRD)
 RP4 P4 TP4 1k
 RP3 P3 TP3 1k
 RP2 P2 TP2 1k

@@ -192,12 +192,12 @@ XENH8 enh7 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2
 * threshold under it, and F empties E: D re-arms in microseconds, where the replica's nA comparison
 * against E's wiring takes a millisecond. XFL (gate VDD) holds F down at any VDD in range.
 XDH H H VDD H sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt diode: H within ~0.1 V of VDD
-XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: holds D up through the dip
+XCH H VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22                        ; ~1 pF: holds H through the dip
 XDP F VDD H H sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; on once VDD < H - |Vt|; long: ~1 nA leak at ff, 70 C
 XFL F VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 1.5 uA at VDD 1.4 beats XDP on a 1.95-1.4 V step; 9 nA at 0.6 V
 XEF E F VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; empties E; long: pA off, against E's IB/2
 XDIP D E VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; lvt: D reaches VDD at 0.6 V, ss; weak:
-XDIN D E VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; D falls once E is ~0.35 V up (release 1.5 ms sooner at ss)
+XDIN D E VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; D falls once E is 0.5 V up at 1.4 V (0.24 V at 0.6 V, ss)
 XDBP DB D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; DB = not D, lvt for low VDD
 XDBN DB D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRG G D VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; empties G's 5 pF while re-armed; lvt for low VDD

@@ -417,6 +417,10 @@ in cells/partrim_bias_loop.spice.
   threshold on the 10 us ramp, and at ff, seq=mid ngspice backed up its step past Icarus's event
   ("time reversal ... in Icarus Shim VPI", X): the pins now stand at the first level before VDD
   ramps and follow VDD after it, as in the other benches.
+- The planted fault startup_decision_unit stopped applying after E's straps were redrawn (the
+  clean-clone run of 502b485 ended SIGNOFF FAIL on it: one of its two hunks had the old spine list
+  as context). Fix: the patch made again against the current script; su_threshold 0.312 with it
+  at tt (X), caught in run E.
 - Simulation time at 70 C: slow events at 70 C (a 300 ms ramp, a pause, a 10 ms sag at ff) run
   at sub-microsecond steps for minutes at a few hundred millivolts of supply; a 3 ms piece of the
   300 ms ramp at tt, 70 C took 65 s on the extracted core. Neither gear integration, trtol,
