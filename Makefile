@@ -1,5 +1,5 @@
 # partrim: build, simulate and sign off.
-#   make kit     kit standard cells used by the circuits, as one include (build/kit/hd_cells.spice)
+#   make kit     kit standard cells used by the circuits and the routed logic, as one include (build/kit/hd_cells.spice)
 #   make logic   both views of the trim search (build/logic/)
 #   make logic-bench  the search's Icarus bench and reset test (build/logic/bench/)
 #   make sim     the whole reference at typical: trimmed VREF, code, supply current
@@ -10,8 +10,6 @@
 #   make check   everything from source, pytest, signoff run on each configuration, the pending list
 PYTHON  ?= python3
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all kit logic layout layout-gds sim yield plots test check pending clean clean-signoff
 all: kit logic
@@ -19,15 +17,15 @@ all: kit logic
 include mk/logic.mk
 include mk/flow.mk
 
-# every kit cell named by a circuit or by the mapped logic
-build/kit/hd_cells.spice: mk/kitcells.py $(wildcard cells/*.spice) $(LOGIC_HD)
+# every kit cell named by a circuit, by the mapped logic or by the routed netlist (make flow)
+build/kit/hd_cells.spice: mk/kitcells.py $(wildcard cells/*.spice) $(LOGIC_HD) $(ROUTED_HD)
 	@mkdir -p $(dir $@)
-	$(PYTHON) mk/kitcells.py $(KIT_HD) $@ sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 $$(cat cells/*.spice $(LOGIC_HD) | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u)
+	$(PYTHON) mk/kitcells.py $(KIT_HD) $@ sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 $$(cat cells/*.spice $(LOGIC_HD) $(ROUTED_HD) | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u)
 kit: build/kit/hd_cells.spice
 
-# bias loop, ctat and ptat drawn from the kit's device generators by one Magic script
+# bias loop, ctat, ptat and ready drawn from the kit's device generators by one Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES  := partrim_bias_loop partrim_ctat partrim_ptat
+LEAVES  := partrim_bias_loop partrim_ctat partrim_ptat partrim_ready
 layout: layout-gds
 	@# Magic books a whole net's diffusion on one side of a device whose source and drain are that
 	@# net (the ctat diode): its netlist takes the drawn side's area and perimeter for both sides
@@ -62,10 +60,18 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# everything from source, pytest, then signoff run on each configuration (SIGNOFF FAIL or ERROR
-# exits non-zero and stops here; SIGNOFF OPEN exits 0), then the pending list
-check: clean-signoff kit logic layout test
-	@set -e; for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c; done
+# everything from source (flow, layout and logic side by side; kit and the logic bench take the
+# routed netlist), pytest, then signoff run on both configurations side by side (SIGNOFF FAIL or
+# ERROR exits non-zero and stops here; SIGNOFF OPEN exits 0), then the pending list
+check: clean-signoff
+	$(MAKE) --no-print-directory -j3 flow layout logic
+	$(MAKE) --no-print-directory kit test
+	@rm -f build/signoff_core.log; \
+	signoff run signoff/partrim_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	echo "--- signoff run signoff/partrim.toml (signoff/partrim_core.toml beside it, its log after)"; \
+	signoff run signoff/partrim.toml; rc=$$?; wait $$core; rc_core=$$?; \
+	echo "--- signoff run signoff/partrim_core.toml"; cat build/signoff_core.log; \
+	test $$rc -eq 0 && test $$rc_core -eq 0
 	@$(MAKE) --no-print-directory pending
 
 clean-signoff:

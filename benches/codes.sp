@@ -5,6 +5,7 @@
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
+.include cells/partrim_logic.spice
 .include build/logic/sequence.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
@@ -14,7 +15,7 @@
 .param t_fall={t_test + (seq_clocks + 2)/fclk + 1m} t_sweep={t_fall + 1m}
 .csparam t_end={t_sweep + 32m}
 
-XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY partrim
 VDD VDD 0 PWL(0 0 10u {vdd})
 * VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -30,13 +31,14 @@ VCKG CKG 0 PWL(0 1 {t_fall + 50u} 1 {t_fall + 50.01u} 0)
 BCK CKS 0 V = v(CKR)*v(CKG)*{vdd}
 RCK CKS CLK 1k
 CCK CLK 0 2p
-* CODE and DONE each drive a kit inverter
+* CODE, DONE and READY each drive a kit inverter
 XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
 XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
 XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
 XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+XIR READY 0 0 VDD VDD NRDY sky130_fd_sc_hd__inv_1
 
 * tester: TEST through 1 kOhm, t_test to t_fall
 VTE TESTS 0 PWL(0 0 {t_test} 0 {t_test + 20n} {vdd} {t_fall} {vdd} {t_fall + 20n} 0)
@@ -62,7 +64,7 @@ RP0 P0 TP0 1k
 
 .include benches/startup_probe.spice
 .control
-save v(vref) v(vdd) i(vdd) v(vtgt) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(vdd) i(vdd) v(vtgt) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xlogic.trim4) v(xdut.xlogic.trim3) v(xdut.xlogic.trim2) v(xdut.xlogic.trim1) v(xdut.xlogic.trim0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u $&t_end uic
 let vref = v(vref)
 let vdd = v(vdd)
@@ -76,11 +78,11 @@ let code3 = v(code3)
 let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
-let trim4 = v(xdut.trim4)
-let trim3 = v(xdut.trim3)
-let trim2 = v(xdut.trim2)
-let trim1 = v(xdut.trim1)
-let trim0 = v(xdut.trim0)
+let trim4 = v(xdut.xlogic.trim4)
+let trim3 = v(xdut.xlogic.trim3)
+let trim2 = v(xdut.xlogic.trim2)
+let trim1 = v(xdut.xlogic.trim1)
+let trim0 = v(xdut.xlogic.trim0)
 set filetype=binary
 write codes.raw vref vdd idd istart vtgt test done code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
 .endc

@@ -10,7 +10,7 @@
 .include cells/partrim_core.spice
 .option klu   $ faster than Sparse here
 XDUT VDD 0 TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH TH
-+ TL TL TL TL TL TL TL TL TL TL TL TL TL TL TL TS VREF PB SU partrim_core
++ TL TL TL TL TL TL TL TL TL TL TL TL TL TL TL TS VREF PB NB SU partrim_core
 VDD VDD 0 PWL(0 0 10u {vdd})
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XEA 0 VREF 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,5 @@
-// logic_reset_tb: reset test of partrim_sar and partrim_decode in Icarus: no output x or z after reset.
-// Prints "reset_unknowns = N" and an UNKNOWN line for each; +list also names each case.
+// logic_reset_tb: reset test of partrim_logic, RTL or routed netlist, in Icarus: no output x or z after reset.
+// Prints "reset_unknowns = N", "reset_points = N" and an UNKNOWN line for each; +list also names each case.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -19,10 +19,20 @@ module logic_reset_tb;
     wire        done [N];
     wire [31:1] t [N];
 
+    // the trim word as T shows it: x unless T is a thermometer code
+    function automatic logic [4:0] code_of(input logic [31:1] v);
+        int n;
+        n = 0;
+        for (int k = 1; k <= 31; k++)
+            if (v[k] === 1'b1 && n == k - 1) n = k;
+            else if (v[k] !== 1'b0) return 5'bx;
+        return 5'(n);
+    endfunction
+
     for (genvar i = 0; i < N; i++) begin : g_dut
-        partrim_sar u_sar (.TEST(test[i]), .CLK(clk[i]), .CMP(cmp[i]), .TRIM_PIN(pins[i]),
-                           .TRIM(trim[i]), .TSRCH(tsrch[i]), .CODE(code[i]), .DONE(done[i]));
-        partrim_decode u_dec (.TRIM(trim[i]), .T(t[i]));
+        partrim_logic dut (.TEST(test[i]), .CLK(clk[i]), .CMP(cmp[i]), .TRIM_PIN(pins[i]), .T(t[i]),
+                           .TSRCH(tsrch[i]), .CODE(code[i]), .DONE(done[i]));
+        assign trim[i] = code_of(t[i]);
     end
 
     int    unknowns = 0, points = 0, ncases = 0, fail0;
@@ -158,6 +168,7 @@ module logic_reset_tb;
             end
 
         if (listing) $display("%0d cases, %0d check points", ncases, points);
+        $display("reset_points = %0d", points);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

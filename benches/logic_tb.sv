@@ -1,5 +1,5 @@
-// logic_tb: self-checking bench of partrim_sar and partrim_decode around a behavioural VREF(code).
-// Prints "failures = N" and a FAIL line for each failed check; +list also names each case.
+// logic_tb: self-checking bench of partrim_logic, RTL or routed netlist, around a behavioural VREF(code).
+// Prints "failures = N", "checks = N" and a FAIL line for each failed check; +list also names each case.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -23,9 +23,20 @@ module logic_tb;
     wire        tsrch, done;
     wire [31:1] t;
 
-    partrim_sar u_sar (.TEST(test), .CLK(clk), .CMP(cmp), .TRIM_PIN(pins), .TRIM(trim),
-                       .TSRCH(tsrch), .CODE(code), .DONE(done));
-    partrim_decode u_dec (.TRIM(trim), .T(t));
+    partrim_logic dut (.TEST(test), .CLK(clk), .CMP(cmp), .TRIM_PIN(pins), .T(t), .TSRCH(tsrch),
+                       .CODE(code), .DONE(done));
+
+    // the trim word as T shows it: x unless T is a thermometer code
+    function automatic logic [4:0] code_of(input logic [31:1] v);
+        int n;
+        n = 0;
+        for (int k = 1; k <= 31; k++)
+            if (v[k] === 1'b1 && n == k - 1) n = k;
+            else if (v[k] !== 1'b0) return 5'bx;
+        return 5'(n);
+    endfunction
+
+    assign trim = code_of(t);
 
     // ------------------------------------------------------------ VREF and comparator
     real  vs, vt, ts;   // start (V), target (V), start time (s)
@@ -437,6 +448,7 @@ module logic_tb;
         close();
 
         if (listing) $display("%0d cases, %0d checks", ncases, checks);
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -5,7 +5,7 @@
 .option itl1=1000   $ Newton from the nodesets at every code: the start-up's dead state is a DC solution too
 .param code=16
 XDUT VDD 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TS VREF PB SU partrim_core
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TS VREF PB NB SU partrim_core
 VDD VDD 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 * VREF load: 1 pF kit MIM capacitor and the error amplifier's gate
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22

@@ -4,13 +4,14 @@
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
+.include cells/partrim_logic.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
 .include cells/partrim.spice
 .option klu   $ faster than Sparse here
 .param code=16 ramp=10u
 
-XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY partrim
 VDD VDD 0 PWL(0 0 {ramp} {vdd})
 * VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -34,23 +35,26 @@ RP1 P1 TP1 1k
 RP0 P0 TP0 1k
 RTE TEST 0 1k
 RCK CLK 0 1T
-* CODE and DONE each drive a kit inverter
+* CODE, DONE and READY each drive a kit inverter
 XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
 XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
 XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
 XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+XIR READY 0 0 VDD VDD NRDY sky130_fd_sc_hd__inv_1
 
 .include benches/startup_probe.spice
 .control
-save v(vref) v(vdd) i(vdd) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
+save v(vref) v(vdd) i(vdd) v(xdut.su) v(ready) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 tran 10u 20m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)
 let istart = @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 set filetype=binary
-write startup.raw vref vdd idd istart
+let su = v(xdut.su)
+let ready = v(ready)
+write startup.raw vref vdd idd istart su ready
 .endc
 .end

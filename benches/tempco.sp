@@ -7,6 +7,7 @@
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
+.include cells/partrim_logic.spice
 .include build/logic/sequence.spice
 .include cells/partrim_bias.spice
 .include cells/partrim_core.spice
@@ -15,7 +16,7 @@
 .param fclk=20k srch=1 b4=0 b3=0 b2=0 b1=0 b0=0 t_test=3m
 .param t_srch={t_test + (seq_clocks + 2)/fclk + 0.11m + 1m}
 
-XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim
+XDUT VDD 0 VREF TP4 TP3 TP2 TP1 TP0 TEST CLK VTGT CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY partrim
 VDD VDD 0 PWL(0 0 10u {srch*1.8+(1-srch)*vdd})
 * VREF load: 1 pF kit MIM capacitor and the sleep regulator's error-amplifier gate (nfet W=4 L=1)
 XCL VREF 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -28,13 +29,14 @@ CTG VTGT 0 10p
 VCK CKS 0 PULSE(0 {1.8*srch} {0.5/fclk} 20n 20n {0.5/fclk-20n} {1/fclk})
 RCK CKS CLK 1k
 CCK CLK 0 2p
-* CODE and DONE each drive a kit inverter
+* CODE, DONE and READY each drive a kit inverter
 XI4 CODE4 0 0 VDD VDD NC4 sky130_fd_sc_hd__inv_1
 XI3 CODE3 0 0 VDD VDD NC3 sky130_fd_sc_hd__inv_1
 XI2 CODE2 0 0 VDD VDD NC2 sky130_fd_sc_hd__inv_1
 XI1 CODE1 0 0 VDD VDD NC1 sky130_fd_sc_hd__inv_1
 XI0 CODE0 0 0 VDD VDD NC0 sky130_fd_sc_hd__inv_1
 XID DONE 0 0 VDD VDD NDN sky130_fd_sc_hd__inv_1
+XIR READY 0 0 VDD VDD NRDY sky130_fd_sc_hd__inv_1
 
 * ---- the tester (bench only): latches CODE 10 us after DONE rises, drops TEST 100 us later
 VST STS 0 PWL(0 0 {t_test} 0 {t_test + 1u} {srch})

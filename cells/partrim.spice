@@ -1,23 +1,20 @@
-* partrim: the IP at its pins (a level; decks .include it with one view of partrim_sar).
-*   VREF 0.648 V out; TRIM_PIN4..0 trim word in normal mode; TEST high = test mode (comparator on,
-*   search, TRIM from the search); CLK tester clock; VTGT tester-forced target (comparator gate only);
-*   CODE4..0, DONE the search's result, valid while TEST is high.
+* partrim: the IP at its pins (a level; decks .include it with one view of partrim_logic).
 .subckt partrim VDD VSS VREF TRIM_PIN4 TRIM_PIN3 TRIM_PIN2 TRIM_PIN1 TRIM_PIN0 TEST CLK VTGT
-+ CODE4 CODE3 CODE2 CODE1 CODE0 DONE
++ CODE4 CODE3 CODE2 CODE1 CODE0 DONE READY
 XCORE VDD VSS
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF PB SU partrim_core
-* trim decoder: kit cells mapped from its RTL
-XDEC VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 partrim_decode
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH VREF PB NB SU partrim_core
+* READY: started and settled since the last power-up or re-arm
+XRDY VDD VSS PB NB SU READY partrim_ready
 * comparator: on only in test mode; EN is TEST through a kit buffer (real level and edge)
 XENB TEST VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_1
 XCOMP VDD VSS PB EN VREF VTGT CMPO partrim_comp
 * the comparator's output enters the logic through a kit gate
 XCMPB CMPO VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
-XSAR VDD VSS TEST CLK CMP TRIM_PIN4 TRIM_PIN3 TRIM_PIN2 TRIM_PIN1 TRIM_PIN0
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TSRCH CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim_sar
+* search and decoder: one logic block (d_cosim search and kit-cell decoder, or the routed netlist)
+XLOGIC VDD VSS TEST CLK CMP TRIM_PIN4 TRIM_PIN3 TRIM_PIN2 TRIM_PIN1 TRIM_PIN0
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 TSRCH CODE4 CODE3 CODE2 CODE1 CODE0 DONE partrim_logic
 * CLK pull-down: holds CLK low when the tester is gone; four W=0.5 L=20 in series with the gate on
 * VDD, ~1 uA while the tester drives CLK high (1 mV across its 1 kOhm), nothing while CLK is low.
 XCPD1 CLK VDD CP1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,4 +1,4 @@
-"""partrim_logic through the stock OpenROAD flow, then sta at slow (setup) and fast (hold); prints three figures."""
+"""partrim_logic through the stock OpenROAD flow, then sta at slow (setup) and fast (hold); prints four figures."""
 import math
 import os
 import re
@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "mk"))
+import routed_netlist  # noqa: E402  (mk/routed_netlist.py)
+
 CONFIG = ROOT / "flow" / "config.mk"
 ORFS_DIRS = ("logs", "objects", "reports", "results")
 PERIOD_NS = 50000
@@ -56,6 +59,18 @@ def drc(report, log):
     return markers
 
 
+def buffers(text):
+    """Buffer and delay cells of the final netlist (6_final.v): every kit cell whose family has buf in
+    its name (buf, bufbuf, bufinv, clkbuf, clkdlybuf4s15/18/25/50, ebufn, lpflow_clkbufkapwr,
+    lpflow_isobufsrc, lpflow_lsbuf_*), starts dly (dlygate4sd1/2/3, dlymetal6s2s/4s/6s), or is a
+    probe buffer (probe_p, probec_p); mk/routed_netlist.py reads the netlist and holds the list.
+    A netlist it can't read fails."""
+    try:
+        return routed_netlist.buffers(routed_netlist.read_verilog(text)[2])
+    except routed_netlist.NetlistError as err:
+        raise FlowError(f"final netlist: {err}") from err
+
+
 def run(command, log, timeout, env=None):
     with open(log, "w") as out:
         done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, timeout=timeout, env=env)
@@ -93,9 +108,11 @@ def main():
     violations = (drc(report.read_text(errors="replace"), route) + antennas(out["slow"])
                   + electrical(out["slow"]) + electrical(out["fast"]))
     setup, hold = slack(out["slow"], "max"), slack(out["fast"], "min")
+    cells = buffers(Path(var["RESULTS_DIR"], "6_final.v").read_text(errors="replace"))
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"violations = {violations}")
+    print(f"buffers = {cells}")
 
 
 if __name__ == "__main__":

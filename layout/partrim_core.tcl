@@ -1,4 +1,4 @@
-# partrim_core layout: bias loop, ctat and ptat leaves from the kit's device generators.
+# partrim_core layout: bias loop, ctat, ptat and ready leaves from the kit's device generators.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/partrim_core.tcl
 
 # ---- device table: group  model  W (per finger x fingers)  L  count
@@ -72,6 +72,19 @@ set devtab {
   ptat.MT    nfet_01v8 7.2  12.8 2
   ptat.SW    nfet_01v8_lvt 1 0.15 32
   ptat.DUM   nfet_01v8 10   3   6
+  ready.IN   nfet_01v8 0.5  20  2
+  ready.IP   pfet_01v8 1    20  1
+  ready.TP   pfet_01v8 0.5  20  1
+  ready.TPC  pfet_01v8 1    1   1
+  ready.TS   nfet_01v8 0.5  1   2
+  ready.CT   cap_mim_m3_1 34 34 1
+  ready.LD1  pfet_01v8 1    16  1
+  ready.LD   nfet_01v8 1    16  1
+  ready.LN   nfet_01v8 0.5  16  1
+  ready.LC   pfet_01v8 1    16  1
+  ready.LS   nfet_01v8 0.5  16  2
+  ready.VP   pfet_01v8 0.5  4   1
+  ready.VN   nfet_01v8 0.5  4   1
 }
 # one group per slice
 foreach {g m w l n} $devtab {
@@ -256,6 +269,14 @@ proc pin2 {net i x y} {
   box [format %.3fum [expr {$x-0.16}]] [format %.3fum [expr {$y-0.16}]] [format %.3fum [expr {$x+0.16}]] [format %.3fum [expr {$y+0.16}]]
   label $net c metal2
   port make $i
+}
+# kit cell pin: li (or a rail's metal1) in metal2 to a track
+proc kpin {x y net r {li 1}} {
+  if {$li} { sq mcon $x $y 0.085 }
+  v1 $x $y
+  set yt $::T($r,$net)
+  p metal2 [expr {$x-0.1}] [expr {min($y,$yt)-0.16}] [expr {$x+0.1}] [expr {max($y,$yt)+0.16}]
+  lappend ::TX($r,$net) $x
 }
 proc newcell {name} {
   load $name -force
@@ -722,4 +743,73 @@ foreach {tn x y} $pins2 {
 pin VREF 37
 select top cell
 gds write build/layout/partrim_ptat.gds
+
+# ================================================================ partrim_ready
+newcell partrim_ready
+# spines; the slow nodes LOK and LW nearest, their devices at the rows' left ends
+set i 0
+foreach n {LOK LW RC LV RD in1 SU NB PB READY VSS VDD} { set SP($n) [expr {-2.0 - 0.7*$i}]; incr i }
+set xe {}
+# -- the flag's IB/8 against LOK (series pair, ls under the diffusion)
+row {XLS1 ready.LS XLS2 ready.LS} {VSS LOK} 0
+lappend xe $xend
+tap p VSS
+joint XLS1 r XLS2 l; drop XLS1 l LOK; drop XLS2 r VSS; bar XLS1 XLS2 NB
+# -- the replica's nfet diode over its IB/4 sink (LS2 under the diffusion), beside its copy above
+row {XLD2 ready.LD XLN ready.LN} {LW VSS} 0
+lappend xe $xend
+tap p VSS
+drop XLD2 l LW; tie XLD2; joint XLD2 r XLN l; drop XLN r VSS
+# -- LOK's nfet, the timer's switches, trip's lower nfet
+row {XVN ready.VN XTS ready.TS XTL ready.TS XIN2 ready.IN} {NB VSS LV RC in1} 0
+lappend xe $xend
+gup XLN NB $row
+tap p VSS
+drop XVN l VSS; drop XVN r LV; drop XTS l VSS; drop XTS r RC; drop XTL l VSS; drop XTL r RC
+drop XIN2 l VSS; drop XIN2 r in1
+# -- trip's upper nfet; the kit's nor3_1 after it, VGND on the row's tap strip (li); C, B, A down
+#    to its tracks (nearest first, leftmost first), Y and VPWR up to the next row's two lowest
+row {XIN1 ready.IN} {LV SU RD LOK RC in1 VSS} 0
+gup XVN LOK $row; gup XTS SU $row; gup XTL LV $row; gup XIN2 RC $row
+tap p VSS
+drop XIN1 l in1; drop XIN1 r RD; bar XIN1 XIN1 RC
+set xn [expr {$xend + 1.0}]; set yn [expr {$ybot - 0.725}]
+box 0um 0um 0um 0um
+getcell sky130_fd_sc_hd__nor3_1 child 0 0 parent $xn $yn
+identify XNOR
+p li [expr {$xend - 0.2}] [expr {$yn - 0.085}] [expr {$xn + 0.3}] [expr {$yn + 0.085}]
+kpin [expr {$xn + 0.255}] [expr {$yn + 1.16}] LV $row
+kpin [expr {$xn + 0.71}] [expr {$yn + 1.6}] SU $row
+kpin [expr {$xn + 1.62}] [expr {$yn + 0.85}] RD $row
+lappend xe [expr {$xn + 2.3}]
+# -- pfets in one n-well with the nor's: LOK's pfet and trip's; the timer's source (composite);
+#    LOK's copy of the replica's pfet diode beside it (gates tied, LW)
+set ycur [expr {max($ycur, $yn + 2.6)}]
+row {XVP ready.VP XIP ready.IP} {RD LV VDD READY} 0
+lappend xe $xend
+set yw0 [expr {$ybot - 1.15}]
+kpin [expr {$xn + 0.255}] [expr {$yn + 2.1}] READY $row
+kpin [expr {$xn + 1.2}] [expr {$yn + 2.72}] VDD $row 0
+tap n VDD -0.6
+drop XVP l VDD; drop XVP r LV; drop XIP l VDD; drop XIP r RD
+row {XTP ready.TP XTPC ready.TPC} {LOK RC VDD} 0
+lappend xe $xend
+gup XVP LOK $row; gup XIP RC $row
+tap n VDD -0.6
+joint XTP r XTPC l; drop XTP l VDD; drop XTPC r RC; bar XTP XTPC PB
+row {XLC ready.LC XLD1 ready.LD1} {LOK LW VDD} 0
+lappend xe $xend
+tap n VDD -0.6
+drop XLC l LOK; drop XLC r VDD; drop XLD1 l LW; drop XLD1 r VDD; bar XLC XLD1; tie XLD1
+set xw [expr {[tcl::mathfunc::max {*}$xe] + 0.4}]
+p nwell -1.2 $yw0 $xw [expr {$ytop + 0.6}]
+p nwell [expr {$xn - 0.19}] [expr {$yn + 1.305}] [expr {$xn + 2.03}] [expr {$yw0 + 0.1}]
+# -- XCT over the rows (m3/m4 only): the kit's MIM is at most 30 um a side, so the table's area
+#    in equal parts in parallel, stacked in one column
+lassign [sz ready.CT] m cw cl
+set pw [expr {min($cw, 30.0)}]; set np [expr {int(ceil($cw*$cl/($pw*30.0)))}]
+lappend devtab ready.CTP cap_mim_m3_1 $pw [expr {round(100.0*$cw*$cl/$np/$pw)/100.0}] $np
+set capy 0.0
+for {set k 1} {$k <= $np} {incr k} { mim XCT$k ready.CTP [expr {$xw / 2.0}] "" RC VSS }
+save partrim_ready {VDD VSS PB NB SU READY}
 quit -noprompt

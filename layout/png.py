@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["partrim_bias_loop", "partrim_ctat", "partrim_ptat"]
+LEAVES = ["partrim_bias_loop", "partrim_ctat", "partrim_ptat", "partrim_ready"]
 # sky130 layer: colour
 LAYERS = {(64, 18): 0x9090ff, (64, 20): 0xc0c0c0, (65, 20): 0x00b000, (65, 44): 0x007000,
           (66, 20): 0xe00000, (67, 20): 0x8040c0, (68, 20): 0x3060ff, (69, 20): 0xd0a000,

@@ -240,7 +240,7 @@ def bench_psrr(d):
 
 
 def bench_startup(d):
-    p = _load(d, "startup.raw")
+    p = _load(d, "startup.raw", ("ready",))
     t, v = p["time"], p["vref"]
     if t[-1] < 10.5e-3:
         raise PostError(f"{p.path}: run ends at {t[-1] * 1e3:g} ms; the check at 10 ms needs "
@@ -258,7 +258,43 @@ def bench_startup(d):
     peak = float(np.max(v[t >= 0.0]))
     over = max(peak - final, 0.0) / final * 100
     return [("settle_ms", ts * 1e3), ("overshoot_pct", over), ("vref_peak_v", peak),
-            ("vref_10ms_v", v10)] + trio
+            ("vref_10ms_v", v10)] + _ready(p, final) + trio
+
+
+VDD_RANGE_V = (1.4, 1.95)   # READY is specified while VDD lies in this range
+RANGE_TOL_V = 1e-3
+
+
+def _ready(p, final, t0=0.0):
+    """READY's figures from t0 on, with VREF's final value `final`. ready_early_pct: the largest
+    |VREF - final| / final while READY is high (above half of VDD) and VDD lies within 1.4 to
+    1.95 V (0 if READY is never high there); ready_late_ms: from the later of VREF's last entry
+    into 1 % of final and VDD's last entry into that range, to READY's last rise (negative when
+    READY rose before it and stayed high; when READY is low at the run's end, the time to the
+    run's end, a lower bound); ready_end: READY's level at the end, as a fraction of VDD."""
+    t, v, vdd, rdy = p["time"], p["vref"], p["vdd"], p["ready"]
+    on = t >= t0
+    high = rdy > vdd / 2
+    inr = (vdd >= VDD_RANGE_V[0] - RANGE_TOL_V) & (vdd <= VDD_RANGE_V[1] + RANGE_TOL_V)
+    judged = on & high & inr
+    early = float(np.max(np.abs(v[judged] - final)) / abs(final) * 100) if np.any(judged) else 0.0
+    ts = fg.settle_time(t, v, final, 0.01, t0=t0)
+    if not math.isfinite(ts):
+        raise fg.RefusedRun(f"{p.path}: VREF is outside 1 % of its final value at the end")
+    t_set = t0 + ts
+    out = np.nonzero(on & ~inr)[0]
+    t_in = float(t[out[-1] + 1]) if out.size and out[-1] + 1 < len(t) else float(t0)
+    if out.size and out[-1] + 1 >= len(t):
+        raise PostError(f"{p.path}: VDD is outside {VDD_RANGE_V[0]}-{VDD_RANGE_V[1]} V at the end")
+    start = max(t_set, t_in)
+    rises = np.nonzero(on[1:] & ~high[:-1] & high[1:])[0] + 1
+    if high[-1]:
+        t_rise = float(t[rises[-1]]) if rises.size else float(t[int(np.argmax(on))])
+        late = t_rise - start
+    else:
+        late = float(t[-1]) - start
+    return [("ready_early_pct", early), ("ready_late_ms", late * 1e3),
+            ("ready_end", float(rdy[-1] / vdd[-1]))]
 
 
 DIP_MIN_V = 0.2      # the dip: VDD at least this far under its final level
@@ -279,7 +315,7 @@ def bench_slowramp(d):
     after the end, which must agree with the final value within 0.1 % (the final value is
     checked against a later point, as on the startup bench); overshoot_pct: the highest VREF
     after the end above its final value; vdd_end_ms: the end; the R8 guard on the final window."""
-    p = _load(d, "slowramp.raw")
+    p = _load(d, "slowramp.raw", ("ready",))
     t, v, vdd = p["time"], p["vref"], p["vdd"]
     top = vdd >= BACK_FRAC * float(vdd[-1])
     if not np.any(top):
@@ -300,7 +336,7 @@ def bench_slowramp(d):
     peak = float(np.max(v[t >= t_end]))
     over = max(peak - final, 0.0) / final * 100
     return [("settle_ms", ts * 1e3), ("overshoot_pct", over), ("vref_end10_v", v10),
-            ("vdd_end_ms", t_end * 1e3)] + trio
+            ("vdd_end_ms", t_end * 1e3)] + _ready(p, final) + trio
 
 
 def bench_brownout(d):
@@ -311,7 +347,7 @@ def bench_brownout(d):
     fall's length; vdd_low_v: the dip's lowest VDD, at least 0.2 V under the final level; the R8
     guard on the final window, and the reference must have started before the dip (VREF over the
     0.2 ms before dip_ms in the guard's band)."""
-    p = _load(d, "brownout.raw")
+    p = _load(d, "brownout.raw", ("ready",))
     t, v, vdd = p["time"], p["vref"], p["vdd"]
     vdd_top = float(vdd[-1])
     top = vdd >= BACK_FRAC * vdd_top
@@ -343,7 +379,7 @@ def bench_brownout(d):
     over = max(peak - final, 0.0) / final * 100
     return [("recover_ms", tr * 1e3), ("overshoot_pct", over), ("vref_peak_v", peak),
             ("vref_predip_v", v_pre), ("dip_ms", t_pre * 1e3), ("back_ms", t_back * 1e3),
-            ("vdd_low_v", v_low)] + trio
+            ("vdd_low_v", v_low)] + _ready(p, final, t_pre) + trio
 
 
 HOLD_S = 0.2e-3       # a level's settled VREF: the mean over the last 0.2 ms before the next edge
@@ -419,7 +455,7 @@ def bench_step(d):
     edge, and each level must settle (VREF in the guard's band, still within its drift over the
     level's last 0.2 ms); su_max_frac: the start-up flag SU's highest level from the first edge on, as a
     fraction of VDD at the same sample."""
-    p = _load(d, "step.raw", ("su",))
+    p = _load(d, "step.raw", ("su", "ready"))
     t, v = p["time"], p["vref"]
     t_a, t_b, t_c, t_d, top, mid = _vdd_step(p)
     v_pre, g, trio = _started_then_guarded(p, t_a - HOLD_S, t_a, t_d, "step", "the first step")
@@ -430,8 +466,9 @@ def bench_step(d):
     vmin = float(np.min(v[t >= t_a]))
     on = t >= t_a
     su_frac = float(np.max(p["su"][on] / p["vdd"][on]))
+    rdy_frac = float(np.min(p["ready"][on] / p["vdd"][on]))
     return [("vref_min_pct", vmin / g["vref_final"] * 100), ("step_recover_ms", max(r1, r2) * 1e3),
-            ("su_max_frac", su_frac),
+            ("su_max_frac", su_frac), ("ready_min_frac", rdy_frac),
             ("step_peak_pct", max(k1, k2) * 100), ("recover_edge1_ms", r1 * 1e3),
             ("recover_edge2_ms", r2 * 1e3), ("vref_prestep_v", v_pre), ("vref_level2_v", v_mid),
             ("vdd_level1_v", top), ("vdd_level2_v", mid), ("edge1_ms", t_a * 1e3),

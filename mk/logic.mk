@@ -3,7 +3,9 @@
 #   build/logic/partrim_sar_cosim.spice     d_cosim view of the search (mk/sar_cosim.py)
 #   build/logic/MODULE_hd.spice             sky130_fd_sc_hd cells (Yosys, mk/hd_netlist.py)
 #   build/logic/sequence.spice              the search's length in clocks, from an Icarus run
-#   build/logic/bench/                      make logic-bench: the self-checking bench and reset test
+#   build/logic/partrim_logic_routed.*      the routed netlist, kit-cell SPICE and Verilog (make flow, mk/flow.mk)
+#   build/logic/bench/                      make logic-bench: the self-checking bench and reset test, each
+#                                           on the RTL and on the routed netlist
 LOGIC_DIR := build/logic
 LOGIC_MODULES := partrim_sar partrim_decode
 LOGIC_HD  := $(foreach m,$(LOGIC_MODULES),$(LOGIC_DIR)/$(m)_hd.spice)

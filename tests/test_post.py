@@ -11,12 +11,23 @@ from conftest import (raw_case, figures_of, normal_run, run_post, sar_run, step_
                       write_raw)
 
 TRIO = ("vref_final_v", "idd_na", "istart_na")
+READY = ("ready_early_pct", "ready_late_ms", "ready_end")
 
 
 def _post_ok(bench, folder):
     rc, out, err = run_post(bench, folder)
     assert rc == 0, out + err
     return figures_of(out)
+
+
+def _ready_from(v, t_on, t_off=None):
+    """READY at VDD from t_on (to t_off), 0 V elsewhere; returns its first high sample's time."""
+    t = v["time"]
+    hi = t >= t_on
+    if t_off is not None:
+        hi &= t < t_off
+    v["ready"] = np.where(hi, v["vdd"], 0.0)
+    return float(t[np.argmax(hi)])
 
 
 def _post_refused(bench, folder, match):
@@ -240,6 +251,8 @@ def test_never_started_refused(tmp_path, bench, fname):
     v = normal_run(0.003, t_end=40e-3, dt=10e-6, idd=0.3e-9)
     if bench == "psrr":
         v["vdd"] = v["vdd"] + np.where(v["time"] > 5e-3, 10e-3 * np.sin(2 * np.pi * 100 * (v["time"] - 5e-3)), 0)
+    if bench == "startup":
+        _ready_from(v, 5e-3)
     write_raw(tmp_path / fname, v)
     _post_refused(bench, tmp_path, "did not start")
 
@@ -303,11 +316,15 @@ def test_psrr_drifting_refused(tmp_path):
 
 
 # ----------------------------------------------------------------------------------- startup
-def _startup(tau, t_end=20e-3, drift=0.0, vfinal=0.648):
+def _startup(tau, t_end=20e-3, drift=0.0, vfinal=0.648, t_vdd=10e-6, ready_at=5e-3):
+    """VDD to 1.8 V over t_vdd, VREF first order with tau, READY at VDD from ready_at (1 us
+    samples)."""
     t = np.linspace(0, t_end, 20001)
     vref = vfinal * (1 - np.exp(-t / tau)) + drift * t
-    return {"time": t, "vref": vref, "vdd": np.minimum(t / 10e-6, 1) * 1.8,
-            "idd": np.full_like(t, 15e-9), "istart": np.full_like(t, -0.2e-9)}
+    v = {"time": t, "vref": vref, "vdd": np.minimum(t / t_vdd, 1) * 1.8,
+         "idd": np.full_like(t, 15e-9), "istart": np.full_like(t, -0.2e-9)}
+    _ready_from(v, ready_at)
+    return v
 
 
 def test_startup_known_answer(tmp_path):
@@ -343,9 +360,10 @@ def test_startup_drifting_refused(tmp_path):
 
 
 # ---------------------------------------------------------------------------------- slowramp
-def _slowramp(t_rise, tau, t_start=None, pause=None, vfinal=0.648, t_after=20e-3):
+def _slowramp(t_rise, tau, t_start=None, pause=None, vfinal=0.648, t_after=20e-3, ready_at=None):
     """VDD from 0 to 1.4 V over t_rise (or to `pause` V in 1 ms, held, on over the last 1 ms);
-    VREF comes up from t_start (default: when VDD passes 1.1 V) with tau."""
+    VREF comes up from t_start (default: when VDD passes 1.1 V) with tau; READY at VDD from
+    ready_at (default 10 ms after t_rise)."""
     t = np.linspace(0, t_rise + t_after, 40001)
     if pause is None:
         vdd = np.interp(t, [0, t_rise, t_rise + t_after], [0, 1.4, 1.4])
@@ -355,8 +373,10 @@ def _slowramp(t_rise, tau, t_start=None, pause=None, vfinal=0.648, t_after=20e-3
     if t_start is None:
         t_start = float(t[np.argmax(vdd >= 1.1)])
     vref = vfinal * (1 - np.exp(-np.clip(t - t_start, 0, None) / tau))
-    return {"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 9e-9),
-            "istart": np.full_like(t, 1e-15)}
+    v = {"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 9e-9),
+         "istart": np.full_like(t, 1e-15)}
+    _ready_from(v, t_rise + 10e-3 if ready_at is None else ready_at)
+    return v
 
 
 def test_slowramp_started_before_the_end(tmp_path):
@@ -399,9 +419,12 @@ def test_slowramp_never_started_refused(tmp_path):
 
 
 # ---------------------------------------------------------------------------------- brownout
-def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True, fall=10e-6):
+def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=True, fall=10e-6,
+              ready_back=2e-3):
     """VDD 1.8 V in 10 us, down to 0.6 V from 2.5 ms over `fall`, 1 ms there, back over `ramp`;
-    VREF settles (50 us), sags to 0.5 V in the dip and comes back with tau_r from the return's end."""
+    VREF settles (50 us), sags to 0.5 V in the dip and comes back with tau_r from the return's end.
+    READY at VDD from 1 ms, low after 2.5 ms until ready_back after the return's end (None: held
+    high through the dip)."""
     t_low = 2.5e-3 + fall
     t_back = t_low + 1e-3 + ramp
     t_end = t_back + 3.5e-3 if t_end is None else t_end
@@ -416,8 +439,12 @@ def _brownout(ramp, tau_r=0.3e-3, t_end=None, drift=0.0, vfinal=0.648, started=T
     vref = vref + drift * t
     if not started:
         vref = np.full_like(t, 0.003)
-    return ({"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 15e-9 if started else 0.3e-9),
-             "istart": np.full_like(t, -0.2e-9)}, t_back)
+    v = {"time": t, "vref": vref, "vdd": vdd, "idd": np.full_like(t, 15e-9 if started else 0.3e-9),
+         "istart": np.full_like(t, -0.2e-9)}
+    _ready_from(v, 1e-3)
+    if ready_back is not None:
+        v["ready"][(t > 2.5e-3) & (t < t_back + ready_back)] = 0.0
+    return v, t_back
 
 
 @pytest.mark.parametrize("ramp", [10e-6, 1e-3])
@@ -436,7 +463,7 @@ def test_brownout_known_answer(tmp_path, ramp):
     assert f["overshoot_pct"] == pytest.approx(0, abs=1e-3)           # back from below
     assert f["vdd_low_v"] == pytest.approx(0.6, abs=1e-9)
     assert set(f) == {"recover_ms", "overshoot_pct", "vref_peak_v", "vref_predip_v", "dip_ms",
-                      "back_ms", "vdd_low_v"} | set(TRIO)
+                      "back_ms", "vdd_low_v"} | set(READY) | set(TRIO)
 
 
 def test_brownout_quick_recovery(tmp_path):
@@ -557,12 +584,20 @@ def _step_settled(level, d, tau, hold=1.5e-3, edge=1e-6, window=0.2e-3):
 
 
 STEP = {"vref_min_pct", "step_recover_ms", "su_max_frac", "step_peak_pct", "recover_edge1_ms", "recover_edge2_ms",
-        "vref_prestep_v", "vref_level2_v", "vdd_level1_v", "vdd_level2_v", "edge1_ms", "edge2_ms"}
+        "vref_prestep_v", "vref_level2_v", "vdd_level1_v", "vdd_level2_v", "edge1_ms", "edge2_ms",
+        "ready_min_frac"}
+
+
+def _step(**kw):
+    """step_run with READY at VDD from 1 ms."""
+    v, info = step_run(**kw)
+    _ready_from(v, 1e-3)
+    return v, info
 
 
 @pytest.mark.parametrize("v1,v2", [(1.95, 1.4), (1.8, 1.55)])
 def test_step_known_answer(tmp_path, v1, v2):
-    v, info = step_run(v1=v1, v2=v2)
+    v, info = _step(v1=v1, v2=v2)
     write_raw(tmp_path / "step.raw", v)
     f = _post_ok("step", tmp_path)
     s2 = info["s2"]
@@ -582,17 +617,17 @@ def test_step_known_answer(tmp_path, v1, v2):
 
 def test_step_su_peak(tmp_path):
     # SU rises to 0.6 V 15 us after the second edge, where VDD is back at 1.95 V; 0 before it
-    v, info = step_run(su_peak=0.6)
+    v, info = _step(su_peak=0.6)
     write_raw(tmp_path / "step.raw", v)
     f = _post_ok("step", tmp_path)
     assert f["su_max_frac"] == pytest.approx(0.6 / 1.95, rel=1e-3)
-    v, info = step_run()
+    v, info = _step()
     write_raw(tmp_path / "step.raw", v)
     assert _post_ok("step", tmp_path)["su_max_frac"] == 0
 
 
 def test_step_without_su_refused(tmp_path):
-    v, info = step_run()
+    v, info = _step()
     del v["su"]
     write_raw(tmp_path / "step.raw", v)
     _post_refused("step", tmp_path, "missing: su")
@@ -600,7 +635,7 @@ def test_step_without_su_refused(tmp_path):
 
 def test_step_slow_second_edge(tmp_path):
     # the return is the slower edge: it sets step_recover_ms
-    v, info = step_run(d2=40e-3, tau2=0.2e-3)
+    v, info = _step(d2=40e-3, tau2=0.2e-3)
     write_raw(tmp_path / "step.raw", v)
     f = _post_ok("step", tmp_path)
     settled, rec = _step_settled(0.648, 40e-3, 0.2e-3)
@@ -612,7 +647,7 @@ def test_step_slow_second_edge(tmp_path):
 def test_step_restart_fails_its_rows(tmp_path):
     # VREF falls to 0.1 V at the first edge and starts again (0.15 ms): printed, and failing
     # both rows (VREF at least 90 %, recovery at most 0.5 ms)
-    v, info = step_run(d1=0.648 - 0.5e-3 - 0.1, tau1=0.15e-3)
+    v, info = _step(d1=0.648 - 0.5e-3 - 0.1, tau1=0.15e-3)
     write_raw(tmp_path / "step.raw", v)
     f = _post_ok("step", tmp_path)
     assert f["vref_min_pct"] == pytest.approx(0.1 / 0.648 * 100, abs=1e-3)
@@ -624,13 +659,13 @@ def test_step_restart_fails_its_rows(tmp_path):
 
 def test_step_stopped_refused(tmp_path):
     # VREF collapses at the first edge and stays down at the low level
-    v, info = step_run(d1=0.6, tau1=1.0)
+    v, info = _step(d1=0.6, tau1=1.0)
     write_raw(tmp_path / "step.raw", v)
     _post_refused("step", tmp_path, "the reference stopped")
 
 
 def test_step_never_back_refused(tmp_path):
-    v, info = step_run()
+    v, info = _step()
     t = v["time"]
     v["vref"] = np.where(t > info["t1"], 0.01, v["vref"])
     v["idd"] = np.where(t > info["t1"], 0.2e-9, v["idd"])
@@ -640,13 +675,13 @@ def test_step_never_back_refused(tmp_path):
 
 def test_step_level_unsettled_refused(tmp_path):
     # 1 ms time constant at the low level: still moving when VDD steps back
-    v, info = step_run(tau1=1e-3)
+    v, info = _step(tau1=1e-3)
     write_raw(tmp_path / "step.raw", v)
     _post_refused("step", tmp_path, "still moves at the end of the 1.4 V level")
 
 
 def test_step_not_started_refused(tmp_path):
-    v, info = step_run()
+    v, info = _step()
     t = v["time"]
     v["vref"] = np.where(t < info["t1"], 0.2, v["vref"])
     write_raw(tmp_path / "step.raw", v)
@@ -654,15 +689,151 @@ def test_step_not_started_refused(tmp_path):
 
 
 def test_step_no_step(tmp_path):
-    v, info = step_run()
+    v, info = _step()
     v["vdd"] = np.minimum(v["time"] / 10e-6, 1) * 1.95
     write_raw(tmp_path / "step.raw", v)
     _post_refused("step", tmp_path, "no step")
 
 
 def test_step_two_steps(tmp_path):
-    v, info = step_run()
+    v, info = _step()
     t = v["time"]
     v["vdd"] = np.where((t > 4.6e-3) & (t < 4.8e-3), 1.7, v["vdd"])
     write_raw(tmp_path / "step.raw", v)
     _post_refused("step", tmp_path, "more than once")
+
+
+# ------------------------------------------------------------------------------------- ready
+SETTLE_MS = 0.3 * math.log(100)          # _startup(0.3e-3): VREF into 1 % at 1.3816 ms
+
+
+def test_ready_after_settling(tmp_path):
+    v = _startup(0.3e-3)
+    t_r = _ready_from(v, 3.0005e-3)
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["ready_late_ms"] == pytest.approx(t_r * 1e3 - SETTLE_MS, abs=1e-3)
+    assert f["ready_late_ms"] == pytest.approx(1.6194, abs=1e-3)
+    assert f["ready_early_pct"] == pytest.approx(100 * math.exp(-t_r / 0.3e-3), rel=1e-3)
+    assert f["ready_end"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_before_settling(tmp_path):
+    # VDD up over 1 ms, READY from 0.5 ms (VDD 0.9 V, VREF 19 % low): counted from VDD's first
+    # sample at 1.4 V or above, 0.778 ms, where VREF is still 7.5 % low
+    v = _startup(0.3e-3, t_vdd=1e-3)
+    t_r = _ready_from(v, 0.5e-3)
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["ready_early_pct"] == pytest.approx(100 * math.exp(-0.778e-3 / 0.3e-3), rel=1e-3)
+    assert f["ready_early_pct"] == pytest.approx(7.48, abs=0.01)
+    assert f["ready_late_ms"] == pytest.approx(t_r * 1e3 - SETTLE_MS, abs=1e-3)
+    assert f["ready_late_ms"] < 0
+    assert f["ready_end"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_high_below_range(tmp_path):
+    # READY follows VDD from 0 V; VREF is off under 1.39 V and at its final value above: the
+    # samples under 1.4 V don't count; READY rose at 1 us, VDD entered the range at 0.778 ms
+    v = _startup(0.3e-3, t_vdd=1e-3)
+    v["vref"] = np.where(v["vdd"] >= 1.39, 0.648, 0.0)
+    v["ready"] = v["vdd"].copy()
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["ready_early_pct"] == pytest.approx(0, abs=1e-9)
+    assert f["ready_late_ms"] == pytest.approx(0.001 - 0.778, abs=1e-6)
+
+
+def test_ready_low_at_end(tmp_path):
+    # READY high from 3 ms to 15 ms: late to the run's end (a lower bound), READY 0 there
+    v = _startup(0.3e-3)
+    t_r = _ready_from(v, 3.0005e-3, t_off=15e-3)
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["ready_late_ms"] == pytest.approx(20 - SETTLE_MS, abs=1e-3)
+    assert f["ready_end"] == pytest.approx(0, abs=1e-12)
+    assert f["ready_early_pct"] == pytest.approx(100 * math.exp(-t_r / 0.3e-3), rel=1e-3)
+
+
+def test_ready_never_high(tmp_path):
+    v = _startup(0.3e-3)
+    v["ready"] = np.zeros_like(v["time"])
+    write_raw(tmp_path / "startup.raw", v)
+    f = _post_ok("startup", tmp_path)
+    assert f["ready_early_pct"] == 0
+    assert f["ready_late_ms"] == pytest.approx(20 - SETTLE_MS, abs=1e-3)
+    assert f["ready_end"] == 0
+
+
+def test_ready_slowramp_after_settling(tmp_path):
+    # VREF from 301 ms (0.3 ms), VDD in range from 299.79 ms: timed from VREF's entry into 1 %
+    v = _slowramp(300e-3, 0.3e-3, t_start=301e-3, ready_at=305.004e-3)
+    t_r = float(v["time"][np.argmax(v["ready"] > 0)])
+    write_raw(tmp_path / "slowramp.raw", v)
+    f = _post_ok("slowramp", tmp_path)
+    assert f["ready_late_ms"] == pytest.approx((t_r - 301e-3) * 1e3 - SETTLE_MS, abs=2e-3)
+    assert f["ready_late_ms"] == pytest.approx(2.626, abs=2e-3)
+    assert f["ready_early_pct"] == pytest.approx(100 * math.exp(-(t_r - 301e-3) / 0.3e-3), rel=1e-2)
+    assert f["ready_end"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_slowramp_follows_vdd(tmp_path):
+    # READY at VDD all along a 300 ms ramp to 1.4 V; VREF settled near 240 ms, at 1.2 V: nothing
+    # counts before VDD is in range (1 mV under 1.4 V, the first 8 us sample at 299.792 ms)
+    v = _slowramp(300e-3, 1e-3)
+    v["ready"] = v["vdd"].copy()
+    t, vdd = v["time"], v["vdd"]
+    t_in = float(t[np.argmax(vdd >= 1.4 - 1e-3)])
+    write_raw(tmp_path / "slowramp.raw", v)
+    f = _post_ok("slowramp", tmp_path)
+    assert t_in == pytest.approx(299.792e-3, abs=1e-9)
+    assert f["ready_early_pct"] == pytest.approx(0, abs=1e-9)
+    assert f["ready_late_ms"] == pytest.approx((t[1] - t_in) * 1e3, abs=1e-6)
+
+
+def test_ready_brownout_falls_and_returns(tmp_path):
+    # READY low from the dip until 1.5 ms after the return's end; VREF within 1 % 0.939 ms after it
+    v, t_back = _brownout(10e-6, ready_back=1.501e-3)
+    t = v["time"]
+    t_r = float(t[(t > t_back) & (v["ready"] > 0)][0])
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    final = f["vref_final_v"]
+    rec = 0.3e-3 * math.log(0.148 / 0.00648)
+    assert f["ready_late_ms"] == pytest.approx((t_r - t_back - rec) * 1e3, abs=2e-3)
+    assert f["ready_late_ms"] == pytest.approx(0.563, abs=2e-3)
+    v_r = 0.648 - 0.148 * math.exp(-(t_r - t_back) / 0.3e-3)
+    assert f["ready_early_pct"] == pytest.approx((final - v_r) / final * 100, rel=1e-3)
+    assert f["ready_early_pct"] == pytest.approx(0.153, abs=1e-3)
+    assert f["ready_end"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_brownout_held_high(tmp_path):
+    # READY never falls: counted once VDD is back in range, where VREF is still at 0.5 V; late
+    # from the dip's start (no rise after it) to VREF's entry into 1 %
+    v, t_back = _brownout(10e-6, ready_back=None)
+    write_raw(tmp_path / "brownout.raw", v)
+    f = _post_ok("brownout", tmp_path)
+    final = f["vref_final_v"]
+    rec = 0.3e-3 * math.log(0.148 / 0.00648)
+    assert f["ready_early_pct"] == pytest.approx((final - 0.5) / final * 100, rel=1e-5)
+    assert f["ready_early_pct"] == pytest.approx(22.84, abs=0.01)
+    assert f["ready_late_ms"] == pytest.approx((2.5e-3 - t_back - rec) * 1e3, abs=2e-3)
+    assert f["ready_end"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_step_held(tmp_path):
+    # READY low until 1 ms, before the first edge: only the steps count
+    v, info = _step()
+    write_raw(tmp_path / "step.raw", v)
+    assert _post_ok("step", tmp_path)["ready_min_frac"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_ready_step_dips(tmp_path):
+    # READY at 30 % of VDD for 50 us from the first edge's end
+    v, info = _step()
+    t = v["time"]
+    dip = (t >= info["b1"]) & (t < info["b1"] + 50e-6)
+    v["ready"] = np.where(dip, 0.3 * v["vdd"], v["ready"])
+    write_raw(tmp_path / "step.raw", v)
+    assert _post_ok("step", tmp_path)["ready_min_frac"] == pytest.approx(0.3, abs=1e-9)

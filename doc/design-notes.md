@@ -662,6 +662,20 @@ Each met on the way to flow/run.py (`signoff sim signoff/partrim.toml flow --cor
   side at each legalisation (flow/conb_pad.tcl), which leaves a fill cell on each side.
 - The first run's clock-tree step took 685 s, almost all of it system time; six later runs took
   7 s each. Probably load on the shared machine; not proven.
+- Port buffers: ORFS buffered every port (7 input and 38 output clkdlybuf4s18_1, 3_3_place_gp.log),
+  and hold repair put a dlygate4sd3_1 on TEST for its removal check at a 0 ns least input delay:
+  50 buffer and delay cells in all, each 0.5 to 1.4 nA at ff, 70 C by the Liberty. Fix:
+  DONT_BUFFER_PORTS; a 1 us least budget on CMP (it moves microseconds after the edge that moved
+  T) and on the outputs (analog switches and tester strobes); hold false paths from TEST and
+  TRIM_PIN, which are static (TEST's recovery is still checked). 3 cells left, the clock tree's.
+- With the ports unbuffered, clock-tree synthesis balanced the tree with a dummy load, a bufinv_16
+  with its output open, leaking and doing no work. Fix: -dont_use_dummy_load in CTS_ARGS.
+- The routed netlist at the pins of a flat deck: 139 cells, 1.53 nA at tt, 27 C and 7.41 nA at
+  ff, 70 C, 1.95 V with TEST, CLK and CMP low (ngspice .op, code 22), against 1.97 and 9.81 nA
+  with the port buffers: about 50 pA a removed cell in SPICE, well under the Liberty's figure.
+- Gate-level Icarus run of the routed netlist with the kit's cell models: unit delays of 1 ns on
+  every cell put the flops behind the clock tree by more than the bench's 0.1 ns sampling and its
+  1 ns DONE check. Fix: FUNCTIONAL with UNIT_DELAY=#0.01 (10 ps a flop, none on gates).
 
 ## Crossings
 
