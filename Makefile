@@ -60,11 +60,12 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# everything from source (flow, layout and logic side by side; kit and the logic bench take the
-# routed netlist), pytest, then signoff run on both configurations side by side (SIGNOFF FAIL or
-# ERROR exits non-zero and stops here; SIGNOFF OPEN exits 0), then the pending list
+# everything from source (the flow unless its netlist is current, layout and logic side by side;
+# kit and the logic bench take the routed netlist), pytest, then signoff run on both
+# configurations side by side (SIGNOFF FAIL or ERROR exits non-zero and stops here; SIGNOFF OPEN
+# exits 0), then the pending list
 check: clean-signoff
-	$(MAKE) --no-print-directory -j3 flow layout logic
+	$(MAKE) --no-print-directory -j3 $(ROUTED_HD) layout logic
 	$(MAKE) --no-print-directory kit test
 	@rm -f build/signoff_core.log; \
 	signoff run signoff/partrim_core.toml > build/signoff_core.log 2>&1 & core=$$!; \

@@ -71,10 +71,10 @@ def startup_curves(run):
             for temp in (0, 70):
                 path = os.path.join(run, "spec", "startup", f"{c}_ramp_{ramp}_temp_{temp}", "startup.raw")
                 try:
-                    p = read_plot(path, need=("time", "vref", "vdd"))
+                    p = read_plot(path, need=("time", "vref", "vdd", "ready"))
                 except RawError as exc:
                     raise PlotError(str(exc)) from None
-                out[(c, ramp, temp)] = (p["time"], p["vref"], p["vdd"])
+                out[(c, ramp, temp)] = (p["time"], p["vref"], p["vdd"], p["ready"])
     return out
 
 
@@ -155,14 +155,20 @@ def main(argv=None):
 
     fig, axs = plt.subplots(1, 2, figsize=(7.4, 3.2), sharey=True)
     for ax, ramp in zip(axs, ("10u", "1m")):
-        for (c, r, temp), (t, v, _) in su.items():
+        for (c, r, temp), (t, v, vdd, rdy) in su.items():
             if r != ramp:
                 continue
             keep = t <= 4e-3
             ax.plot(t[keep] * 1e3, v[keep], color=COLOURS[c], lw=1, ls="-" if temp == 0 else ":",
                     label=f"{c}, {temp} C")
+            high = rdy > vdd / 2
+            rise = np.nonzero(~high[:-1] & high[1:])[0]
+            if high[-1] and rise.size and t[rise[-1] + 1] <= 4e-3:
+                i = rise[-1] + 1
+                ax.plot(t[i] * 1e3, v[i], "o", color=COLOURS[c], ms=4)
         ax.set_xlabel("time from the ramp's start (ms)")
-        ax.set_title(f"supply ramp {ramp.replace('u', ' us').replace('m', ' ms')}", fontsize=9)
+        ax.set_title(f"supply ramp {ramp.replace('u', ' us').replace('m', ' ms')}; dots: READY rises",
+                     fontsize=9)
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("VREF (V)")
     axs[1].legend(fontsize=6)

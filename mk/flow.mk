@@ -9,7 +9,7 @@ ROUTED       := $(LOGIC_DIR)/partrim_logic_routed
 ROUTED_HD    := $(ROUTED).spice
 .PHONY: flow
 flow:
-	env -u SIGNOFF_DIR $(PYTHON) flow/run.py
+	env -u SIGNOFF_DIR -u MAKEFLAGS -u MFLAGS $(PYTHON) flow/run.py
 	@mkdir -p $(LOGIC_DIR)
 	$(PYTHON) mk/routed_netlist.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.def $(KIT_HD) $(KIT_HD_BB) \
 	  $(ROUTED).spice $(ROUTED).v
