@@ -131,8 +131,10 @@ a row still missed is in signoff/pending with its attempts.
    * - R19
      - supply current known at 27 C only, and without the routed logic
      - medium
-     - next phase
-     - next phase
+     - the supply bench holds the flow's routed netlist as kit cells with its power pins (clock
+       tree and ties; no port buffers, R25); rows at tt, 70 C, 1.8 V and ff, 70 C, 1.95 V
+     - supply bench: supply_current (tt, 27 C) and supply_current_hot (tt and ff, 70 C), test
+       mode off, TEST undriven
    * - R20
      - TEST undriven: the comparator turns on and TRIM can hold a stale word
      - medium
@@ -143,8 +145,12 @@ a row still missed is in signoff/pending with its attempts.
    * - R21
      - nothing tells the consumers when VREF is valid
      - medium
-     - next phase
-     - next phase
+     - READY (leaf partrim_ready): low from power-up and while SU is high, high a settling time
+       after SU falls (a PB copy into 2.3 pF, a weak inverter, a kit nor3), drawn and extracted;
+       late after a re-arm's return: listed
+     - startup, slowramp and brownout benches: ready_early and ready_late rows (every ramp, fall,
+       return and sag level); partrim_core: core_ready_delay on the leaf alone; the planted
+       fault ready_no_cap (the timer's capacitor left out) caught by ready_early
    * - R22
      - a start-up that injects whenever the loop's current is low brings back R15, and injects
        through a whole sag
@@ -153,8 +159,30 @@ a row still missed is in signoff/pending with its attempts.
        ends it at a fixed fraction of IB; no injection while D holds VDD below the headroom
      - loop bench: su_threshold (K's threshold as a fraction of IB, every corner); the planted
        fault startup_decision_unit (one of K's units left out) caught by su_threshold
-   * - R23 to R26
-     - READY's meaning, its timer, the routed logic's buffers, the macro's LVS and wiring
+   * - R23
+     - READY can't both track VREF within 1 % and ignore in-range steps
+     - medium
+     - READY means started and settled since the last power-up or re-arm; an in-range step and a
+       change of the trim word leave it high (the datasheet says so)
+     - step bench: ready_step (READY's lowest level over both step sequences, every corner)
+   * - R24
+     - READY's timer against the start-up's spread, fastest during the overshoot
+     - medium
+     - sized at ff, 70 C for the ramps' tail (READY after VREF settles on every ramp) and checked
+       at ss, 0 C, 1.4 V; after a re-arm SU falls late and the timer, on IB alone, takes about
+       2 ms: ready_late missed there, three attempts (design notes, "READY"), listed
+     - startup bench: ready_early, ready_late; brownout bench: ready_late_brownout, _slow_return,
+       _sag; slowramp bench: ready_late_slow, _300ms, _pause
+   * - R25
+     - the routed logic's port buffers, not hold on TEST and TRIM_PIN, set its leakage
+     - medium
+     - no port buffering (DONT_BUFFER_PORTS); a 1 us least budget on CMP and the outputs; hold
+       false paths from TEST and TRIM_PIN; no dummy load in the clock tree: 50 buffer and delay
+       cells down to 3 (the clock tree)
+     - flow bench: flow_setup_slack, flow_hold_slack, flow_violations and its buffers figure;
+       logic bench: logic_bench and logic_reset on the RTL and on the routed netlist
+   * - R26
+     - the macro's LVS and wiring as first planned can't close
      - medium
      - next phase
      - next phase
@@ -222,8 +250,11 @@ a row still missed is in signoff/pending with its attempts.
    * - R34
      - READY from the loop's state says nothing about the stages' headroom
      - medium
-     - next issue
-     - next issue
+     - a supply flag in partrim_ready: a replica of the stages' top (pfet diode over nfet diode)
+       on an NB sink, trips at 1.19 V (ss) and 1.08 V (tt), above the stages' floor and under
+       1.4 V; it empties the timer and holds READY low; READY is specified only from 1.4 to 1.95 V
+     - ready_early and ready_late judged while VDD is within 1.4 to 1.95 V; ready_early_sag and
+       ready_late_sag over sags to 0.70 to 1.00 V, every corner
    * - R35
      - the locked start-up row holds at the corners but not over local mismatch
      - high

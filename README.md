@@ -14,12 +14,16 @@ injection while its decision K says the loop is not running (K held high at zero
 leaker) and a capacitive kick for fast ramps, both ended once G has caught up with the PB current,
 at a fixed fraction of IB, so the reference starts on a ramp of any rate from 10 us to 1 s; an
 all-or-nothing re-arm with hysteresis, latched from a replica of the loop's headroom after any
-fall below it (a fast fall through a dip detector), never inside the supply range; SU flags the
-start-up for the READY output to come; an on-chip pull-down on TEST; the core's
-three leaves (bias loop, ctat, ptat) drawn by one Magic script from the kit's device generators,
-DRC-clean, matched by LVS and extracted, so every bench simulates the extracted core; the Python
-model of errors and noise with its 1000-draw trim-yield record; the logic's own Icarus bench and
-reset test; the search and decoder through the stock OpenROAD flow. The datasheet
+fall below it (a fast fall through a dip detector), never inside the supply range; a READY
+output, low from power-up and from every re-arm, high a settling time after the start-up's flag
+SU falls (a PB copy into a capacitor, then a kit gate), and low while VDD is under a replica of
+the stages' headroom; an on-chip pull-down on TEST; the core's three leaves (bias loop, ctat,
+ptat) and the ready leaf drawn by one Magic script from the kit's device generators, DRC-clean,
+matched by LVS and extracted, so every bench simulates the extracted leaves; the Python model of
+errors and noise with its 1000-draw trim-yield record; the logic's own Icarus bench and reset
+test, on the RTL and on the routed netlist; the search and decoder through the stock OpenROAD
+flow with no buffers on its static ports, whose routed netlist the supply bench holds as kit
+cells. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives pins, conditions, the trimming procedure, the
 electrical table and the curves. What is not met stands in [signoff/pending](signoff/pending).
 
@@ -129,7 +133,7 @@ leaves, its three rows met, and its planted layout fault caught by LVS.
 
 ## The drawn core
 
-layout/partrim_core.tcl draws the three leaves from the kit's device generators; the pictures
+layout/partrim_core.tcl draws the four leaves from the kit's device generators; the pictures
 in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml`
 (CELL.area_um2) in run E:
 
@@ -138,7 +142,8 @@ in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_cor
 | partrim_bias_loop | 15,840 um2 | NA and NK common-centroid on a 4 x 4 grid with two dummies; NR and NG interleaved in one upright band, with MD, the start-up's G-driven devices, the injection's diode and copies and the lvt XPU chain beside them; the decision's PB units in the mirror row beside P1 to P3; the replica's hvt diode beside E's two copies of it; E, EN and EH on short local straps beside the comparator's devices | [bias](doc/img/partrim_bias_loop_layout.png) |
 | partrim_ctat | 4,005 um2 | halving halves identical, side by side, one orientation, each in its own isolated p-well over deep n-well, body tapped at its source; diode in its own n-well tapped to VSS; sink at the edge toward the stage sources | [ctat](doc/img/partrim_ctat_layout.png) |
 | partrim_ptat | 15,696 um2 | each stage's lower stack in the middle, fixed parts and slices around it, dummies at the row ends; stage sources at the edge toward the ctat sink | [ptat](doc/img/partrim_ptat_layout.png) |
-| core | 0.0355 mm2 | against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
+| partrim_ready | 1,870 um2 | LOK's copy XLC beside the replica's diode XLD1, one orientation; the slow nodes LOK and LW on the shortest straps; the kit's nor3_1 placed from its own layout; XCT as two 30 x 19.27 um MIM parts over the rows | [ready](doc/img/partrim_ready_layout.png) |
+| core | 0.0355 mm2 | bias loop, ctat and ptat, against the design target of 0.01 mm2: missed, listed (plan_core_area) | |
 
 ## Pins
 
@@ -151,13 +156,14 @@ in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_cor
 | CLK | in | tester clock, 10 kHz nominal, 20 kHz at most; an on-chip pull-down holds it low |
 | VTGT | in | tester-forced target, 0.648 V; reaches only the comparator's gate |
 | CODE[4:0], DONE | out | the code the search found and its done flag; valid while TEST is high |
+| READY | out | 1 once the reference has started and settled since the last power-up or re-arm; low from power-up, from every re-arm and while VDD is under the flag's level; not a running accuracy monitor (an in-range supply step or a change of the trim word leaves it high); specified while VDD is within 1.4 to 1.95 V; drives one kit gate |
 
 Tester sequence (clock counts from rtl/partrim_sar.sv; their sum, 145, is written to
 build/logic/sequence.spice by an Icarus run in `make logic`, and every search deck's windows follow it):
 
 | step | what | clocks | at 20 kHz |
 |---|---|---|---|
-| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 3 ms |
+| 1 | VDD up, TEST low, TRIM_PIN any code; wait for READY (or 3 ms) | | ≥ 3 ms |
 | 2 | TEST high; reset released through two flops on CLK | 2 | 0.1 ms |
 | 3 | b4's trial (code 16) settles, then is decided | 62 | 3.1 ms |
 | 4 | b3, b2, b1, b0: each trial settles, then is decided | 26, 22, 18, 15 | 4.05 ms |
@@ -170,17 +176,20 @@ CLK runs at 20 kHz at most (10 kHz nominal, 14.5 ms for the search).
 
     make sim      the whole reference at typical: prints the trimmed VREF (vref_trimmed_v),
                   the code (code_found) and the supply current (idd_na)
-    make layout   the core's three leaves from layout/partrim_core.tcl into build/layout/ (GDS,
-                  and the ctat netlist with the diode's drawn junctions)
-    make check    everything from source (kit cells, the logic's views, the layout), pytest of
-                  measure/, model/ and the benches' runners, then `signoff run` on each configuration (signoff/partrim.toml, every
-                  row on the extracted core; signoff/partrim_core.toml, DRC, LVS and one row on
+    make layout   the core's three leaves and the ready leaf from layout/partrim_core.tcl into
+                  build/layout/ (GDS, and the ctat netlist with the diode's drawn junctions)
+    make check    everything from source (the flow and its routed netlist, kit cells, the logic's
+                  views, the layout), pytest of measure/, model/ and the benches' runners, then
+                  `signoff run` on both configurations side by side (signoff/partrim.toml, every
+                  row on the extracted leaves; signoff/partrim_core.toml, DRC, LVS and one row on
                   each drawn leaf alone), then signoff/pending
     make yield    the model bench at each corner and the comparator's 30 offset samples, then
                   1000 draws through the model and the search: doc/yield_record.txt
     make plots    the datasheet's curves in doc/img/ from a signoff run's folders (RUN=...)
-    make flow     the search and decoder through the stock OpenROAD flow into build/flow/, and
-                  its picture doc/img/partrim_logic_routed.png ($PYTHON_EXE, with klayout)
+    make flow     the search and decoder through the stock OpenROAD flow into build/flow/, the
+                  routed netlist as kit-cell SPICE and as gate-level Verilog
+                  (build/logic/partrim_logic_routed.*), and its picture
+                  doc/img/partrim_logic_routed.png ($PYTHON_EXE, with klayout)
     make logic-bench   the logic's Icarus bench and reset test into build/logic/bench/
     $PYTHON_EXE layout/png.py   after `make layout`: the layout pictures in doc/img/
 
@@ -232,9 +241,9 @@ slow falls at ff, 70 C take up to 8.5 min a run, at sub-microsecond steps throug
 ## Where things are
 
 `cells/` one SPICE subcircuit a block (partrim_bias_loop, partrim_ctat, partrim_ptat,
-partrim_comp) and the levels partrim_bias, partrim_core and partrim · `rtl/` the search and the
+partrim_comp, partrim_ready) and the levels partrim_bias, partrim_core, partrim_logic and partrim · `rtl/` the search and the
 trim decoder in SystemVerilog · `mk/` the logic's views (d_cosim with Icarus; Yosys-mapped
-sky130_fd_sc_hd cells; the search's length) and the kit cells · `layout/` the core's Magic
+sky130_fd_sc_hd cells; the search's length; the routed netlist as kit cells) and the kit cells · `layout/` the core's Magic
 script and its pictures' script · `benches/` ngspice decks (and steps.py, which runs a deck once
 per supply or temperature; model_runs.py, the model bench's block runs; logic.py and the Icarus
 benches) · `measure/` raw reader, figures and the datasheet's plots · `model/` the model's

@@ -18,8 +18,9 @@ within 1 % of 0.648 V; the chip then holds that code on TRIM_PIN.
 | partrim_bias_loop, partrim_bias | self-biased current loop; its start-up injects at DC while the loop is not running and kicks on fast ramps, ends once the loop has caught up, and re-arms all or nothing after any fall below the loop's headroom (a fast fall through a dip detector); SU flags the start-up | drawn, extracted (E) |
 | partrim_ctat | pfet junction diode VD, halving pair (VCTAT = VD/2), stage-current sink | drawn, extracted (C) |
 | partrim_ptat | three self-cascode stages, 31 trim slices, the half-step search slice | drawn, extracted (C) |
+| partrim_ready | READY: a PB copy into 2.3 pF from SU's fall, a weak inverter and a kit nor3; a supply flag (a replica of the stages' top on an NB sink) holds it low under the stages' headroom | drawn, extracted (F) |
 | partrim_comp | two-stage comparator, on only in test mode | schematic |
-| partrim_sar, partrim_decode | search with its pin mux; 5-to-31 thermometer decoder | RTL, kit cells (Yosys), placed and routed (OpenROAD) |
+| partrim_sar, partrim_decode | search with its pin mux; 5-to-31 thermometer decoder | RTL, placed and routed (OpenROAD, no port buffers), the routed netlist as kit cells in the supply bench |
 
 ## 2. Pins
 
@@ -32,6 +33,7 @@ within 1 % of 0.648 V; the chip then holds that code on TRIM_PIN.
 | CLK | in | tester clock, 20 kHz at most; an on-chip pull-down holds it low |
 | VTGT | in | tester-forced target, 0.648 V; reaches only the comparator's gate |
 | CODE[4:0], DONE | out | the code the search found and its done flag; valid while TEST is high |
+| READY | out | 1 once the reference has started and settled since the last power-up or re-arm (section 5's READY timing); drives one kit gate |
 
 ## 3. Operating conditions
 
@@ -53,7 +55,7 @@ in `make logic`, and every search bench's windows follow it.
 
 | step | what | clocks | at 20 kHz |
 |---|---|---|---|
-| 1 | VDD up, TEST low, TRIM_PIN any code | | ≥ 3 ms |
+| 1 | VDD up, TEST low, TRIM_PIN any code; wait for READY (or 3 ms) | | ≥ 3 ms |
 | 2 | VTGT forced to 0.648 V; TEST high; reset released through two flops on CLK | 2 | 0.1 ms |
 | 3 | b4's trial (code 16) settles, then is decided | 62 | 3.1 ms |
 | 4 | b3, b2, b1, b0: each trial settles, then is decided | 26, 22, 18, 15 | 4.05 ms |

@@ -440,6 +440,48 @@ in cells/partrim_bias_loop.spice.
   before: the kick's current at T ~ VDD/2 has no reference to bound it, and G and the stage gates
   overshoot after it. Listed; the locked 2 ms wins.
 
+## READY (R21, R23, R24, R34)
+
+Figures here are from copies of the startup and brownout benches' run folders of run E with the
+ready leaf's schematic added (the core extracted), run directly in ngspice (R), from a scratch deck
+of the core alone with VDD from the corner's level down to 0.9 V over 40 ms and back (H), and from
+`signoff sim signoff/partrim_core.toml core_ready` on the leaf alone (L), as each note says. The
+design that landed is in cells/partrim_ready.spice; the whole configuration's figures are run F's.
+
+- The stages' own floor, VDD where VREF leaves 1 % on a slow fall with the loop running (H):
+  1.12 V at ss, 0 C; 1.07 V at tt; 1.00 V at ff, 70 C. The loop re-arms (D) at 1.10, 1.00 and
+  0.84 V, so sags to 0.85 to 1.00 V at ff do not re-arm, and a READY that falls only with SU
+  would stay high through them (R34).
+- After SU falls, VREF still needs 0.34 to 1.18 ms to enter 1 % on a ramp (ss, 1 ms, 0 C, ten
+  mismatch samples), 0.56 to 0.78 ms at the corners (R): the loop's current overshoots and decays
+  through G. On a re-arm's return SU falls 0.2 ms (tt) to 1.5 ms (ss) after VREF is back within
+  1 %: K waits for G's approach from below while the static injection holds PB near its value
+  (su_band_high_side).
+- Timer attempt 1: a quarter PB unit (two W=0.5 L=20 in series) into 0.24 pF, a weak inverter
+  and a kit nor3: READY 0.33 ms after SU at ff, 10 us, 0 C, with VREF 1.7 % high (R). Cause: on a
+  ramp IB is up to 2.6 times its final value when SU falls, and a timer fed from PB runs that
+  much faster (R24).
+- Timer attempt 2: 0.65 pF: READY 0.29 ms early at tt, 10 us, 0 C (ready_early 1.35 %); late
+  0.55 to 1.37 ms on brown-out returns at tt and ff (R). The leaf's eight W=0.5 L=20 gates on PB
+  (flag and timer, 0.7 pF) also slowed the start: ss, 1 ms, 0 C 1.89 to 2.07 ms, over the locked
+  2 ms (R). Fix: one 10 um2 gate on PB for the timer, the flag from NB.
+- Timer attempt 3, as built: XTP (W=0.5 L=20, about 1.1 IB: the narrow pfet gives more per
+  width, L) into 2.3 pF: every ramp met (READY 0.11 to 0.93 ms after VREF settles, never early;
+  R), and 1.4 to 3.0 ms late after a re-arm's return (R), where the timer runs on IB itself (L:
+  2.2 ms at tt from SU's fall). A timer fed from the loop can't be both quick after a return and
+  safe on a ramp while SU falls on the overshoot's lower edge; listed.
+- Supply flag attempt 1: an hvt PB copy (W=0.5 L=4) into the replica held LV high at ss, 1.4 V:
+  the copy carries picoamperes at ss, 0 C, and the stack's junctions, modelled once the devices'
+  areas are given, win (R: READY never rose). Attempt 2: a quarter-unit replica of W=0.5 L=8
+  devices with two nfet diodes needed 1.67 V at ss (H); two nfet diodes, one lvt, tripped at
+  1.41 V at ss (H). As built: a pfet diode and one nfet diode, W=1 L=16, on an IB/4 NB sink; LOK
+  falls at 1.19 V and rises at 1.25 V at ss, 1.08 and 1.11 V at tt (H), above the stages' floor
+  and 0.15 V under 1.4 V at ss.
+- LOK slews on IB/8: 36 fF of its first wiring made the leaf's delay 25 % longer at ss than the
+  schematic's (L). Fix: its devices at the rows' ends beside its spine, 14 fF.
+- XCT as one 34 x 34 MIM: the kit's generator makes 30 um a side at most and drew 30 x 30, which
+  LVS caught. Fix: two 30 x 19.27 parts in parallel in the schematic and the drawing.
+
 ## Whole circuit at typical
 
 - Trim slices 8, 16 and 24 never switched: their switch gates were the nets T8, T16 and T24,
