@@ -168,9 +168,10 @@ a row still missed is in signoff/pending with its attempts.
    * - R24
      - READY's timer against the start-up's spread, fastest during the overshoot
      - medium
-     - sized at ff, 70 C for the ramps' tail (READY after VREF settles on every ramp) and checked
-       at ss, 0 C, 1.4 V; after a re-arm SU falls late and the timer, on IB alone, takes about
-       2 ms: ready_late missed there, three attempts (design notes, "READY"), listed
+     - sized on the ramps' tail at every corner (READY never high before VREF settles: ready_early
+       met on every ramp, 0.84 % worst at ss, 0 C, 1.4 V); at 70 C, and after a re-arm, where SU
+       falls late and the timer runs on IB alone (about 2 ms), READY is late: ready_late missed,
+       three attempts (design notes, "READY"), listed
      - startup bench: ready_early, ready_late; brownout bench: ready_late_brownout, _slow_return,
        _sag; slowramp bench: ready_late_slow, _300ms, _pause
    * - R25

@@ -44,66 +44,83 @@ electrical table and the curves. What is not met stands in [signoff/pending](sig
 ## Results
 
 Every figure is from transistors except those marked **model**: the core's three leaves (bias
-loop, ctat, ptat) as drawn and extracted (capacitance only), the comparator, the decoder and the
-CLK pull-down as schematics with their estimated wire loads, the search in d_cosim. **model** is
-the Python model fitted to the model bench's own block runs of the extracted core; the logic's
-rows come from Icarus (RTL) and from the stock OpenROAD flow (routed). View: **extracted core**
-where the row runs the whole reference or the drawn leaf (the rest schematic), **schematic** where
-the bench holds no drawn leaf. Run **E**: `.ci/run` on a clean clone of main (CI=true, empty HOME),
-that is `make sim`, then `make check` with `signoff run` of signoff/partrim.toml and
-signoff/partrim_core.toml, of commit 70fcabc (the start-up that holds at DC), 2026-12-26 from
-12:59 UTC, 52 min on 8 cores; verdicts SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80, ss_0C_1v40,
-ff_70C_1v95; "worst" is over the three, or over every mismatch sample where a row has samples.
-Rows marked *own* are the project's own; the others are the specification's locked rows. The
-datasheet ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them,
-with the curves and the trim-yield record.
+loop, ctat, ptat) and the ready leaf as drawn and extracted (capacitance only), the comparator and
+the pull-downs as schematics with their estimated wire loads, the search in d_cosim with the
+decoder as kit cells, or (supply bench) the routed logic as kit cells. **model** is the Python
+model fitted to the model bench's own block runs of the extracted core; the logic's rows come from
+Icarus (RTL and the routed netlist) and from the stock OpenROAD flow (routed). View: **extracted
+leaves** where the row runs the whole reference or a drawn leaf (the rest schematic),
+**schematic** where the bench holds no drawn leaf. Run **F**: `.ci/run` on a clean clone of main
+(CI=true, empty HOME), that is `make sim`, then `make check` with `signoff run` of
+signoff/partrim.toml and signoff/partrim_core.toml side by side, of commit e3a2b55 (READY and the
+routed logic), 2026-12-26 from 17:19 UTC, 77 min on 8 cores; verdicts SIGNOFF FAIL (partrim: the
+new READY rows were not yet listed, and ready_late_slow's negative figures wanted the bench's
+as_printed) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
+"worst" is over the three, or over every mismatch sample where a row has samples. Rows marked
+*own* are the project's own; the others are the specification's locked rows. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the curves and the trim-yield record.
 
 | row | limit | view | typical | worst | status |
 |---|---|---|---|---|---|
-| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted core | 0.64652 V (code 15) | | met |
-| function_corners | 0.648 V ± 1 % | extracted core | 0.64652 V | 0.64652 V (tt); 0.64708 ss, 0.64869 ff | met |
-| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted core | | 0.64528 to 0.65072 V (90 runs) | met |
-| search_error, CLK 20 kHz | ≤ 1 code | extracted core | 0 | 0 | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted core | 45.7 | 52.5 (ff); 49.1 ss | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted core | 45.7 | 52.5 (ff) | met |
-| supply_current, test mode off and TEST undriven, logic as kit cells | ≤ 40 nA | extracted core | 13.64 nA | (tt only) | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted core | 0.116 | 0.124 (ss) | met |
-| psrr_100hz, loaded | ≥ 25 dB | extracted core | 41.8 | 40.1 (ss) | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted core | 0.91 to 1.63 ms | 1.89 ms (ss, 1 ms, 0 C) | met |
-| bias_loop_gain | ≤ 0.9 | extracted core | 0.703 | 0.716 (ss) | met |
+| function_typical: whole circuit, start-up, search, trimmed VREF | 0.648 V ± 1 % | extracted leaves | 0.64953 V (code 16) | | met |
+| function_corners | 0.648 V ± 1 % | extracted leaves | 0.64953 V | 0.64953 V (tt); 0.64708 ss, 0.64869 ff | met |
+| vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted leaves | | 0.6453 to 0.6508 V (90 runs) | met |
+| search_error, CLK 20 kHz | ≤ 1 code | extracted leaves | 1 (tt: codes 15 and 16 tie within the comparator's offset) | 1 | met |
+| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted leaves | 56.1 (code 16) | 56.1 (tt); 49.4 ss, 52.5 ff | met |
+| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted leaves | 56.1 | 56.1 (tt) | met |
+| supply_current, test mode off and TEST undriven, the routed logic as kit cells | ≤ 40 nA | extracted leaves | 14.21 nA | (tt only) | met |
+| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted leaves | 0.114 | 0.121 (ss) | met |
+| psrr_100hz, loaded | ≥ 25 dB | extracted leaves | 41.7 | 40.0 (ss) | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted leaves | 0.93 to 1.66 ms | 1.92 ms (ss, 1 ms, 0 C) | met |
+| bias_loop_gain | ≤ 0.9 | extracted leaves | 0.703 | 0.716 (ss) | met |
 | untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.11 % | 1.44 % (ff) | met |
-| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted core | 0.77 mV | 0.77 mV (tt); 0.50 ss, 0.56 ff | met |
-| logic_bench, 242 cases, 4,428 checks | 0 failures | RTL | 0 | (no corner) | met |
-| logic_reset, 35 cases | 0 unknowns | RTL | 0 | (no corner) | met |
-| flow_setup_slack, slow Liberty, 5 % derate, 20 kHz | ≥ 0 ns | routed | 9992 ns | (slow) | met |
-| flow_hold_slack, fast Liberty, 5 % derate | ≥ 0 ns | routed | 0.235 ns | (fast) | met |
-| flow_violations, routing, DRC, antenna, electrical | 0 | routed | 0 | | met |
-| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted core | 0.0009 | 0.0025 (ss) | met |
-| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted core | 101 | 56 (ss) | met |
-| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted core | 0.6447 V | 0.6438 V (ff) | met |
-| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted core | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | met |
-| *own* startup_mismatch, ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | ≤ 2 ms | extracted core | | 1.55 to 2.40 ms, two over | missed, listed |
-| *own* startup_slow, 1 s ramp, 0 and 70 C, from the ramp's end | ≤ 2 ms | extracted core | 0 ms | 0 ms (settled before the ramp's end at every corner) | met |
-| *own* startup_slow_300ms, 0 C | ≤ 2 ms | extracted core | 0 ms | 0 ms | met |
-| *own* startup_pause, 100 ms at 0.9 and 1.1 V, then 1 ms on (ss and tt) | ≤ 2 ms | extracted core | 0.06 to 0.33 ms | 1.01 ms (ss, 0.9 V) | met; ff not built, listed |
-| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted core | 23.3 to 62.9 % | 78.2 % (ff, 10 us, 0 C) | missed, listed |
-| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | extracted core | 0.82 to 0.83 ms | 1.10 ms (ss, 10 ms fall) | met |
-| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | extracted core | 0.72 ms | 0.82 ms (ff) | met |
-| *own* brownout_recovery_sag, 10 ms sag to 0.70 to 1.00 V, 1 ms there, 1 ms return | ≤ 2 ms | extracted core | 0.38 to 0.55 ms | 1.19 ms (ss, 0.75 V) | met |
-| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted core | 35.3 to 42.1 % | 61.8 % (ff, 10 ms fall) | missed, listed |
-| *own* brownout_overshoot_slow_return | ≤ 10 % | extracted core | 17.9 % | 32.7 % (ff) | missed, listed |
-| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted core | 95.5 % | 95.4 % (ff, 1.95-1.4 V) | met |
-| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted core | 0.15 to 0.34 ms | 0.42 ms (ss, 1.95-1.4 V) | met |
-| *own* su_step, SU's highest level over the steps' edges | ≤ 0.25 of VDD | extracted core | 0.045 | 0.047 (ss) | met |
-| *own* su_zero_current, K with the open leaf at zero current, operating point | ≥ 0.5 of VDD | extracted core | 0.71 | 0.71 (tt); 1.00 ss | met |
-| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted core | 0.622 | 0.640 (ff) | met |
-| *own* trim_step, whole circuit | ≤ 0.5 % | extracted core | 0.470 % | 0.475 % (ss) | met |
-| *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted core | | 3.114 mV | met |
-| *own* trim_window | ≥ 8 % | extracted core | 7.414 % | 7.382 % (ss) | missed, listed (out of reach) |
-| *own* trim_monotonic | 1 | extracted core | 1 | 1 | met |
-| *own* decision_settling, VREF at each decision, 20 kHz, TEST 3 ms after VDD | ≤ 0.3 mV | extracted core | 0.147 mV | 0.151 mV (ss) | met |
-| *own* search_error_vtgt_above, _below, VTGT ± 4.86 mV | ≤ 1 code | extracted core | 0, 0 | 0, 0 | met |
-| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted core | 0.139, 0.148 mV | 0.246, 0.244 mV (ss) | met |
+| model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted leaves | 0.77 mV | 0.77 mV (tt); 0.50 ss, 0.56 ff | met |
+| logic_bench, 242 cases, 4,930 checks on each of the RTL and the routed netlist | 0 failures | RTL, routed | 0 | (no corner) | met |
+| logic_reset, 811 check points on each view | 0 unknowns | RTL, routed | 0 | (no corner) | met |
+| flow_setup_slack, slow Liberty, 5 % derate, 20 kHz | ≥ 0 ns | routed | 9994 ns | (slow) | met |
+| flow_hold_slack, fast Liberty, 5 % derate | ≥ 0 ns | routed | 0.237 ns | (fast) | met |
+| flow_violations, routing, DRC, antenna, electrical | 0 | routed | 0 (3 buffer cells, the clock tree's; 50 with port buffering) | | met |
+| *own* supply_current_hot, 70 C, the routed logic | ≤ 40 nA | extracted leaves | 18.1 nA (tt, 1.8 V) | 26.7 nA (ff, 1.95 V) | met |
+| *own* halving_ratio, \|VCTAT/VD − 0.5\| at 0, 27, 70 C | ≤ 0.01 | extracted leaves | 0.0009 | 0.0025 (ss) | met |
+| *own* pair_margin, pair current over the sink's residual | ≥ 10 | extracted leaves | 101 | 56 (ss) | met |
+| *own* zero_tc_level, V0 of VREF at code 16 | 0.640 to 0.656 V | extracted leaves | 0.6447 V | 0.6438 V (ff) | met |
+| *own* startup_residue, start-up branch once running | ≤ 0.0057 nA | extracted leaves | 7.2e-5 nA | 1.0e-4 nA (ff, 70 C) | met |
+| *own* startup_mismatch, ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | ≤ 2 ms | extracted leaves | | 1.56 to 2.44 ms, two over | missed, listed |
+| *own* startup_slow, 1 s ramp, 0 and 70 C, from the ramp's end | ≤ 2 ms | extracted leaves | 0 ms | 0 ms (settled before the ramp's end at every corner) | met |
+| *own* startup_slow_300ms, 0 C | ≤ 2 ms | extracted leaves | 0 ms | 0 ms | met |
+| *own* startup_pause, 100 ms at 0.9 and 1.1 V, then 1 ms on (ss and tt) | ≤ 2 ms | extracted leaves | 0.05 to 0.33 ms | 1.08 ms (ss, 0.9 V) | met; ff not built, listed |
+| *own* startup_overshoot, peak VREF over its final value | ≤ 10 % | extracted leaves | 23.9 to 63.1 % | 78.4 % (ff, 10 us, 0 C) | missed, listed |
+| *own* brownout_recovery, fall to 0.6 V over 10 us, 1 ms, 10 ms, 1 ms there, 10 us return | ≤ 2 ms | extracted leaves | 0.85 to 0.86 ms | 1.11 ms (ss, 10 ms fall) | met |
+| *own* brownout_recovery_slow_return, 10 us fall, 1 ms return | ≤ 2 ms | extracted leaves | 0.76 ms | 0.83 ms (ff) | met |
+| *own* brownout_recovery_sag, 10 ms sag to 0.70 to 1.00 V, 1 ms there, 1 ms return | ≤ 2 ms | extracted leaves | 0.39 to 0.60 ms | 1.20 ms (ss, 0.75 V) | met |
+| *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted leaves | 35.6 to 42.4 % | 62.1 % (ff, 10 ms fall) | missed, listed |
+| *own* brownout_overshoot_slow_return | ≤ 10 % | extracted leaves | 18.0 % | 32.9 % (ff) | missed, listed |
+| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted leaves | 95.5 % | 95.4 % (ff, 1.95-1.4 V) | met |
+| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted leaves | 0.16 to 0.34 ms | 0.41 ms (ss, 1.95-1.4 V) | met |
+| *own* su_step, SU's highest level over the steps' edges | ≤ 0.25 of VDD | extracted leaves | 0.044 | 0.046 (ss) | met |
+| *own* su_zero_current, K with the open leaf at zero current, operating point | ≥ 0.5 of VDD | extracted leaves | 0.71 | 0.71 (tt); 1.00 ss | met |
+| *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted leaves | 0.622 | 0.640 (ff) | met |
+| *own* ready_early, largest VREF error while READY is high and VDD in range, after a ramp (10 us, 1 ms; 0, 70 C) | ≤ 1 % | extracted leaves | 0.20 to 0.61 % | 0.84 % (ss, 10 us, 0 C) | met |
+| *own* ready_early_tt, the planted fault's run (tt, 10 us, 0 C) | ≤ 1 % | extracted leaves | 0.61 % | (one run) | met |
+| *own* ready_late, from VREF's entry into 1 % (and VDD's into range) to READY's rise, after a ramp | ≤ 1 ms | extracted leaves | 0.52 to 1.57 ms | 1.75 ms (ff, 1 ms, 70 C); 6 of 12 over | missed, listed |
+| *own* ready_early_slow, _slow_300ms, 1 s and 300 ms ramps | ≤ 1 % | extracted leaves | 0.04 to 0.05 % | 0.07 % (ff) | met |
+| *own* ready_late_slow, _slow_300ms (negative: READY rose before VDD reached 1.4 V) | ≤ 1 ms | extracted leaves | −242 to −30 ms | −30 ms (ss, 300 ms) | met |
+| *own* ready_early_pause, paused ramps (ss and tt) | ≤ 1 % | extracted leaves | 0.10 to 0.20 % | 0.20 % (tt, 1.1 V) | met |
+| *own* ready_late_pause | ≤ 1 ms | extracted leaves | 1.03 to 2.63 ms | 3.29 ms (ss, 1.1 V) | missed, listed |
+| *own* ready_early_brownout, falls over 10 us, 1 ms, 10 ms | ≤ 1 % | extracted leaves | 0.19 to 1.38 % | 1.78 % (ff, 1 ms fall) | missed, listed |
+| *own* ready_late_brownout | ≤ 1 ms | extracted leaves | 1.64 to 1.74 ms | 3.18 ms (ss, 10 ms fall) | missed, listed |
+| *own* ready_early_slow_return | ≤ 1 % | extracted leaves | 0.19 % | 0.34 % (ss) | met |
+| *own* ready_late_slow_return | ≤ 1 ms | extracted leaves | 2.29 ms | 3.11 ms (ss) | missed, listed |
+| *own* ready_early_sag, sags to 0.70 to 1.00 V | ≤ 1 % | extracted leaves | 0.27 to 0.33 % | 1.35 % (ff, 0.95 V) | missed, listed |
+| *own* ready_late_sag | ≤ 1 ms | extracted leaves | 2.33 to 2.43 ms | 3.20 ms (ss, 0.80 V) | missed, listed |
+| *own* ready_step, READY's lowest level over the supply steps | ≥ 0.9 of VDD | extracted leaves | 1.00 | 1.00 | met |
+| *own* trim_step, whole circuit | ≤ 0.5 % | extracted leaves | 0.470 % | 0.475 % (ss) | met |
+| *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted leaves | | 3.114 mV | met |
+| *own* trim_window | ≥ 8 % | extracted leaves | 7.414 % | 7.382 % (ss) | missed, listed (out of reach) |
+| *own* trim_monotonic | 1 | extracted leaves | 1 | 1 | met |
+| *own* decision_settling, VREF at each decision, 20 kHz, TEST 3 ms after VDD | ≤ 0.3 mV | extracted leaves | 0.069 mV | 0.114 mV (ss) | met |
+| *own* search_error_vtgt_above, _below, VTGT ± 4.86 mV | ≤ 1 code | extracted leaves | 0, 0 | 0, 0 | met |
+| *own* decision_settling_vtgt_above, _below | ≤ 0.3 mV | extracted leaves | 0.103, 0.112 mV | 0.154, 0.149 mV (ss) | met |
 | *own* comp_offset, 30 samples | ≤ 2.7 mV | schematic | | 1.38 mV | met |
 | *own* comp_on_current | ≤ 100 nA | schematic | 64.5 nA | 83.8 nA (ss) | met |
 | *own* comp_off_current | ≤ 0.5 nA | schematic | 0.022 nA | 0.062 nA (ff) | met |
@@ -111,11 +128,13 @@ with the curves and the trim-yield record.
 | *own* core_loop_gain, bias leaf alone | ≤ 0.9 | extracted leaf | 0.703 | 0.716 (ss) | met |
 | *own* core_halving_ratio, ctat leaf alone | ≤ 0.01 | extracted leaf | 0.0017 | 0.0022 (ff) | met |
 | *own* core_step, ptat leaf alone | ≤ 3.24 mV | extracted leaf | 3.002 mV | (tt only) | met |
+| *own* core_ready_delay, ready leaf alone, from SU's fall (leaf current 0.36 nA tt, 0.50 nA ff) | 1 to 4 ms | extracted leaf | 2.23 ms | 1.99 ms (ss) to 2.23 ms (tt) | met |
 
-The trimmed code at typical is 15 (0.64652 V, 1.48 mV under the target; code 16 gives 0.64938 V
-in the model bench, 1.38 mV over it, a tie inside the comparator's offset; trim and model benches,
-run E). The search takes 145 clocks (7.25 ms at 20 kHz); every decision settles within 0.15 mV
-at ss, TEST 3 ms after VDD is up (codes bench, run E).
+The trimmed code at typical is 16 (0.64953 V, 1.53 mV over the target; code 15 gave 0.64652 V in
+run E, 1.48 mV under it: a tie inside the comparator's offset that went to code 16 in run F, so
+search_error reads 1 code at tt; trim bench, run F). The search takes 145 clocks
+(7.25 ms at 20 kHz); every decision settles within 0.12 mV at ss, TEST 3 ms after VDD is up
+(codes bench, run F).
 
 The model's noise estimate, 0.1 to 10 Hz, is 20.3 uV rms at tt (22.0 at ff; model bench, run E): the .noise density of
 VREF at code 16 integrated over the band, an estimate, since ngspice has no periodic noise
@@ -124,18 +143,19 @@ doc/yield_record.txt, rerun on the circuits of run E; its model inputs at code 1
 model bench's to the printed digit) draws 1000 dies through the model and the search: 1000 within
 ±1 % (95 % interval 99.63 to 100 %), trimmed error −0.57 to +0.51 %, sigma 0.18 %.
 
-Run E ended SIGNOFF OPEN for partrim: every row above marked met holds, and everything that
-failed (the rows marked listed) is on the pending list; its four planted faults were caught (a
-sink unit left out, by pair_margin; two trim slices swapped, by model_agreement; the
-synchroniser's second flop dropped, by logic_bench; the start-up decision's second PB unit left
-out, by su_threshold). partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the three
-leaves, its three rows met, and its planted layout fault caught by LVS.
+In run F every row above marked met held, and the rows marked listed failed; its five planted
+faults were caught (a sink unit left out, by pair_margin; two trim slices swapped, by
+model_agreement; the synchroniser's second flop dropped, by logic_bench; the start-up decision's
+second PB unit left out, by su_threshold; the READY timer's capacitor left out, by ready_early).
+partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the four leaves, its four rows met,
+and its planted layout fault caught by LVS. The listed rows and the signed ready_late figures are
+in signoff/pending and signoff/partrim.toml since.
 
 ## The drawn core
 
 layout/partrim_core.tcl draws the four leaves from the kit's device generators; the pictures
 in doc/img/ come from layout/png.py. Areas from `signoff run signoff/partrim_core.toml`
-(CELL.area_um2) in run E:
+(CELL.area_um2) in run F:
 
 | leaf | area | matching as drawn | picture |
 |---|---|---|---|
@@ -205,38 +225,39 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run E,
+Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run F,
 from each run folder's file times, where up to eight runs shared the 8 cores (so more than a run
 alone); budgets from the plan.
 
-| bench | runs in E | mean, s | longest, s | budget, s |
+| bench | runs in F | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
-| trim | 93 | 123 | 169 | 60 |
-| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 211 | 234 | 90 |
-| tempco (9 transients in one command) | 3 | 333 | 338 | 240 |
-| supply (logic as kit cells, TEST undriven) | 1 | 95 | 95 | 120 |
-| line (2 transients in one command) | 3 | 38 | 55 | 60 |
-| psrr | 3 | 29 | 37 | 120 |
-| startup (with 10 mismatch samples at ss) | 22 | 55 | 511 | 60 |
-| slowramp (300 ms and 1 s ramps, pauses; the core without the logic) | 13 | 34 | 95 | 240 |
-| brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns; seven sag levels) | 33 | 125 | 494 | 90 |
-| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 22 | 30 | 60 |
-| loop | 3 | 33 | 38 | 30 |
-| loopk (K with the open leaf held at 0, 5, 20, 100 % of IB) | 3 | 89 | 157 | |
-| model (3 transients, 25 runs of operating points, .noise) | 3 | 58 | 61 | 180 |
-| logic (Icarus bench and reset test) | 1 | 1 | 1 | 30 |
-| flow (ORFS, then sta at slow and fast) | 1 | 97 | 97 | 360 |
-| ctat (block) | 3 | 24 | 27 | |
-| stage (block, 10 samples at tt) | 10 | 58 | 61 | |
-| comp (block) | 33 | 3 | 5 | |
-| planted faults (four, each its row at every corner) | 1 | 122 | | |
-| partrim_core: DRC, LVS, extraction, three rows, layout fault | 1 | 68 | | |
+| trim | 93 | 129 | 180 | 60 |
+| codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 320 | 548 | 90 |
+| tempco (9 transients in one command) | 3 | 364 | 367 | 240 |
+| supply (routed logic as kit cells, TEST undriven; 27 C and 70 C) | 3 | 130 | 144 | 120 |
+| line (2 transients in one command) | 3 | 41 | 60 | 60 |
+| psrr | 3 | 36 | 42 | 120 |
+| startup (with 10 mismatch samples at ss) | 22 | 56 | 533 | 60 |
+| slowramp (300 ms and 1 s ramps, pauses; the core and the ready leaf without the logic) | 13 | 41 | 162 | 240 |
+| brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns; seven sag levels) | 33 | 120 | 446 | 90 |
+| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 21 | 36 | 60 |
+| loop | 3 | 29 | 35 | 30 |
+| loopk (K with the open leaf held at 0, 5, 20, 100 % of IB) | 3 | 73 | 123 | |
+| model (3 transients, 25 runs of operating points, .noise) | 3 | 55 | 57 | 180 |
+| logic (Icarus bench and reset test, RTL and routed netlist) | 1 | 2 | 2 | 30 |
+| flow (ORFS, then sta at slow and fast) | 1 | 95 | 95 | 360 |
+| ctat (block) | 3 | 22 | 24 | |
+| stage (block, 10 samples at tt) | 10 | 52 | 53 | |
+| comp (block) | 33 | 2 | 3 | |
+| planted faults (five, each its row at every corner; the READY fault then on ready_early's twelve runs) | 1 | 894 | | |
+| partrim_core: DRC, LVS, extraction, four rows, layout fault (beside partrim's run; its checks' seconds summed) | 1 | 94 | | |
 
-The whole CI run took 52 min in run E (55 min in run D, 29.6 min in run C), over the 25 planned
-and the 45 aimed at (R10; listed as plan_ci_time): signoff's spec check took 47 min of it, the
-trim bench's 93 runs about half of the runs' summed seconds. The search's 145 clocks at 20 kHz
-make every trim run 11.4 ms long; the startup bench's 1 ms ramp at 70 C and the brownout bench's
-slow falls at ff, 70 C take up to 8.5 min a run, at sub-microsecond steps through the low supply.
+The whole CI run took 77 min in run F (52 min in run E, 55 in D, 29.6 in C), over the 25 planned
+and the 50 aimed at (R10; listed as plan_ci_time): signoff's spec check took 54 min of it and
+the planted faults 15 min. The runs' summed time is 395 min, 49 min on 8 cores alone, the trim
+bench's 93 runs 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
+long. The planted READY fault now runs one start-up run of 19 s (ready_early_tt) instead of
+twelve.
 
 ## Where things are
 

@@ -5,7 +5,7 @@ power-management chip.
 
 ## 1. What it is
 
-partrim gives 0.648 V from 13.6 nA at 1.8 V and 27 C (typical, run E of section 5), for the sleep regulator's error amplifier
+partrim gives 0.648 V from 14.2 nA at 1.8 V and 27 C (typical, run F of section 5), for the sleep regulator's error amplifier
 and the brown-out monitor. It holds no resistor and no bipolar device: a pfet junction diode
 halved by a stacked nfet pair gives a CTAT voltage, and three stacked self-cascode nfet stages in
 weak inversion add a PTAT voltage. The upper devices of those stages are cut into 31 thermometer
@@ -66,8 +66,8 @@ in `make logic`, and every search bench's windows follow it.
 While TEST is high, VREF is lowered by h, half a step (the TSRCH slice), so comparing VREF − h
 with VTGT rounds: the search keeps the code whose normal-mode VREF is nearest 0.648 V. Each
 trial's wait is sized for VREF's time constant at the slow corner, taken as 0.26 ms (ss, 0 C,
-1.4 V), at 20 kHz; a slower clock only adds settling. Each decision saw VREF within 0.15 mV of its
-settled value at ss, and within 0.25 mV with VTGT 1.5 steps away (codes bench, run E; TEST 3 ms after VDD is up). The search takes 145 clocks, 7.25 ms at 20 kHz.
+1.4 V), at 20 kHz; a slower clock only adds settling. Each decision saw VREF within 0.12 mV of its
+settled value at ss, and within 0.16 mV with VTGT 1.5 steps away (codes bench, run F; TEST 3 ms after VDD is up). The search takes 145 clocks, 7.25 ms at 20 kHz.
 
 ## 5. Electrical characteristics
 
@@ -75,32 +75,33 @@ VDD 1.8 V and 27 C where not said; min and max over the three corners (tt_27C_1v
 with res and cap high, ff_70C_1v95 with res and cap low) and, where named, local mismatch
 samples. View: **extracted** is the core as drawn and extracted (capacitance only) with the rest
 schematic; **schematic**; **model** is the Python model fitted to the model bench's block runs
-on the extracted core; **RTL** and **routed** for the logic. Run **E** is `.ci/run` on a clean
-clone of main, named with its commit in the README's results; **Y** is `make yield`
-(doc/yield_record.txt) on run E's circuits.
+on the extracted core; **RTL** and **routed** for the logic. Runs **E** and **F** are `.ci/run` on a
+clean clone of main, named with their commits in the README's results (F with READY and the
+routed logic); **Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
-| VREF, trimmed | search at 27 C, 1.8 V; 30 mismatch samples at each corner | 0.64528 | 0.64652 | 0.65072 | V | extracted | E |
+| VREF, trimmed | search at 27 C, 1.8 V; 30 mismatch samples at each corner | 0.6453 | 0.64953 | 0.6508 | V | extracted | F |
 | trimmed error, 1000 draws | process and mismatch, the search with its rounding, comparator offset, VTGT | −0.57 | 0.00 | +0.51 | % | model | Y |
 | trim yield within ±1 % | 1000 draws (95 % interval 99.63 to 100 %) | | 100.0 | | % | model | Y |
 | VREF, untrimmed 3-sigma spread about 0.648 V | code 16, 27 C, 20 mismatch samples a corner | | 1.11 | 1.44 | % | model | E |
-| code found | search at 27 C, 1.8 V, the three corners | 15 | 15 | 16 | | extracted | E |
-| search against the best code | | | 0 | 0 | codes | extracted | E |
-| temperature coefficient, box | 0 to 70 C, code found at 27 C | 45.7 | 45.7 | 52.5 | ppm/C | extracted | E |
-| supply current | test mode off and TEST undriven, logic held | | 13.64 | | nA | extracted | E |
-| line regulation | VDD 1.4 to 1.95 V | | 0.116 | 0.124 | %/V | extracted | E |
-| PSRR | 100 Hz, VREF loaded | 40.1 | 41.8 | | dB | extracted | E |
-| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C | | 0.91 to 1.63 | 1.89 | ms | extracted | E |
-| start-up time, local mismatch | ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | 1.55 | | 2.40 | ms | extracted | E |
-| start-up time after a slow ramp | 300 ms (0 C) and 1 s (0 and 70 C), from the ramp's end | | 0 | 0 | ms | extracted | E |
-| start-up time after a paused ramp | 100 ms at 0.9 or 1.1 V, then 1 ms on; ss and tt | | 0.06 to 0.33 | 1.01 | ms | extracted | E |
-| start-up overshoot of VREF | ramps 10 us and 1 ms, 0 and 70 C | 17.9 | 23.3 to 62.9 | 78.2 | % | extracted | E |
-| recovery after a fall to 0.6 V for 1 ms | falls over 10 us, 1 ms, 10 ms; returns over 10 us and 1 ms | | 0.72 to 0.83 | 1.10 | ms | extracted | E |
-| recovery after a sag | 10 ms fall to 0.70 to 1.00 V, 1 ms there, 1 ms return | | 0.38 to 0.55 | 1.19 | ms | extracted | E |
-| overshoot after a brown-out's return | falls to 0.6 V as above | 5.4 | 17.9 to 42.1 | 61.8 | % | extracted | E |
-| supply step in range, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | lowest VREF; no restart | 95.4 | | | % of final | extracted | E |
-| recovery within 1 % after such a step | | | 0.15 to 0.34 | 0.42 | ms | extracted | E |
+| code found | search at 27 C, 1.8 V, the three corners | 15 | 16 | 16 | | extracted | F |
+| search against the best code | | | 1 | 1 | codes | extracted | F |
+| temperature coefficient, box | 0 to 70 C, code found at 27 C | 49.4 | 56.1 | 56.1 | ppm/C | extracted | F |
+| supply current | test mode off and TEST undriven, the routed logic held | | 14.21 | | nA | extracted | F |
+| supply current, 0 to 70 C | as above; 70 C at tt, 1.8 V and ff, 1.95 V | | 18.1 | 26.7 | nA | extracted | F |
+| line regulation | VDD 1.4 to 1.95 V | | 0.114 | 0.121 | %/V | extracted | F |
+| PSRR | 100 Hz, VREF loaded | 40.0 | 41.7 | | dB | extracted | F |
+| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C | | 0.93 to 1.66 | 1.92 | ms | extracted | F |
+| start-up time, local mismatch | ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | 1.56 | | 2.44 | ms | extracted | F |
+| start-up time after a slow ramp | 300 ms (0 C) and 1 s (0 and 70 C), from the ramp's end | | 0 | 0 | ms | extracted | F |
+| start-up time after a paused ramp | 100 ms at 0.9 or 1.1 V, then 1 ms on; ss and tt | | 0.05 to 0.33 | 1.08 | ms | extracted | F |
+| start-up overshoot of VREF | ramps 10 us and 1 ms, 0 and 70 C | 18.6 | 23.9 to 63.1 | 78.4 | % | extracted | F |
+| recovery after a fall to 0.6 V for 1 ms | falls over 10 us, 1 ms, 10 ms; returns over 10 us and 1 ms | | 0.76 to 0.86 | 1.11 | ms | extracted | F |
+| recovery after a sag | 10 ms fall to 0.70 to 1.00 V, 1 ms there, 1 ms return | | 0.39 to 0.60 | 1.20 | ms | extracted | F |
+| overshoot after a brown-out's return | falls to 0.6 V as above | 5.5 | 18.0 to 42.4 | 62.1 | % | extracted | F |
+| supply step in range, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | lowest VREF; no restart | 95.4 | | | % of final | extracted | F |
+| recovery within 1 % after such a step | | | 0.16 to 0.34 | 0.41 | ms | extracted | F |
 | trim step | any code to the next | | 0.470 | 0.475 | % | extracted | E |
 | trim window, half-width | | 7.382 | 7.414 | | % | extracted | E |
 | noise, 0.1 to 10 Hz (estimate from .noise) | code 16 | | 20.3 | 22.0 | uV rms | model | E |
@@ -108,9 +109,12 @@ clone of main, named with its commit in the README's results; **Y** is `make yie
 | comparator current (test mode) | | | 64.5 | 83.8 | nA | schematic | E |
 | comparator current, off | | | 0.022 | 0.062 | nA | schematic | E |
 | search length | | | 145 | | clocks | RTL | E |
-| logic: worst setup slack | slow Liberty, 5 % derate, 20 kHz | | 9992 | | ns | routed | E |
-| logic: worst hold slack | fast Liberty, 5 % derate | | 0.235 | | ns | routed | E |
-| core area | bias loop, ctat, ptat as drawn | | 0.0355 | | mm2 | drawn | E |
+| logic: worst setup slack | slow Liberty, 5 % derate, 20 kHz | | 9994 | | ns | routed | F |
+| logic: worst hold slack | fast Liberty, 5 % derate | | 0.237 | | ns | routed | F |
+| logic: buffer and delay cells | routed, no port buffers | | 3 | | cells | routed | F |
+| core area | bias loop, ctat, ptat as drawn | | 0.0355 | | mm2 | drawn | F |
+| ready leaf area | as drawn | | 1870 | | um2 | drawn | F |
+| ready leaf current | READY high, leaf alone, IB 0.6 to 0.96 nA | 0.25 | 0.36 | 0.50 | nA | extracted | F |
 
 Not met: the start-up overshoot, after a power-up and after a brown-out's return (design target
 10 %; three attempts at this start-up in the design notes), the start-up time over local mismatch
@@ -118,6 +122,34 @@ at ss, 0 C (two of ten samples over 2 ms; three attempts) and the trim window (t
 ngspice has no periodic noise analysis and its devices are silent in transient, so it is the
 .noise density of VREF at the operating point, integrated from 0.1 to 10 Hz; it is far below one
 step (3 mV).
+
+### READY timing
+
+READY means "started and settled since the last power-up or re-arm". It is not a running
+accuracy monitor: an in-range supply step (1.95 to 1.4 V in 1 us: VREF 4.6 % low for up to
+0.41 ms) and a change of the trim word leave it high, and the integrator holds the trim word from
+power-up. Its level is specified while VDD is within 1.4 to 1.95 V; below that it is the
+brown-out monitor's domain, and a supply flag in the ready leaf holds READY low under the stages'
+headroom (the flag falls at 1.19 V and rises at 1.25 V at ss, 0 C; 1.08 and 1.11 V at tt; 0.92 and
+0.95 V at ff, 70 C: a scratch run of the core with a slow fall, design notes).
+
+| parameter | conditions | min | typ | max | unit | view | run |
+|---|---|---|---|---|---|---|---|
+| READY low | from power-up; within microseconds of SU rising (a re-arm) or of the flag | | | | | extracted | F |
+| READY's delay from SU's fall | leaf alone, IB 0.6 to 0.96 nA | 1.99 | 2.23 | 2.23 | ms | extracted | F |
+| VREF error while READY is high, after a ramp | 10 us and 1 ms ramps, 0 and 70 C, VDD in range | | 0.20 to 0.61 | 0.84 | % | extracted | F |
+| READY after VREF settles, after a ramp | as above | 0.20 | 0.52 to 1.57 | 1.75 | ms | extracted | F |
+| READY after VREF settles, slow ramps | 300 ms and 1 s: READY is high before VDD reaches 1.4 V | | | −30 | ms | extracted | F |
+| READY after VREF settles, after a re-arm | falls to 0.6 V and sags, every return that re-arms | 1.50 | 1.64 to 2.43 | 3.20 | ms | extracted | F |
+| VREF error while READY is high, brown-outs | falls and sags; the 1 ms fall and the sags to 0.95 and 1.00 V at ff, which do not re-arm | | 0.01 to 0.36 | 1.78 | % | extracted | F |
+| READY through supply steps in range | lowest level | 0.9999 | | | of VDD | extracted | F |
+
+Not met: READY comes up to 3.2 ms after VREF has settled when the loop has re-armed (target 1 ms):
+after a re-arm the start-up's flag SU falls 0.2 ms (tt) to 1.5 ms (ss) after VREF, and the timer,
+sized so that READY never rises in the tail of a fast power-up, takes 2 ms on the loop's own
+current. And while VDD falls through the range over 1 ms, or returns from a sag that did not
+re-arm the loop (ff, 0.95 and 1.00 V), VREF follows the slew by up to 1.8 % with READY high (as it
+does on an in-range step, which READY does not watch).
 
 ## 6. The model
 
@@ -165,23 +197,29 @@ the supply's effect.
 
 ## 7. The logic
 
-Run E for the benches' rows; C, the earlier clean-clone run C (commit 07cdea2), for the cell
-count and the die, which the flow bench does not print (the logic is unchanged since).
+Run F for the benches' rows and the flow's buffer count; the cell count and area are from the
+routed netlist that `make flow` writes (mk/routed_netlist.py, the same flow in run F).
 
 | figure | value | run |
 |---|---|---|
-| logic bench: failed checks over 242 cases (every target and both ends, VTGT outside the range, offsets, TEST edges ±1 and ±5 ns from CLK edges, TEST dropped and raised, CLK stopped, 145 clocks at 20 kHz, the decoder's 32 codes) | 0 | E |
-| reset test: unknown outputs after reset (35 cases) | 0 | E |
-| cells after the stock flow (sky130_fd_sc_hd): 24 flops, 101 gates, 11 inverters, 4 clock buffers, 46 repair buffers | 186 | C |
-| die, core | 66 × 66 um, 54.7 × 54.4 um | C |
-| worst setup slack, slow Liberty (ss, −40 C, 1.40 V), 5 % derate | 9992 ns | E |
-| worst hold slack, fast Liberty (ff, −40 C, 1.95 V), 5 % derate | 0.235 ns | E |
-| routing, DRC, antenna and electrical violations | 0 | E |
+| logic bench: failed checks over 242 cases and 4,930 checks (every target and both ends, VTGT outside the range, offsets, TEST edges ±1 and ±5 ns from CLK edges, TEST dropped and raised, CLK stopped, 145 clocks at 20 kHz, the decoder's 32 codes), on the RTL and on the routed netlist with the kit's cell models | 0 and 0 | F |
+| reset test: unknown outputs after reset (811 check points), RTL and routed netlist | 0 and 0 | F |
+| cells after the stock flow (sky130_fd_sc_hd), no port buffers | 139 | F |
+| buffer and delay cells among them (the clock tree's; 50 with port buffering, the hold repair's delay cell on TEST and the tree's dummy load) | 3 | F |
+| placed cell area, of the core area | 1416 um2, 48 % | F |
+| die | 66 × 66 um | F |
+| worst setup slack, slow Liberty (ss, −40 C, 1.40 V), 5 % derate | 9994 ns | F |
+| worst hold slack, fast Liberty (ff, −40 C, 1.95 V), 5 % derate | 0.237 ns | F |
+| routing, DRC, antenna and electrical violations | 0 | F |
+
+Port timing: CMP and the outputs carry a 1 us least budget (CMP moves microseconds after the clock
+edge that moved T; the slice switches and the tester need none sooner); TEST and TRIM_PIN are hold
+false paths (static; TEST's release is taken by two flops, and its recovery is still checked).
 
 ## 8. Curves
 
-Made by measure/plots.py (`make plots`) from run E's folders and the yield record (Y); the
-layout pictures by layout/png.py and flow/png.py, the areas from run E.
+Made by measure/plots.py (`make plots`) from run F's folders and the yield record (Y); the
+layout pictures by layout/png.py and flow/png.py, the areas from run F.
 
 ![VREF against temperature](img/vref_temp.png)
 
@@ -196,12 +234,13 @@ layout pictures by layout/png.py and flow/png.py, the areas from run E.
 | bias loop, 15,840 um2 | [partrim_bias_loop](img/partrim_bias_loop_layout.png) |
 | ctat, 4,005 um2 | [partrim_ctat](img/partrim_ctat_layout.png) |
 | ptat, 15,696 um2 | [partrim_ptat](img/partrim_ptat_layout.png) |
+| ready, 1,870 um2 | [partrim_ready](img/partrim_ready_layout.png) |
 | search and decoder, routed | [partrim_logic](img/partrim_logic_routed.png) |
 
 ## 9. What was run
 
 `signoff run signoff/partrim.toml` (every row of the specification and the project's own rows,
 at the three corners and their mismatch samples, on the extracted core; the model, logic and flow
-benches; four planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
-one row on each drawn leaf alone and a planted layout fault), both in run E. Only SIGNOFF PASS is signed off; what is
+benches; five planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
+one row on each drawn leaf alone and a planted layout fault), both in run F. Only SIGNOFF PASS is signed off; what is
 not met stands in signoff/pending with its reason and best figure.

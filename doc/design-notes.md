@@ -466,9 +466,10 @@ design that landed is in cells/partrim_ready.spice; the whole configuration's fi
   (flag and timer, 0.7 pF) also slowed the start: ss, 1 ms, 0 C 1.89 to 2.07 ms, over the locked
   2 ms (R). Fix: one 10 um2 gate on PB for the timer, the flag from NB.
 - Timer attempt 3, as built: XTP (W=0.5 L=20, about 1.1 IB: the narrow pfet gives more per
-  width, L) into 2.3 pF: every ramp met (READY 0.11 to 0.93 ms after VREF settles, never early;
-  R), and 1.4 to 3.0 ms late after a re-arm's return (R), where the timer runs on IB itself (L:
-  2.2 ms at tt from SU's fall). A timer fed from the loop can't be both quick after a return and
+  width, L) into 2.3 pF: on the ramps at 0 C READY 0.11 to 0.93 ms after VREF settles, never
+  early (R); in run F, the leaf extracted, 0.20 to 1.75 ms over all twelve ramps, six over 1 ms at
+  70 C and at ff, 1 ms, where the tail is shorter; 1.4 to 3.2 ms late after a re-arm's return,
+  where the timer runs on IB itself (L: 2.0 to 2.2 ms from SU's fall). A timer fed from the loop can't be both quick after a return and
   safe on a ramp while SU falls on the overshoot's lower edge; listed.
 - Supply flag attempt 1: an hvt PB copy (W=0.5 L=4) into the replica held LV high at ss, 1.4 V:
   the copy carries picoamperes at ss, 0 C, and the stack's junctions, modelled once the devices'
@@ -479,6 +480,12 @@ design that landed is in cells/partrim_ready.spice; the whole configuration's fi
   and 0.15 V under 1.4 V at ss.
 - LOK slews on IB/8: 36 fF of its first wiring made the leaf's delay 25 % longer at ss than the
   schematic's (L). Fix: its devices at the rows' ends beside its spine, 14 fF.
+- The supply flag at ff, 70 C falls at 0.92 V (H), under the sags to 0.95 and 1.00 V, which don't
+  re-arm the loop either; their 1 ms return lifts VREF 1.3 % with READY high (run F). Raising the
+  flag there raises it at ss: an lvt nfet diode added to the stack, 1.05 V at ff but 1.48 V at
+  ss, over the 1.4 V supply; the nfet diode at W=0.5, +0.02 V at ff; the pfet diode at W=0.5,
+  -0.01 V (H). The replica's two diodes spread 0.27 V from ss, 0 C to ff, 70 C against the stages'
+  0.12 V. Listed with ready_early_sag.
 - XCT as one 34 x 34 MIM: the kit's generator makes 30 um a side at most and drew 30 x 30, which
   LVS caught. Fix: two 30 x 19.27 parts in parallel in the schematic and the drawing.
 
