@@ -55,7 +55,10 @@ leaves** where the row runs the whole reference or a drawn leaf (the rest schema
 signoff/partrim.toml and signoff/partrim_core.toml side by side, of commit e3a2b55 (READY and the
 routed logic), 2026-12-26 from 17:19 UTC, 77 min on 8 cores; verdicts SIGNOFF FAIL (partrim: the
 new READY rows were not yet listed, and ready_late_slow's negative figures wanted the bench's
-as_printed) and SIGNOFF PASS (partrim_core). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
+as_printed) and SIGNOFF PASS (partrim_core). Run **G**, the same on commit 3fe5665 (those rows
+listed, the signed figures as printed, the READY fault on one run), from 18:38 UTC, took 51.6 min
+and ended SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core); every figure of run F came out
+the same in G, which adds ready_early_tt and the slow ramps' ready_late. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
 "worst" is over the three, or over every mismatch sample where a row has samples. Rows marked
 *own* are the project's own; the others are the specification's locked rows. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the curves and the trim-yield record.
@@ -148,8 +151,9 @@ faults were caught (a sink unit left out, by pair_margin; two trim slices swappe
 model_agreement; the synchroniser's second flop dropped, by logic_bench; the start-up decision's
 second PB unit left out, by su_threshold; the READY timer's capacitor left out, by ready_early).
 partrim_core ended SIGNOFF PASS: DRC clean and LVS matched for the four leaves, its four rows met,
-and its planted layout fault caught by LVS. The listed rows and the signed ready_late figures are
-in signoff/pending and signoff/partrim.toml since.
+and its planted layout fault caught by LVS. Run G ended SIGNOFF OPEN for partrim: everything that
+failed is on the pending list, and its five planted faults were caught (the READY fault by
+ready_early_tt, 1.91 % on its one run).
 
 ## The drawn core
 
@@ -252,9 +256,9 @@ alone); budgets from the plan.
 | planted faults (five, each its row at every corner; the READY fault then on ready_early's twelve runs) | 1 | 894 | | |
 | partrim_core: DRC, LVS, extraction, four rows, layout fault (beside partrim's run; its checks' seconds summed) | 1 | 94 | | |
 
-The whole CI run took 77 min in run F (52 min in run E, 55 in D, 29.6 in C), over the 25 planned
-and the 50 aimed at (R10; listed as plan_ci_time): signoff's spec check took 54 min of it and
-the planted faults 15 min. The runs' summed time is 395 min, 49 min on 8 cores alone, the trim
+The whole CI run took 51.6 min in run G and 77 min in run F (52 min in run E, 55 in D, 29.6 in
+C), over the 25 planned and the 50 aimed at (R10; listed as plan_ci_time): signoff's spec check
+took 45 min of G (54 of F) and the planted faults 164 s (894 s in F). The runs' summed time is 395 min, 49 min on 8 cores alone, the trim
 bench's 93 runs 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
 long. The planted READY fault now runs one start-up run of 19 s (ready_early_tt) instead of
 twelve.

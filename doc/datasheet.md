@@ -242,5 +242,6 @@ layout pictures by layout/png.py and flow/png.py, the areas from run F.
 `signoff run signoff/partrim.toml` (every row of the specification and the project's own rows,
 at the three corners and their mismatch samples, on the extracted core; the model, logic and flow
 benches; five planted faults) and `signoff run signoff/partrim_core.toml` (DRC, LVS, extraction,
-one row on each drawn leaf alone and a planted layout fault), both in run F. Only SIGNOFF PASS is signed off; what is
+one row on each drawn leaf alone and a planted layout fault), both in run F, and again in run G
+(the README's results: SIGNOFF OPEN and SIGNOFF PASS, the same figures). Only SIGNOFF PASS is signed off; what is
 not met stands in signoff/pending with its reason and best figure.
