@@ -64,7 +64,8 @@ def run_bench(src, figure, count, view, netlist, out, timeout):
     if os.path.exists(image):
         os.remove(image)
     files, defines = view_files(view, netlist)
-    cmd = ["iverilog", "-g2012", "-Wall", *defines, "-s", top, "-o", image, *files, os.path.join(ROOT, src)]
+    cmd = ["iverilog", "-g2012", "-Wall", f"-I{os.path.join(ROOT, 'benches')}", *defines, "-s", top, "-o", image,
+           *files, os.path.join(ROOT, src)]
     try:
         comp = subprocess.run(cmd, cwd=out, capture_output=True, text=True, timeout=timeout, check=False)
     except (OSError, subprocess.TimeoutExpired) as exc:

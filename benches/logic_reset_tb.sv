@@ -19,15 +19,7 @@ module logic_reset_tb;
     wire        done [N];
     wire [31:1] t [N];
 
-    // the trim word as T shows it: x unless T is a thermometer code
-    function automatic logic [4:0] code_of(input logic [31:1] v);
-        int n;
-        n = 0;
-        for (int k = 1; k <= 31; k++)
-            if (v[k] === 1'b1 && n == k - 1) n = k;
-            else if (v[k] !== 1'b0) return 5'bx;
-        return 5'(n);
-    endfunction
+    `include "logic_code_of.svh"
 
     for (genvar i = 0; i < N; i++) begin : g_dut
         partrim_logic dut (.TEST(test[i]), .CLK(clk[i]), .CMP(cmp[i]), .TRIM_PIN(pins[i]), .T(t[i]),

@@ -26,15 +26,7 @@ module logic_tb;
     partrim_logic dut (.TEST(test), .CLK(clk), .CMP(cmp), .TRIM_PIN(pins), .T(t), .TSRCH(tsrch),
                        .CODE(code), .DONE(done));
 
-    // the trim word as T shows it: x unless T is a thermometer code
-    function automatic logic [4:0] code_of(input logic [31:1] v);
-        int n;
-        n = 0;
-        for (int k = 1; k <= 31; k++)
-            if (v[k] === 1'b1 && n == k - 1) n = k;
-            else if (v[k] !== 1'b0) return 5'bx;
-        return 5'(n);
-    endfunction
+    `include "logic_code_of.svh"
 
     assign trim = code_of(t);
 

@@ -719,12 +719,19 @@ Each met on the way to flow/run.py (`signoff sim signoff/partrim.toml flow --cor
   TRIM_PIN, which are static (TEST's recovery is still checked). 3 cells left, the clock tree's.
 - With the ports unbuffered, clock-tree synthesis balanced the tree with a dummy load, a bufinv_16
   with its output open, leaking and doing no work. Fix: -dont_use_dummy_load in CTS_ARGS.
-- The routed netlist at the pins of a flat deck: 139 cells, 1.53 nA at tt, 27 C and 7.41 nA at
-  ff, 70 C, 1.95 V with TEST, CLK and CMP low (ngspice .op, code 22), against 1.97 and 9.81 nA
-  with the port buffers: about 50 pA a removed cell in SPICE, well under the Liberty's figure.
+- The routed netlist at the pins of a scratch ngspice deck (.op, code 22, not committed): 139
+  cells, 1.53 nA at tt, 27 C and 7.41 nA at ff, 70 C, 1.95 V with TEST, CLK and CMP low, against
+  1.97 and 9.81 nA with the port buffers: about 50 pA a removed cell in SPICE, well under the Liberty's figure.
 - Gate-level Icarus run of the routed netlist with the kit's cell models: unit delays of 1 ns on
   every cell put the flops behind the clock tree by more than the bench's 0.1 ns sampling and its
   1 ns DONE check. Fix: FUNCTIONAL with UNIT_DELAY=#0.01 (10 ps a flop, none on gates).
+- `make check` ran the flow beside the layout with -j3, and ORFS's own make took the parent's job
+  server and stopped on a floorplan SDC not yet written (a clean-clone CI run). Fix: flow/run.py
+  runs without MAKEFLAGS, and check takes the routed netlist's file target, so a current netlist
+  from `make sim` is not routed again.
+- mk/routed_netlist.py checked the nets in set order, so a netlist with two faults reported either
+  one with the hash seed, and one pytest case failed now and then. Fix: nets with two drivers
+  first, then by name.
 
 ## Crossings
 
