@@ -1,7 +1,7 @@
 * line: VREF at VDD = 1.4 V and 1.95 V, each its own supply ramp from 0 V, code 16 from the pins,
 * test mode off. One run a supply, each a fresh ngspice (benches/steps.py sets vsup; d_cosim can't
-* be reset). Figures (measure.post line): lr_pct_per_v, and final VREF, IDD, start-up current of
-* each run.
+* be reset). Figures (measure.post line): lr_pct_per_v, and final VREF, IDD, start-up current and
+* drift_uv (VREF's move over the 2 ms before its read) of each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
@@ -48,7 +48,8 @@ XIR READY 0 0 VDD VDD NRDY sky130_fd_sc_hd__inv_1
 .include benches/startup_probe.spice
 .control
 save v(vref) v(vdd) i(vdd) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
-tran 10u 3m uic
+* 12 ms: past VREF's slow tail (time constant 1.6 ms at ss, 0 C)
+tran 10u 12m uic
 let vref = v(vref)
 let vdd = v(vdd)
 let idd = -i(vdd)

@@ -1,6 +1,6 @@
 * step: VDD ramps to its first level in 10 us, then steps down and back with 1 us edges (seq).
 * Figures (measure.post step): vref_min_pct, step_recover_ms, step_peak_pct, su_max_frac (the start-up
-* flag SU over VDD); final VREF, IDD, start-up current.
+* flag SU over VDD), drift_uv (VREF's move over each level's last 2 ms); final VREF, IDD, start-up current.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
@@ -12,8 +12,8 @@
 * seq: hi = 1.95 -> 1.4 -> 1.95 V, mid = 1.8 -> 1.55 -> 1.8 V (the bench sets its own supply)
 .param code=16 hi=1 mid=2 seq=hi
 .param vtop={seq==hi ? 1.95 : 1.8} vlow={seq==hi ? 1.4 : 1.55}
-* first edge after start-up (2 ms at worst); each level 1.5 ms: the 0.5 ms row, 0.5 ms to settle, 0.5 ms window
-.param tedge=1u t1=2.5m hold=1.5m
+* first edge at 12 ms, past the start's slow tail; each level 10 ms, past its own (VREF read settled)
+.param tedge=1u t1=12m hold=10m
 .param t2={t1+hold} tstop={t2+hold}
 .include benches/startup_probe.spice
 .csparam tstop={tstop}

@@ -3,7 +3,7 @@
 * each temperature its own supply ramp from 0 V. One run a step, each a fresh ngspice
 * (benches/steps.py sets srch, b4..b0 and the temperature; d_cosim can't be reset). Figures
 * (measure.post tempco): tc_ppm (box method), code_found, vref_ref_v, VREF at each temperature, and
-* final VREF, IDD, start-up current of each run.
+* final VREF, IDD, start-up current and drift_uv (VREF's move over the 2 ms before its read) of each run.
 .include build/kit/hd_cells.spice
 .include build/logic/partrim_sar_cosim.spice
 .include build/logic/partrim_decode_hd.spice
@@ -89,11 +89,11 @@ RP0 PB0 TP0 1k
 .control
 save v(vref) v(vdd) i(vdd) v(test) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(tp4) v(tp3) v(tp2) v(tp1) v(tp0) @m.xrms1.msky130_fd_pr__nfet_01v8[id]
 * the search: 3 ms of start-up, seq_clocks, 110 us to TEST's fall, then 1 ms in normal mode;
-* each temperature: 3 ms from the ramp
+* each temperature: 12 ms from the ramp, past VREF's slow tail (time constant 1.6 ms at ss, 0 C)
 if srch > 0.5
   tran 10u $&t_srch uic
 else
-  tran 10u 3m uic
+  tran 10u 12m uic
 end
 let vref = v(vref)
 let vdd = v(vdd)

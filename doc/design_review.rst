@@ -3,7 +3,8 @@ Review table
 
 Findings R1 to R35 of the design review of the plan, of its first landing, of the landing of
 the drawn core and of the landing of the start-up that acts on the loop ("Design review of the
-plan"), and cases 1 to 3 of the second review of the plan. Severity: high (a binding row or
+plan"), cases 1 to 3 of the second review of the plan, and S1, from a review of the documented
+figures. Severity: high (a binding row or
 the trimmed accuracy fails), medium (a project row or a budget fails), low (time or upkeep). The
 figures of each row named here are in the README's results table, with the run that made them;
 a row still missed is in signoff/pending with its attempts.
@@ -276,3 +277,8 @@ a row still missed is in signoff/pending with its attempts.
      - high
      - 31 thermometer slices, each code one slice more
      - codes bench: trim_step; stage bench: trim_step_mismatch
+   * - S1
+     - TC, line and step figures read 3 ms after the ramp, while VREF still settles
+     - medium
+     - 12 ms runs, 10 ms step levels; refused if VREF moves over 20 uV (a level 65 uV) in 2 ms
+     - drift_uv_max of tempco, line, step; pytest

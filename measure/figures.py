@@ -21,6 +21,10 @@ IDD_MIN_A = 3e-9
 DRIFT_MAX_V = 0.65e-3            # 0.1 % of 0.648 V
 FINAL_WINDOW_S = 0.5e-3          # or 10 % of the run, whichever is shorter
 FINAL_WINDOW_FRAC = 0.10
+# a settled read (TC, line regulation, a step's levels): VREF over the SETTLE_SPAN_S before it
+# moves by at most SETTLED_MAX_V, half a ppm/C of a box TC over 70 C
+SETTLE_SPAN_S = 2e-3
+SETTLED_MAX_V = 20e-6
 
 
 class MeasureError(Exception):
@@ -373,6 +377,21 @@ def decision_errors(t, vref, trim_bits, done, test, vdd, vref_normal_by_code,
     errs = [abs(b - e) for _, _, b, e in decisions]
     return {"max_mv": float(max(errs) * 1e3), "h_mv": float(h * 1e3), "found": found,
             "test_settled": float(test_settled), "decisions": decisions}
+
+
+def settled_drift(t, v, t_read, name="run", max_v=SETTLED_MAX_V):
+    """|v(t_read) - v(t_read - SETTLE_SPAN_S)|, how far VREF still moves before a read that must
+    be settled; RefusedRun above max_v or where the run is too short to tell."""
+    t, v = _arrays(t, v)
+    if t_read - SETTLE_SPAN_S < t[0] or t_read > t[-1]:
+        raise RefusedRun(f"{name}: no {SETTLE_SPAN_S * 1e3:g} ms of run before the read at "
+                         f"{t_read * 1e3:g} ms")
+    move = abs(float(np.interp(t_read, t, v)) - float(np.interp(t_read - SETTLE_SPAN_S, t, v)))
+    if move > max_v:
+        raise RefusedRun(f"{name}: VREF still settles: {move * 1e6:.1f} uV over the "
+                         f"{SETTLE_SPAN_S * 1e3:g} ms before the read at {t_read * 1e3:g} ms "
+                         f"(limit {max_v * 1e6:g} uV)")
+    return move
 
 
 def guard_run(t, vref, idd, name="run", v_drift=None):

@@ -10,7 +10,9 @@ positive), istart (start-up branch current, A); logic vectors (test, clk, done, 
 trim4..trim0, pin4..pin0) are read as high above half of vdd. Each transient file passes the R8
 guard (measure.figures.guard_run) and adds vref_final_v, idd_na and istart_na (means over the
 final window: 0.5 ms or the last 10 % of the run), with a suffix per file where a bench has
-several.
+several. The tempco and line runs and the step bench's levels are read settled: VREF may move by
+at most 20 uV (tempco, line) or 65 uV (a step's level) over the 2 ms before the read, printed as
+drift_uv figures (measure.figures.settled_drift).
 """
 
 from __future__ import annotations
@@ -156,18 +158,20 @@ def bench_tempco(d):
     g, trio = _trio(ps, "tempco search", "_search")
     vref_ref = _normal_final(ps, t_fall, g["window"], "the reference VREF")
     out = [("code_found", found), ("vref_ref_v", vref_ref)]
-    temps, vrefs = [], []
+    temps, vrefs, drifts = [], [], []
     for tc in TEMPS_C:
         tag = f"t{tc:03d}"
         p = _load(d, f"tempco_T{tc:03d}.raw")
         _check_pins(p, found, p["time"][-1] - g["window"], "the found code")
         gt, tr = _trio(p, f"tempco {tc} C", "_" + tag)
+        drift = fg.settled_drift(p["time"], p["vref"], float(p["time"][-1]), f"tempco {tc} C")
         temps.append(tc)
         vrefs.append(gt["vref_final"])
+        drifts.append(drift * 1e6)
         out.append((f"vref_{tag}_v", gt["vref_final"]))
-        trio += tr
+        trio += tr + [(f"drift_uv_{tag}", drift * 1e6)]
     out.insert(0, ("tc_ppm", fg.tc_box_ppm(temps, vrefs, vref_ref)))
-    return out + trio
+    return out + [("drift_uv_max", max(drifts))] + trio
 
 
 def bench_supply(d):
@@ -182,16 +186,19 @@ def bench_supply(d):
 
 
 def bench_line(d):
-    out, pairs = [], []
+    out, pairs, drifts = [], [], []
     for tag in ("1v40", "1v95"):
         p = _load(d, f"line_{tag}.raw")
         g, trio = _trio(p, f"line {tag}", "_" + tag)
+        drift = fg.settled_drift(p["time"], p["vref"], float(p["time"][-1]), f"line {tag}")
         pairs.append((g["vref_final"], float(p["vdd"][-1])))
-        out += trio
+        drifts.append(drift * 1e6)
+        out += trio + [(f"drift_uv_{tag}", drift * 1e6)]
     (v_lo, s_lo), (v_hi, s_hi) = pairs
     if abs(s_hi - s_lo) < 0.1:
         raise PostError(f"line: the two runs end at {s_lo:g} and {s_hi:g} V: not two supplies")
-    return [("lr_pct_per_v", fg.line_reg_pct_per_v(v_lo, s_lo, v_hi, s_hi))] + out
+    return ([("lr_pct_per_v", fg.line_reg_pct_per_v(v_lo, s_lo, v_hi, s_hi)),
+             ("drift_uv_max", max(drifts))] + out)
 
 
 def sine_start(t, vdd, f=RIPPLE_HZ):
@@ -383,6 +390,7 @@ def bench_brownout(d):
 
 
 HOLD_S = 0.2e-3       # a level's settled VREF: the mean over the last 0.2 ms before the next edge
+LEVEL_DRIFT_MAX_V = 65e-6   # and its move over the 2 ms before that edge: 1 % of the 1 % band
 
 
 def _vdd_step(p):
@@ -431,7 +439,11 @@ def _level(p, t0, t1, what):
     if move > fg.DRIFT_MAX_V:
         raise fg.RefusedRun(f"{p.path}: VREF still moves at the end of {what}: "
                             f"{move * 1e3:.3f} mV over its last {HOLD_S * 1e3:g} ms")
-    return vs
+    if t1 - t0 < fg.SETTLE_SPAN_S:
+        raise PostError(f"{p.path}: {what} lasts {(t1 - t0) * 1e3:g} ms: too short to show "
+                        f"VREF settled ({fg.SETTLE_SPAN_S * 1e3:g} ms)")
+    drift = fg.settled_drift(t, v, t1, f"{p.path}: {what}", LEVEL_DRIFT_MAX_V)
+    return vs, drift
 
 
 def _edge(p, t_edge, t_end, t_next, settled, what):
@@ -452,15 +464,17 @@ def bench_step(d):
     time from an edge's end (VDD within 0.1 % of its new level) to VREF's last entry into 1 % of
     the value it settles to before the next edge (or the run's end); step_peak_pct: the largest
     |VREF - settled| / settled over both edges; the reference must have started before the first
-    edge, and each level must settle (VREF in the guard's band, still within its drift over the
-    level's last 0.2 ms); su_max_frac: the start-up flag SU's highest level from the first edge on, as a
-    fraction of VDD at the same sample."""
+    edge, and each level, the first too, must settle (VREF in the guard's band, still within its
+    drift over the level's last 0.2 ms, and moving by at most 65 uV over its last 2 ms:
+    drift_uv_prestep, _level2, _end and their largest, drift_uv_max); su_max_frac: the start-up
+    flag SU's highest level from the first edge on, as a fraction of VDD at the same sample."""
     p = _load(d, "step.raw", ("su", "ready"))
     t, v = p["time"], p["vref"]
     t_a, t_b, t_c, t_d, top, mid = _vdd_step(p)
     v_pre, g, trio = _started_then_guarded(p, t_a - HOLD_S, t_a, t_d, "step", "the first step")
-    v_mid = _level(p, t_b, t_c, f"the {mid:.3g} V level")
-    v_top = _level(p, t_d, float(t[-1]), f"the run (back at {top:.3g} V)")
+    _, d_pre = _level(p, 0.0, t_a, f"the {top:.3g} V level before the first step")
+    v_mid, d_mid = _level(p, t_b, t_c, f"the {mid:.3g} V level")
+    v_top, d_top = _level(p, t_d, float(t[-1]), f"the run (back at {top:.3g} V)")
     r1, k1 = _edge(p, t_a, t_b, t_c, v_mid, f"the {mid:.3g} V level")
     r2, k2 = _edge(p, t_c, t_d, float(t[-1]), v_top, "the run")
     vmin = float(np.min(v[t >= t_a]))
@@ -472,7 +486,9 @@ def bench_step(d):
             ("step_peak_pct", max(k1, k2) * 100), ("recover_edge1_ms", r1 * 1e3),
             ("recover_edge2_ms", r2 * 1e3), ("vref_prestep_v", v_pre), ("vref_level2_v", v_mid),
             ("vdd_level1_v", top), ("vdd_level2_v", mid), ("edge1_ms", t_a * 1e3),
-            ("edge2_ms", t_c * 1e3)] + trio
+            ("edge2_ms", t_c * 1e3), ("drift_uv_max", max(d_pre, d_mid, d_top) * 1e6),
+            ("drift_uv_prestep", d_pre * 1e6), ("drift_uv_level2", d_mid * 1e6),
+            ("drift_uv_end", d_top * 1e6)] + trio
 
 
 BENCHES = {"trim": bench_trim, "codes": bench_codes, "tempco": bench_tempco,

@@ -218,11 +218,11 @@ def figures_of(stdout):
     return out
 
 
-def step_run(v1=1.95, v2=1.4, t1=2.5e-3, hold=1.5e-3, edge=1e-6, dt=1e-6, v_final=0.648,
+def step_run(v1=1.95, v2=1.4, t1=12e-3, hold=10e-3, edge=1e-6, dt=1e-6, v_final=0.648,
              dv2=-0.5e-3, d1=30e-3, tau1=0.1e-3, d2=20e-3, tau2=0.08e-3, idd=15e-9,
-             istart=0.05e-9, su_peak=0.0):
+             istart=0.05e-9, su_peak=0.0, tau0=50e-6):
     """A supply-step run: VDD ramps to v1 in 10 us, steps to v2 at t1 and back at t1 + hold, each
-    edge `edge` long, the run ending hold after the second edge. VREF settles to v_final (50 us),
+    edge `edge` long, the run ending hold after the second edge. VREF settles to v_final (tau0),
     to v_final + dv2 at v2; at each edge's end it jumps by -d1 (first) and +d2 (second) from the
     new level and comes back with tau1, tau2. SU is 0 but for a triangle of su_peak V, 20 us
     wide, centred 15 us after the second edge's end. Returns (vectors, info) with the edges' ends."""
@@ -233,7 +233,7 @@ def step_run(v1=1.95, v2=1.4, t1=2.5e-3, hold=1.5e-3, edge=1e-6, dt=1e-6, v_fina
     vdd = np.interp(t, [0, 10e-6, t1, t1 + edge, t2, t2 + edge, t_end],
                     [0, v1, v1, v2, v2, v1, v1])
     s2 = v_final + dv2
-    vref = v_final * (1 - np.exp(-t / 50e-6))
+    vref = v_final * (1 - np.exp(-t / tau0))
     b1, b2 = t1 + edge, t2 + edge
     on1 = (t >= b1 - 1e-12) & (t < b2 - 1e-12)
     vref[on1] = s2 - d1 * np.exp(-(t[on1] - b1) / tau1)

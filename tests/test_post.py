@@ -207,6 +207,29 @@ def test_tempco_known_answer(tmp_path):
             assert f"{n}_{tag}" in f
 
 
+def test_tempco_unsettled_refused(tmp_path):
+    # 12 ms runs; at 30 C VREF still falls by 15 uV/ms: 30 uV over the last 2 ms
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "tempco_search.raw", vecs)
+    for tc in range(0, 71, 10):
+        v = normal_run(0.648, t_end=12e-3, pins=15, drift_v_per_s=-15e-3 if tc == 30 else 0.0)
+        write_raw(tmp_path / f"tempco_T{tc:03d}.raw", v)
+    _post_refused("tempco", tmp_path, "tempco 30 C: VREF still settles: 30.0 uV")
+
+
+def test_tempco_drift_figures(tmp_path):
+    # 12 ms runs; at 50 C 5 uV/ms: 10 uV over the last 2 ms, the largest
+    vecs, info = sar_run(after="latch")
+    write_raw(tmp_path / "tempco_search.raw", vecs)
+    for tc in range(0, 71, 10):
+        v = normal_run(0.648, t_end=12e-3, pins=15, drift_v_per_s=5e-3 if tc == 50 else 0.0)
+        write_raw(tmp_path / f"tempco_T{tc:03d}.raw", v)
+    f = _post_ok("tempco", tmp_path)
+    assert f["drift_uv_t050"] == pytest.approx(10.0, rel=1e-6)
+    assert f["drift_uv_max"] == f["drift_uv_t050"]
+    assert f["drift_uv_t000"] < 1e-6
+
+
 def test_tempco_missing_temperature(tmp_path):
     vecs, info = sar_run(after="latch")
     write_raw(tmp_path / "tempco_search.raw", vecs)
@@ -268,8 +291,17 @@ def test_line_known_answer(tmp_path, swap):
     write_raw(tmp_path / "line_1v95.raw", hi)
     f = _post_ok("line", tmp_path)
     assert f["lr_pct_per_v"] == pytest.approx(2e-3 / (0.55 * 0.648) * 100, rel=1e-6)
-    for n in TRIO:
+    for n in TRIO + ("drift_uv",):
         assert f"{n}_1v40" in f and f"{n}_1v95" in f
+    assert f["drift_uv_max"] < 0.01
+
+
+def test_line_unsettled_refused(tmp_path):
+    # the bench's 12 ms; at 1.4 V VREF still falls by 0.1 mV over the last 2 ms
+    write_raw(tmp_path / "line_1v40.raw", normal_run(0.647, t_end=12e-3, vdd=1.40,
+                                                     drift_v_per_s=-50e-3))
+    write_raw(tmp_path / "line_1v95.raw", normal_run(0.649, t_end=12e-3, vdd=1.95))
+    _post_refused("line", tmp_path, "line 1v40: VREF still settles: 100.0 uV")
 
 
 # -------------------------------------------------------------------------------------- psrr
@@ -575,7 +607,7 @@ def test_brownout_slow_fall_not_recovered_refused(tmp_path):
 
 
 # -------------------------------------------------------------------------------------- step
-def _step_settled(level, d, tau, hold=1.5e-3, edge=1e-6, window=0.2e-3):
+def _step_settled(level, d, tau, hold=10e-3, edge=1e-6, window=0.2e-3):
     """The settled VREF that post takes at a level whose VREF is level + d*exp(-x/tau), x from the
     edge's end: its mean over the level's last 0.2 ms, and the recovery into 1 % of that."""
     x1 = hold - edge
@@ -585,7 +617,7 @@ def _step_settled(level, d, tau, hold=1.5e-3, edge=1e-6, window=0.2e-3):
 
 STEP = {"vref_min_pct", "step_recover_ms", "su_max_frac", "step_peak_pct", "recover_edge1_ms", "recover_edge2_ms",
         "vref_prestep_v", "vref_level2_v", "vdd_level1_v", "vdd_level2_v", "edge1_ms", "edge2_ms",
-        "ready_min_frac"}
+        "ready_min_frac", "drift_uv_max", "drift_uv_prestep", "drift_uv_level2", "drift_uv_end"}
 
 
 def _step(**kw):
@@ -609,8 +641,9 @@ def test_step_known_answer(tmp_path, v1, v2):
     assert f["vref_level2_v"] == pytest.approx(s2, abs=1e-7)
     assert f["vref_prestep_v"] == pytest.approx(0.648, abs=1e-6)
     assert f["vdd_level1_v"] == pytest.approx(v1) and f["vdd_level2_v"] == pytest.approx(v2)
-    assert f["edge1_ms"] == pytest.approx(2.5, abs=1e-6)
-    assert f["edge2_ms"] == pytest.approx(4.0, abs=1e-6)
+    assert f["edge1_ms"] == pytest.approx(12.0, abs=1e-6)
+    assert f["edge2_ms"] == pytest.approx(22.0, abs=1e-6)
+    assert f["drift_uv_max"] < 1e-3
     assert f["vref_final_v"] == pytest.approx(0.648, abs=1e-7)
     assert set(f) == STEP | set(TRIO)
 
@@ -674,10 +707,28 @@ def test_step_never_back_refused(tmp_path):
 
 
 def test_step_level_unsettled_refused(tmp_path):
-    # 1 ms time constant at the low level: still moving when VDD steps back
-    v, info = _step(tau1=1e-3)
+    # 3 ms time constant at the low level: 1.07 mV to go, 0.63 mV over the last 2 ms
+    v, info = _step(tau1=3e-3)
     write_raw(tmp_path / "step.raw", v)
-    _post_refused("step", tmp_path, "still moves at the end of the 1.4 V level")
+    _post_refused("step", tmp_path, "the 1.4 V level: VREF still settles")
+
+
+def test_step_level_slow_tail_passes(tmp_path):
+    # the 1.4 V level's tail of 10 uV at the edge: 2.3 ms time constant, 30 mV at the start
+    tau = 10e-3 / math.log(30e-3 / 10e-6)
+    v, info = _step(tau1=tau)
+    write_raw(tmp_path / "step.raw", v)
+    f = _post_ok("step", tmp_path)
+    want = 10e-6 * (math.exp(2e-3 / tau) - 1) * 1e6
+    assert f["drift_uv_level2"] == pytest.approx(want, rel=1e-3)
+    assert f["drift_uv_max"] == f["drift_uv_level2"] < 65
+
+
+def test_step_first_level_unsettled_refused(tmp_path):
+    # VREF still rising before the first step: a 2 ms time constant from the ramp
+    v, info = _step(tau0=2e-3)
+    write_raw(tmp_path / "step.raw", v)
+    _post_refused("step", tmp_path, "before the first step: VREF still settles")
 
 
 def test_step_not_started_refused(tmp_path):

@@ -58,7 +58,12 @@ new READY rows were not yet listed, and ready_late_slow's negative figures wante
 as_printed) and SIGNOFF PASS (partrim_core). Run **G**, the same on commit 3fe5665 (those rows
 listed, the signed figures as printed, the READY fault on one run), from 18:38 UTC, took 51.6 min
 and ended SIGNOFF OPEN (partrim) and SIGNOFF PASS (partrim_core); every figure of run F came out
-the same in G, which adds ready_early_tt and the slow ramps' ready_late. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
+the same in G, which adds ready_early_tt and the slow ramps' ready_late. Run **T**, of the tempco,
+line and step rows: `signoff sim signoff/partrim.toml BENCH --corner NAME` of those three benches
+at each corner, 2026-12-27, on the circuits of run F, with the benches reading VREF settled
+(each tempco and line run 12 ms from its ramp, the step's first edge at 12 ms and each level
+10 ms; VREF moved by at most 10.4 uV over the 2 ms before each read, 23.0 uV on a step's level,
+drift_uv_max). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
 "worst" is over the three, or over every mismatch sample where a row has samples. Rows marked
 *own* are the project's own; the others are the specification's locked rows. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the curves and the trim-yield record.
@@ -69,12 +74,12 @@ the same in G, which adds ready_early_tt and the slow ramps' ready_late. Corners
 | function_corners | 0.648 V ± 1 % | extracted leaves | 0.64953 V | 0.64953 V (tt); 0.64708 ss, 0.64869 ff | met |
 | vref_trimmed, 30 mismatch samples a corner | 0.648 V ± 1 % | extracted leaves | | 0.6453 to 0.6508 V (90 runs) | met |
 | search_error, CLK 20 kHz | ≤ 1 code | extracted leaves | 1 (tt: codes 15 and 16 tie within the comparator's offset) | 1 | met |
-| tempco, box, 0 to 70 C, found code | ≤ 150 ppm/C | extracted leaves | 56.1 (code 16) | 56.1 (tt); 49.4 ss, 52.5 ff | met |
-| tempco_stretch (stretch) | ≤ 60 ppm/C | extracted leaves | 56.1 | 56.1 (tt) | met |
+| tempco, box, 0 to 70 C, found code (run T) | ≤ 150 ppm/C | extracted leaves | 61.1 (code 16) | 61.1 (tt); 55.2 ss, 57.0 ff (code 15) | met |
+| tempco_stretch (stretch; run T) | ≤ 60 ppm/C | extracted leaves | 61.1 | 61.1 (tt) | missed, listed |
 | supply_current, test mode off and TEST undriven, the routed logic as kit cells | ≤ 40 nA | extracted leaves | 14.21 nA | (tt only) | met |
-| line_regulation, 1.4 to 1.95 V | ≤ 2 %/V | extracted leaves | 0.114 | 0.121 (ss) | met |
+| line_regulation, 1.4 to 1.95 V (run T) | ≤ 2 %/V | extracted leaves | 0.136 | 0.165 (ss); 0.125 ff | met |
 | psrr_100hz, loaded | ≥ 25 dB | extracted leaves | 41.7 | 40.0 (ss) | met |
-| startup, 10 us and 1 ms ramps, 0 and 70 C | ≤ 2 ms | extracted leaves | 0.93 to 1.66 ms | 1.92 ms (ss, 1 ms, 0 C) | met |
+| startup, 10 us and 1 ms ramps, 0 and 70 C, each corner at its own supply (tt 1.8 V, ss 1.4 V, ff 1.95 V) | ≤ 2 ms | extracted leaves | 0.93 to 1.66 ms | 1.92 ms (ss, 1 ms, 0 C) | met |
 | bias_loop_gain | ≤ 0.9 | extracted leaves | 0.703 | 0.716 (ss) | met |
 | untrimmed_spread (stretch), code 16, 27 C, 20 mismatch samples | ≤ 3 % | model | 1.11 % | 1.44 % (ff) | met |
 | model_agreement, the model against the transistors' 32 codes | ≤ 2 mV | model, extracted leaves | 0.77 mV | 0.77 mV (tt); 0.50 ss, 0.56 ff | met |
@@ -98,9 +103,9 @@ the same in G, which adds ready_early_tt and the slow ramps' ready_late. Corners
 | *own* brownout_recovery_sag, 10 ms sag to 0.70 to 1.00 V, 1 ms there, 1 ms return | ≤ 2 ms | extracted leaves | 0.39 to 0.60 ms | 1.20 ms (ss, 0.75 V) | met |
 | *own* brownout_overshoot, after the 10 us return | ≤ 10 % | extracted leaves | 35.6 to 42.4 % | 62.1 % (ff, 10 ms fall) | missed, listed |
 | *own* brownout_overshoot_slow_return | ≤ 10 % | extracted leaves | 18.0 % | 32.9 % (ff) | missed, listed |
-| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF | ≥ 90 % | extracted leaves | 95.5 % | 95.4 % (ff, 1.95-1.4 V) | met |
-| *own* step_recovery, within 1 % after each edge | ≤ 0.5 ms | extracted leaves | 0.16 to 0.34 ms | 0.41 ms (ss, 1.95-1.4 V) | met |
-| *own* su_step, SU's highest level over the steps' edges | ≤ 0.25 of VDD | extracted leaves | 0.044 | 0.046 (ss) | met |
+| *own* step_no_restart, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges, lowest VREF (run T) | ≥ 90 % | extracted leaves | 95.37 % | 95.29 % (ff, 1.95-1.4 V) | met |
+| *own* step_recovery, within 1 % of the settled level after each edge (run T) | ≤ 0.5 ms | extracted leaves | 0.19 to 0.41 ms | 0.54 ms (ss, 1.95-1.4 V) | missed, listed |
+| *own* su_step, SU's highest level over the steps' edges (run T) | ≤ 0.25 of VDD | extracted leaves | 0.044 | 0.046 (ss) | met |
 | *own* su_zero_current, K with the open leaf at zero current, operating point | ≥ 0.5 of VDD | extracted leaves | 0.71 | 0.71 (tt); 1.00 ss | met |
 | *own* su_threshold, start-up decision as a fraction of IB | 0.5 to 0.75 | extracted leaves | 0.622 | 0.640 (ff) | met |
 | *own* ready_early, largest VREF error while READY is high and VDD in range, after a ramp (10 us, 1 ms; 0, 70 C) | ≤ 1 % | extracted leaves | 0.20 to 0.61 % | 0.84 % (ss, 10 us, 0 C) | met |
@@ -116,7 +121,7 @@ the same in G, which adds ready_early_tt and the slow ramps' ready_late. Corners
 | *own* ready_late_slow_return | ≤ 1 ms | extracted leaves | 2.29 ms | 3.11 ms (ss) | missed, listed |
 | *own* ready_early_sag, sags to 0.70 to 1.00 V | ≤ 1 % | extracted leaves | 0.27 to 0.33 % | 1.35 % (ff, 0.95 V) | missed, listed |
 | *own* ready_late_sag | ≤ 1 ms | extracted leaves | 2.33 to 2.43 ms | 3.20 ms (ss, 0.80 V) | missed, listed |
-| *own* ready_step, READY's lowest level over the supply steps | ≥ 0.9 of VDD | extracted leaves | 1.00 | 1.00 | met |
+| *own* ready_step, READY's lowest level over the supply steps (run T) | ≥ 0.9 of VDD | extracted leaves | 1.00 | 1.00 | met |
 | *own* trim_step, whole circuit | ≤ 0.5 % | extracted leaves | 0.470 % | 0.475 % (ss) | met |
 | *own* trim_step_mismatch, ptat leaf, 10 samples | ≤ 3.24 mV | extracted leaves | | 3.114 mV | met |
 | *own* trim_window | ≥ 8 % | extracted leaves | 7.414 % | 7.382 % (ss) | missed, listed (out of reach) |
@@ -146,7 +151,8 @@ doc/yield_record.txt, rerun on the circuits of run E; its model inputs at code 1
 model bench's to the printed digit) draws 1000 dies through the model and the search: 1000 within
 ±1 % (95 % interval 99.63 to 100 %), trimmed error −0.57 to +0.51 %, sigma 0.18 %.
 
-In run F every row above marked met held, and the rows marked listed failed; its five planted
+In run F every row above marked met held, and the rows marked listed failed but tempco_stretch
+and step_recovery, which run F read before VREF had settled; its five planted
 faults were caught (a sink unit left out, by pair_margin; two trim slices swapped, by
 model_agreement; the synchroniser's second flop dropped, by logic_bench; the start-up decision's
 second PB unit left out, by su_threshold; the READY timer's capacitor left out, by ready_early).
@@ -229,22 +235,23 @@ list; it is not a sign-off. SIGNOFF FAIL or ERROR fails CI.
 
 ## Bench times (R10)
 
-Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run F,
+Seconds of one run of each bench (one ngspice thread a run), the mean and the longest over run F
+(tempco, line and step: run T),
 from each run folder's file times, where up to eight runs shared the 8 cores (so more than a run
 alone); budgets from the plan.
 
-| bench | runs in F | mean, s | longest, s | budget, s |
+| bench | runs | mean, s | longest, s | budget, s |
 |---|---|---|---|---|
 | trim | 93 | 129 | 180 | 60 |
 | codes (VTGT 0.648 V and ± 4.86 mV, 20 kHz) | 9 | 320 | 548 | 90 |
-| tempco (9 transients in one command) | 3 | 364 | 367 | 240 |
+| tempco (9 transients in one command; run T, each temperature 12 ms) | 3 | 699 | 704 | 240 |
 | supply (routed logic as kit cells, TEST undriven; 27 C and 70 C) | 3 | 130 | 144 | 120 |
-| line (2 transients in one command) | 3 | 41 | 60 | 60 |
+| line (2 transients in one command; run T, 12 ms each) | 3 | 54 | 69 | 60 |
 | psrr | 3 | 36 | 42 | 120 |
 | startup (with 10 mismatch samples at ss) | 22 | 56 | 533 | 60 |
 | slowramp (300 ms and 1 s ramps, pauses; the core and the ready leaf without the logic) | 13 | 41 | 162 | 240 |
 | brownout (falls over 10 us, 1 ms, 10 ms; 10 us and 1 ms returns; seven sag levels) | 33 | 120 | 446 | 90 |
-| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V) | 6 | 21 | 36 | 60 |
+| step (1.95-1.4-1.95 V and 1.8-1.55-1.8 V; run T, 32 ms each) | 6 | 71 | 134 | 60 |
 | loop | 3 | 29 | 35 | 30 |
 | loopk (K with the open leaf held at 0, 5, 20, 100 % of IB) | 3 | 73 | 123 | |
 | model (3 transients, 25 runs of operating points, .noise) | 3 | 55 | 57 | 180 |
@@ -258,7 +265,8 @@ alone); budgets from the plan.
 
 The whole CI run took 51.6 min in run G and 77 min in run F (52 min in run E, 55 in D, 29.6 in
 C), over the 25 planned and the 50 aimed at (R10; listed as plan_ci_time): signoff's spec check
-took 45 min of G (54 of F) and the planted faults 164 s (894 s in F). The runs' summed time is 395 min, 49 min on 8 cores alone, the trim
+took 45 min of G (54 of F) and the planted faults 164 s (894 s in F). The runs' summed time in run F is 395 min, 49 min on 8 cores alone (about 417 min with run T's
+longer tempco, line and step runs), the trim
 bench's 93 runs 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
 long. The planted READY fault now runs one start-up run of 19 s (ready_early_tt) instead of
 twelve.

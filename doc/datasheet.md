@@ -77,7 +77,12 @@ samples. View: **extracted** is the core as drawn and extracted (capacitance onl
 schematic; **schematic**; **model** is the Python model fitted to the model bench's block runs
 on the extracted core; **RTL** and **routed** for the logic. Runs **E** and **F** are `.ci/run` on a
 clean clone of main, named with their commits in the README's results (F with READY and the
-routed logic); **Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
+routed logic); **T** is `signoff sim` of the tempco, line and step benches at each corner on run
+F's circuits, reading VREF settled (12 ms from the ramp; each step level 10 ms; README's results);
+**P** is a copy of the startup bench's run folder at ff, 70 C, 1 ms ramp, with VDD 1.4 V, run
+directly in ngspice on the extracted core and on the schematic (largest time step 10 us as in the
+bench, and 5 us: 2.209 and 2.211 ms extracted; 1.60 ms on the schematic at 10 us), 2026-12-27;
+**Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
 
 | parameter | conditions | min | typ | max | unit | view | run |
 |---|---|---|---|---|---|---|---|
@@ -87,12 +92,12 @@ routed logic); **Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
 | VREF, untrimmed 3-sigma spread about 0.648 V | code 16, 27 C, 20 mismatch samples a corner | | 1.11 | 1.44 | % | model | E |
 | code found | search at 27 C, 1.8 V, the three corners | 15 | 16 | 16 | | extracted | F |
 | search against the best code | | | 1 | 1 | codes | extracted | F |
-| temperature coefficient, box | 0 to 70 C, code found at 27 C | 49.4 | 56.1 | 56.1 | ppm/C | extracted | F |
+| temperature coefficient, box | 0 to 70 C, code found at 27 C, VREF settled | 55.2 | 61.1 | 61.1 | ppm/C | extracted | T |
 | supply current | test mode off and TEST undriven, the routed logic held | | 14.21 | | nA | extracted | F |
 | supply current, 0 to 70 C | as above; 70 C at tt, 1.8 V and ff, 1.95 V | | 18.1 | 26.7 | nA | extracted | F |
-| line regulation | VDD 1.4 to 1.95 V | | 0.114 | 0.121 | %/V | extracted | F |
+| line regulation | VDD 1.4 to 1.95 V, VREF settled | | 0.136 | 0.165 | %/V | extracted | T |
 | PSRR | 100 Hz, VREF loaded | 40.0 | 41.7 | | dB | extracted | F |
-| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C | | 0.93 to 1.66 | 1.92 | ms | extracted | F |
+| start-up time to within 1 % | ramps 10 us and 1 ms, 0 and 70 C; VDD tt 1.8 V, ss 1.4 V, ff 1.95 V | | 0.93 to 1.66 | 1.92 | ms | extracted | F |
 | start-up time, local mismatch | ss, 0 C, 1.4 V, 1 ms ramp, 10 samples | 1.56 | | 2.44 | ms | extracted | F |
 | start-up time after a slow ramp | 300 ms (0 C) and 1 s (0 and 70 C), from the ramp's end | | 0 | 0 | ms | extracted | F |
 | start-up time after a paused ramp | 100 ms at 0.9 or 1.1 V, then 1 ms on; ss and tt | | 0.05 to 0.33 | 1.08 | ms | extracted | F |
@@ -100,8 +105,8 @@ routed logic); **Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
 | recovery after a fall to 0.6 V for 1 ms | falls over 10 us, 1 ms, 10 ms; returns over 10 us and 1 ms | | 0.76 to 0.86 | 1.11 | ms | extracted | F |
 | recovery after a sag | 10 ms fall to 0.70 to 1.00 V, 1 ms there, 1 ms return | | 0.39 to 0.60 | 1.20 | ms | extracted | F |
 | overshoot after a brown-out's return | falls to 0.6 V as above | 5.5 | 18.0 to 42.4 | 62.1 | % | extracted | F |
-| supply step in range, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | lowest VREF; no restart | 95.4 | | | % of final | extracted | F |
-| recovery within 1 % after such a step | | | 0.16 to 0.34 | 0.41 | ms | extracted | F |
+| supply step in range, 1.95-1.4-1.95 V and 1.8-1.55-1.8 V, 1 us edges | lowest VREF; no restart | 95.29 | | | % of final | extracted | T |
+| recovery within 1 % after such a step | of the level VREF settles to; VREF settled before the step | | 0.19 to 0.41 | 0.54 | ms | extracted | T |
 | trim step | any code to the next | | 0.470 | 0.475 | % | extracted | E |
 | trim window, half-width | | 7.382 | 7.414 | | % | extracted | E |
 | noise, 0.1 to 10 Hz (estimate from .noise) | code 16 | | 20.3 | 22.0 | uV rms | model | E |
@@ -118,7 +123,11 @@ routed logic); **Y** is `make yield` (doc/yield_record.txt) on run E's circuits.
 
 Not met: the start-up overshoot, after a power-up and after a brown-out's return (design target
 10 %; three attempts at this start-up in the design notes), the start-up time over local mismatch
-at ss, 0 C (two of ten samples over 2 ms; three attempts) and the trim window (target ±8 %, out of reach with steps of 0.5 % at most). The noise is an estimate:
+at ss, 0 C (two of ten samples over 2 ms; three attempts), the trim window (target ±8 %, out of reach with steps of 0.5 % at most),
+the stretch TC target of 60 ppm/C (61.1 at tt, run T) and the recovery after the 1.95 to 1.4 V
+step (target 0.5 ms; 0.54 ms at ss, run T). At ff, 70 C and 1.4 V a 1 ms ramp takes the
+extracted core 2.21 ms to settle within 1 %, over the 2 ms of the start-up row, which is
+judged on the schematic and met there (1.60 ms; run P). The noise is an estimate:
 ngspice has no periodic noise analysis and its devices are silent in transient, so it is the
 .noise density of VREF at the operating point, integrated from 0.1 to 10 Hz; it is far below one
 step (3 mV).
@@ -126,8 +135,8 @@ step (3 mV).
 ### READY timing
 
 READY means "started and settled since the last power-up or re-arm". It is not a running
-accuracy monitor: an in-range supply step (1.95 to 1.4 V in 1 us: VREF 4.6 % low for up to
-0.41 ms) and a change of the trim word leave it high, and the integrator holds the trim word from
+accuracy monitor: an in-range supply step (1.95 to 1.4 V in 1 us: VREF up to 4.7 % low, and back
+within 1 % after up to 0.54 ms, run T) and a change of the trim word leave it high, and the integrator holds the trim word from
 power-up. Its level is specified while VDD is within 1.4 to 1.95 V; below that it is the
 brown-out monitor's domain, and a supply flag in the ready leaf holds READY low under the stages'
 headroom (the flag falls at 1.19 V and rises at 1.25 V at ss, 0 C; 1.08 and 1.11 V at tt; 0.92 and
@@ -142,7 +151,7 @@ headroom (the flag falls at 1.19 V and rises at 1.25 V at ss, 0 C; 1.08 and 1.11
 | READY after VREF settles, slow ramps | 300 ms and 1 s: READY is high before VDD reaches 1.4 V | | | −30 | ms | extracted | F |
 | READY after VREF settles, after a re-arm | falls to 0.6 V and sags, every return that re-arms | 1.50 | 1.64 to 2.43 | 3.20 | ms | extracted | F |
 | VREF error while READY is high, brown-outs | falls and sags; the 1 ms fall and the sags to 0.95 and 1.00 V at ff, which do not re-arm | | 0.01 to 0.36 | 1.78 | % | extracted | F |
-| READY through supply steps in range | lowest level | 0.9999 | | | of VDD | extracted | F |
+| READY through supply steps in range | lowest level | 0.9999 | | | of VDD | extracted | T |
 
 Not met: READY comes up to 3.2 ms after VREF has settled when the loop has re-armed (target 1 ms):
 after a re-arm the start-up's flag SU falls 0.2 ms (tt) to 1.5 ms (ss) after VREF, and the timer,
@@ -218,7 +227,8 @@ false paths (static; TEST's release is taken by two flops, and its recovery is s
 
 ## 8. Curves
 
-Made by measure/plots.py (`make plots`) from run F's folders and the yield record (Y); the
+Made by measure/plots.py (`make plots`) from run F's folders (VREF against temperature from run
+T's, read settled) and the yield record (Y); the
 layout pictures by layout/png.py and flow/png.py, the areas from run F.
 
 ![VREF against temperature](img/vref_temp.png)
