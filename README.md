@@ -63,7 +63,10 @@ line and step rows: `signoff sim signoff/partrim.toml BENCH --corner NAME` of th
 at each corner, 2026-12-27, on the circuits of run F, with the benches reading VREF settled
 (each tempco and line run 12 ms from its ramp, the step's first edge at 12 ms and each level
 10 ms; VREF moved by at most 10.4 uV over the 2 ms before each read, 23.0 uV on a step's level,
-drift_uv_max). Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
+drift_uv_max). Run **H**: `.ci/run` as above on commit d69c4b1 (the benches reading VREF settled),
+2026-12-27 from 06:15 UTC, 76.4 min, SIGNOFF OPEN (partrim: spec 52 of 65, every failure on the
+pending list; faults 5 of 5) and SIGNOFF PASS (partrim_core); the tempco, line and step figures of
+H are run T's to the printed digit. Corners: tt_27C_1v80, ss_0C_1v40, ff_70C_1v95;
 "worst" is over the three, or over every mismatch sample where a row has samples. Rows marked
 *own* are the project's own; the others are the specification's locked rows. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives these figures as an integrator reads them, with the curves and the trim-yield record.
@@ -263,9 +266,11 @@ alone); budgets from the plan.
 | planted faults (five, each its row at every corner; the READY fault then on ready_early's twelve runs) | 1 | 894 | | |
 | partrim_core: DRC, LVS, extraction, four rows, layout fault (beside partrim's run; its checks' seconds summed) | 1 | 94 | | |
 
-The whole CI run took 51.6 min in run G and 77 min in run F (52 min in run E, 55 in D, 29.6 in
-C), over the 25 planned and the 50 aimed at (R10; listed as plan_ci_time): signoff's spec check
-took 45 min of G (54 of F) and the planted faults 164 s (894 s in F). The runs' summed time in run F is 395 min, 49 min on 8 cores alone (about 417 min with run T's
+The whole CI run took 76.4 min in run H, 51.6 min in run G and 77 min in run F (52 min in run E,
+55 in D, 29.6 in C), over the 25 planned and the 50 aimed at (R10; listed as plan_ci_time):
+signoff's spec check took 68 min of H (45 of G, 54 of F) and the planted faults 191 s (164 s in G,
+894 s in F). In H the codes bench's six runs with VTGT moved began last, 56 min into the spec
+check, and those at ff took up to 11.5 min. The runs' summed time in run F is 395 min, 49 min on 8 cores alone (about 417 min with run T's
 longer tempco, line and step runs), the trim
 bench's 93 runs 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
 long. The planted READY fault now runs one start-up run of 19 s (ready_early_tt) instead of
