@@ -43,13 +43,22 @@ def _load(folder, name, need=()):
     return read_plot(os.path.join(folder, name), need=BASE + tuple(need))
 
 
-def _trio(p, name, suffix="", v_drift=None):
-    """R8 guard of one run, and its vref_final_v, idd_na, istart_na."""
+def _trio(p, name, suffix="", v_drift=None, settled=False):
+    """R8 guard of one run, and its vref_final_v, idd_na, istart_na; with settled, the run's end
+    must be a settled read (fg.settled_drift), printed as drift_uv."""
     g = fg.guard_run(p["time"], p["vref"], p["idd"], name=name, v_drift=v_drift)
     t = p["time"]
     ist = fg.window_mean(t, np.abs(p["istart"]), t[-1] - g["window"], t[-1])
-    return g, [(f"vref_final_v{suffix}", g["vref_final"]), (f"idd_na{suffix}", g["idd_final"] * 1e9),
-               (f"istart_na{suffix}", ist * 1e9)]
+    figs = [(f"vref_final_v{suffix}", g["vref_final"]), (f"idd_na{suffix}", g["idd_final"] * 1e9),
+            (f"istart_na{suffix}", ist * 1e9)]
+    if settled:
+        figs.append((f"drift_uv{suffix}", fg.settled_drift(t, p["vref"], float(t[-1]), name) * 1e6))
+    return g, figs
+
+
+def _drift_max(figs):
+    """The largest of the drift_uv figures."""
+    return max(v for n, v in figs if n.startswith("drift_uv"))
 
 
 def _started_then_guarded(p, t0, t1, t_back, name, event):
@@ -158,20 +167,18 @@ def bench_tempco(d):
     g, trio = _trio(ps, "tempco search", "_search")
     vref_ref = _normal_final(ps, t_fall, g["window"], "the reference VREF")
     out = [("code_found", found), ("vref_ref_v", vref_ref)]
-    temps, vrefs, drifts = [], [], []
+    temps, vrefs = [], []
     for tc in TEMPS_C:
         tag = f"t{tc:03d}"
         p = _load(d, f"tempco_T{tc:03d}.raw")
         _check_pins(p, found, p["time"][-1] - g["window"], "the found code")
-        gt, tr = _trio(p, f"tempco {tc} C", "_" + tag)
-        drift = fg.settled_drift(p["time"], p["vref"], float(p["time"][-1]), f"tempco {tc} C")
+        gt, tr = _trio(p, f"tempco {tc} C", "_" + tag, settled=True)
         temps.append(tc)
         vrefs.append(gt["vref_final"])
-        drifts.append(drift * 1e6)
         out.append((f"vref_{tag}_v", gt["vref_final"]))
-        trio += tr + [(f"drift_uv_{tag}", drift * 1e6)]
+        trio += tr
     out.insert(0, ("tc_ppm", fg.tc_box_ppm(temps, vrefs, vref_ref)))
-    return out + [("drift_uv_max", max(drifts))] + trio
+    return out + [("drift_uv_max", _drift_max(trio))] + trio
 
 
 def bench_supply(d):
@@ -186,19 +193,17 @@ def bench_supply(d):
 
 
 def bench_line(d):
-    out, pairs, drifts = [], [], []
+    out, pairs = [], []
     for tag in ("1v40", "1v95"):
         p = _load(d, f"line_{tag}.raw")
-        g, trio = _trio(p, f"line {tag}", "_" + tag)
-        drift = fg.settled_drift(p["time"], p["vref"], float(p["time"][-1]), f"line {tag}")
+        g, trio = _trio(p, f"line {tag}", "_" + tag, settled=True)
         pairs.append((g["vref_final"], float(p["vdd"][-1])))
-        drifts.append(drift * 1e6)
-        out += trio + [(f"drift_uv_{tag}", drift * 1e6)]
+        out += trio
     (v_lo, s_lo), (v_hi, s_hi) = pairs
     if abs(s_hi - s_lo) < 0.1:
         raise PostError(f"line: the two runs end at {s_lo:g} and {s_hi:g} V: not two supplies")
     return ([("lr_pct_per_v", fg.line_reg_pct_per_v(v_lo, s_lo, v_hi, s_hi)),
-             ("drift_uv_max", max(drifts))] + out)
+             ("drift_uv_max", _drift_max(out))] + out)
 
 
 def sine_start(t, vdd, f=RIPPLE_HZ):
@@ -427,10 +432,12 @@ def _vdd_step(p):
 
 def _level(p, t0, t1, what):
     """Settled VREF of one level: its mean over the last HOLD_S before t1, refused when VREF
-    lies outside the guard's band there or moves by more than the guard's drift over it."""
+    lies outside the guard's band there, moves by more than the guard's drift over it, or by
+    more than LEVEL_DRIFT_MAX_V over the level's last SETTLE_SPAN_S; and that last move."""
     t, v = p["time"], p["vref"]
-    if t1 - t0 < 2 * HOLD_S:
-        raise PostError(f"{p.path}: {what} lasts {(t1 - t0) * 1e3:g} ms: too short to settle")
+    if t1 - t0 < fg.SETTLE_SPAN_S:
+        raise PostError(f"{p.path}: {what} lasts {(t1 - t0) * 1e3:g} ms: too short to show "
+                        f"VREF settled ({fg.SETTLE_SPAN_S * 1e3:g} ms)")
     vs = fg.window_mean(t, v, t1 - HOLD_S, t1)
     if not fg.VREF_OK_V[0] <= vs <= fg.VREF_OK_V[1]:
         raise fg.RefusedRun(f"{p.path}: VREF at {what} ({vs:.4f} V) lies outside "
@@ -439,9 +446,6 @@ def _level(p, t0, t1, what):
     if move > fg.DRIFT_MAX_V:
         raise fg.RefusedRun(f"{p.path}: VREF still moves at the end of {what}: "
                             f"{move * 1e3:.3f} mV over its last {HOLD_S * 1e3:g} ms")
-    if t1 - t0 < fg.SETTLE_SPAN_S:
-        raise PostError(f"{p.path}: {what} lasts {(t1 - t0) * 1e3:g} ms: too short to show "
-                        f"VREF settled ({fg.SETTLE_SPAN_S * 1e3:g} ms)")
     drift = fg.settled_drift(t, v, t1, f"{p.path}: {what}", LEVEL_DRIFT_MAX_V)
     return vs, drift
 

@@ -30,6 +30,14 @@ says. Figures of the whole configuration name the clean-clone CI run they come f
 - Codes held too briefly on the codes bench bias every step with no sign of it. Fix: the bench
   prints code_unsettled_max_mv, the largest difference between the last two tenths of a code's
   hold.
+- The tempco and line benches read VREF 3 ms after a 10 us ramp, and the step bench stepped at
+  2.5 ms with 1.5 ms levels, while VREF still settled: at 3 ms it lay 0.59 mV (ff) to 1.47 mV
+  (ss, 0 C, 1.4 V) above its value at 20 ms (line bench run to 20 ms), with a tail of about
+  1.6 ms at ss, 0 C, and about 2 ms on the level after the 1.95 to 1.4 V step. The R8 drift test
+  (0.65 mV over 0.3 to 0.5 ms) let it through. Fix: 12 ms runs, the first step at 12 ms and 10 ms
+  levels, and settled_drift refuses a read where VREF moved by over 20 uV (65 uV on a step's
+  level) in the 2 ms before it. Read settled, tempco_stretch and step_recovery miss (signoff/pending,
+  run T).
 - CI time (R10, plan 25 min): the whole clean-clone run took 39.5 min with ngspice's Sparse
   solver (13:52 UTC), 31.5 min with KLU in the transient benches (14:38 UTC, commit a12ba88) and
   30.8 min (15:15 UTC, f56d0e2); with the model, logic and flow benches and two more planted
