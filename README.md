@@ -270,9 +270,11 @@ The whole CI run took 76.4 min in run H, 51.6 min in run G and 77 min in run F (
 55 in D, 29.6 in C), over the 25 planned and the 50 aimed at (R10; listed as plan_ci_time):
 signoff's spec check took 68 min of H (45 of G, 54 of F) and the planted faults 191 s (164 s in G,
 894 s in F). In H the codes bench's six runs with VTGT moved began last, 56 min into the spec
-check, and those at ff took up to 11.5 min. The runs' summed time in run F is 395 min, 49 min on 8 cores alone (about 417 min with run T's
-longer tempco, line and step runs), the trim
-bench's 93 runs 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
+check, and those at ff took up to 11.5 min. The runs' summed time is 497 min in run H (62 min on
+8 cores alone) and 395 min in run F: in H a run of an unchanged bench took 8 to 34 % longer than
+in F (trim 159 s mean against 129, codes 427 against 320, brownout 153 against 120), and the
+tempco, line and step runs are longer (12 ms and 32 ms). In F the trim
+bench's 93 runs took 200 min of it; the search's 145 clocks at 20 kHz make every trim run 11.4 ms
 long. The planted READY fault now runs one start-up run of 19 s (ready_early_tt) instead of
 twelve.
 
